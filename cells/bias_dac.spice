@@ -1,0 +1,130 @@
+* bias dac unit, steered into out (on_n low) or into dump (off_n low)
+.subckt bias_dac_unit vbp on_n off_n out dump vdd
+* 4/4 um keeps the unit current sigma near 1 % for the pfet_01v8 vth matching
+xsource x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon out on_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff dump off_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_dac_unit
+
+.subckt bias_dac g0 g1 g2 g3 g4 vbias vdd vss
+
+* reference, about 2.2 uA a unit
+xrref vdd nref vss sky130_fd_pr__res_high_po w=0.69 l=96
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmirror vbp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref0 vbp vss vdd vbp vss vdd bias_dac_unit
+xref1 vbp vss vdd vbp vss vdd bias_dac_unit
+xref2 vbp vss vdd vbp vss vdd bias_dac_unit
+xref3 vbp vss vdd vbp vss vdd bias_dac_unit
+xref4 vbp vss vdd vbp vss vdd bias_dac_unit
+xref5 vbp vss vdd vbp vss vdd bias_dac_unit
+xref6 vbp vss vdd vbp vss vdd bias_dac_unit
+xref7 vbp vss vdd vbp vss vdd bias_dac_unit
+
+* code buffers
+xinv0a g0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
+xinv0b b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
+xinv1a g1 vss vss vdd vdd b1_n sky130_fd_sc_hd__inv_1
+xinv1b b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
+xinv2a g2 vss vss vdd vdd b2_n sky130_fd_sc_hd__inv_1
+xinv2b b2_n vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
+xinv3a g3 vss vss vdd vdd b3_n sky130_fd_sc_hd__inv_1
+xinv3b b3_n vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
+xinv4a g4 vss vss vdd vdd b4_n sky130_fd_sc_hd__inv_1
+xinv4b b4_n vss vss vdd vdd b4 sky130_fd_sc_hd__inv_1
+
+* base segment, on switches held closed to match the steered units
+xbase0 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase1 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase2 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase3 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase4 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase5 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase6 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase7 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase8 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase9 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase10 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase11 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase12 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase13 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase14 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase15 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase16 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase17 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase18 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase19 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase20 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase21 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase22 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase23 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase24 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase25 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase26 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase27 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase28 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase29 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase30 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase31 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase32 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase33 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase34 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase35 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase36 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase37 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase38 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase39 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase40 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase41 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase42 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase43 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase44 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase45 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase46 vbp vss vdd vbias vss vdd bias_dac_unit
+xbase47 vbp vss vdd vbias vss vdd bias_dac_unit
+
+* bit 0
+xbit0_0 vbp b0_n b0 vbias vss vdd bias_dac_unit
+
+* bit 1
+xbit1_0 vbp b1_n b1 vbias vss vdd bias_dac_unit
+xbit1_1 vbp b1_n b1 vbias vss vdd bias_dac_unit
+
+* bit 2
+xbit2_0 vbp b2_n b2 vbias vss vdd bias_dac_unit
+xbit2_1 vbp b2_n b2 vbias vss vdd bias_dac_unit
+xbit2_2 vbp b2_n b2 vbias vss vdd bias_dac_unit
+xbit2_3 vbp b2_n b2 vbias vss vdd bias_dac_unit
+
+* bit 3
+xbit3_0 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_1 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_2 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_3 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_4 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_5 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_6 vbp b3_n b3 vbias vss vdd bias_dac_unit
+xbit3_7 vbp b3_n b3 vbias vss vdd bias_dac_unit
+
+* bit 4
+xbit4_0 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_1 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_2 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_3 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_4 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_5 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_6 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_7 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_8 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_9 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_10 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_11 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_12 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_13 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_14 vbp b4_n b4 vbias vss vdd bias_dac_unit
+xbit4_15 vbp b4_n b4 vbias vss vdd bias_dac_unit
+
+* diode with the stage's 2 um fingers. The 16:1 finger ratio gives 20:1 in current
+* because the stage drains sit at 1.45 V.
+xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+.ends bias_dac

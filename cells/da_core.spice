@@ -1,0 +1,51 @@
+.include bias_dac.spice
+
+* one common-source stage with its line terminations and bias feed
+.subckt da_stage g gt dt d vbias vdd vss
+* 80 fingers of 2 um give about 35 mS at 3.5 mA and keep the gate poly short
+xamp d gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
+* gate poly 48*2/(3*0.18)/80 = 2.2 ohm, because the model has no gate resistance
+xrgate g gate sky130_fd_pr__res_generic_po w=10 l=0.46
+
+* gate line termination
+xrgt1 gt bias vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrgt2 gt bias vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+
+* bias feed
+xriso vbias bias vss sky130_fd_pr__res_high_po w=0.69 l=20
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
+
+* drain line termination, 7 x 5.73 um wide for 3.5 mA at under 100 uA/um
+xrdt dt vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.05 m=7
+xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
+
+* wire load estimate
+cwg g vss 10f
+cwd d vss 10f
+cwgt gt vss 5f
+cwdt dt vss 5f
+.ends da_stage
+
+.subckt da_core in out gc0 gc1 gc2 gc3 gc4 s1gi s1g s1gt s1dt s1d s1do s2gi s2g s2gt s2dt s2d s2do s3gi s3g s3gt s3dt s3d s3do vdd vss
+xdac gc0 gc1 gc2 gc3 gc4 vbias vdd vss bias_dac
+
+xstage1 s1g s1gt s1dt s1d vbias vdd vss da_stage
+xstage2 s2g s2gt s2dt s2d vbias vdd vss da_stage
+xstage3 s3g s3gt s3dt s3d vbias vdd vss da_stage
+
+* coupling
+xcin in s1gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xc12 s1do s2gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xc23 s2do s3gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xcout s3do out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+
+* wire load estimate
+cwin in vss 10f
+cwout out vss 10f
+cw1gi s1gi vss 5f
+cw2gi s2gi vss 5f
+cw3gi s3gi vss 5f
+cw1do s1do vss 5f
+cw2do s2do vss 5f
+cw3do s3do vss 5f
+.ends da_core

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began,
+by hand calculation from the kit's model cards, and each fault below comes
+with its failing case. A second reading of the plan added the cases in the
+second table. The last column names the test or run that covers each one.
+A row whose part is not built yet names the row or fault that will cover it,
+and that part stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Gate on the line at vtune, with source, drain and well on VDD, gives
+       the U-shaped curve of a two-terminal MOS capacitor: codes 49 to 63
+       tune backwards and C(0)/C(63) is only 1.9.
+     - blocks the specification
+     - Inversion-mode connection: gate on the line held at 0 V by a bleed
+       resistor, source and drain on a decoupled node fed from vtune, well
+       on VDD. The curve is monotonic over the whole 0 to 1.8 V range.
+     - ``varactor`` bench prints C and Q at five codes at every corner;
+       ``calibrate`` prints ``phase_monotonic``, held at 1 by a project row.
+   * - R2
+     - A fixed series resistance per bank gives Q near 28 at every code,
+       while the channel near threshold gives Q of 4 to 8, so 3 to 6 dB of
+       mid-code loss is hidden.
+     - blocks the specification
+     - Each varactor finger is split along its channel into series kit
+       devices with their gates tied, so the loss follows the bias. The gain
+       range covers the real loss spread.
+     - ``varactor`` bench compares the simulated Q with R_sheet L / (12 W)
+       from the device's own DC conductance at three biases.
+   * - R3
+     - Added gate capacitance cannot dilute the phase change against gain
+       code, and the drain-side Miller term has the opposite sign.
+     - costs margin
+     - The budget counts both Miller terms with their signs and the change
+       of C_gs with bias. The gain span is no wider than calibration needs.
+     - ``grid`` prints ``phase_shift_deg`` (row ``phase_vs_gain``) at every
+       corner; ``stage`` prints gate and drain capacitance at gain codes 0
+       and 31.
+   * - R4
+     - Three transients that each start from their own operating point never
+       show vtune settling after a code change.
+     - blocks the specification
+     - One transient steps the phase code 0, 32, 63 with a dwell of six
+       slow_cold time constants, the carrier gated off while vtune settles.
+     - ``tran`` bench prints its dwell and the settled vtune; rows
+       ``function_phase_tt``, ``function_gain_tt``, ``function_phase`` and
+       ``function_gain``.
+   * - R5
+     - The diode sits at V_DS = V_GS and the stages at 1.45 V, so a device
+       ratio of 20 gives 24 to 28 mW against the 24 mW row.
+     - blocks the specification
+     - The mirror ratio is set from the simulated stage current at gain
+       code 31 at the stages' real drain voltage.
+     - Row ``power`` at tt; ``dnl`` and ``stage`` print the stage current at
+       code 31.
+   * - R6
+     - Thirty mismatch samples at three corners and the planted faults were
+       left out of the CI time.
+     - costs margin
+     - Samples run at tt, a second row holds the nominal DNL at every
+       corner, and the CPU table counts the faults.
+     - The README records each bench's CPU time at one corner and the wall
+       time of the CI run.
+   * - R7
+     - The 15 to 16 step switches 31 units, so the unit sigma bound is
+       2.2 %, not 2.6 %, and a halved unit sits on the 0.5 LSB limit.
+     - costs margin
+     - Unit sigma bound 2.2 % (design 1.5 %). The planted slip wires bit 3
+       with four units in place of eight, which gives a worst step of
+       +4.74 LSB (codes 15 to 16) and -4.44 LSB (codes 7 to 8).
+     - Fault on row ``bias_dac_dnl_corners``, not built yet (pending).
+       The DNL measurement is tested on that case in ``tests/cases``.
+   * - R8
+     - A varactor slip moves both the model's characterisation and the
+       transistors, so the model rows stay near zero error.
+     - blocks CI
+     - The model bench prints the model's own phase range, held by a
+       project row of 90 degrees; the planted slip ties every bank's source
+       and drain to VDD.
+     - Model bench and fault, not built yet (pending).
+   * - R9
+     - Every reset clears the table to code 16, so the gain is flat only
+       after the table is reloaded.
+     - blocks the specification in use
+     - No circuit change. The port table and the datasheet state that the
+       trim loader rewrites the 64 entries after every power-up or reset.
+     - Logic bench (clear in mid-run, check code 16, reload), not built yet
+       (pending). The ``tran`` bench resets the table and loads it through
+       the write port.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Gate-poly resistance is missing from every simulation. A varactor
+       finger of W = 10 um, L = 0.5 um contacted at one end has 320 ohm of
+       gate resistance against 1570 ohm of reactance, a Q of 5, and the
+       ladders would lose 10 dB at slow_cold while the simulation passes.
+     - blocks the specification
+     - Each varactor and amplifier device carries a series
+       ``res_generic_po`` gate resistor of R_poly W/(3 L) per finger, divided
+       by the finger count, and fingers are kept short.
+     - ``varactor`` bench prints Q with the gate resistor in place;
+       ``ladder`` and ``da`` benches and every whole-circuit row include it.

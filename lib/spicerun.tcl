@@ -1,0 +1,140 @@
+package provide spicerun 1.0
+
+namespace eval spicerun {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# signoff's settings for one corner
+proc spicerun::setting {name} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq ""} {
+        error "spicerun: $key is not set; run this bench through signoff"
+    }
+    return $::env($key)
+}
+
+# the deck's own lines come after the models, the cells and the top level
+proc spicerun::deck {name title body} {
+    variable root
+    set folder [setting dir]
+    set path [file join $folder $name.sp]
+    set text "$title\n"
+    append text ".include \"[setting header]\"\n"
+    append text ".include \"[setting netlist]\"\n"
+    append text ".include \"[file join $root cells phase_shifter.spice]\"\n"
+    append text $body
+    append text "\n.end\n"
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# ngspice in batch mode; any error line voids the run
+proc spicerun::run {path} {
+    set folder [file dirname $path]
+    set log [file rootname $path].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $path >& $log} message]
+    cd $here
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status && ![string match "*child process exited abnormally*" $message] && [string first "CHILDSTATUS" $::errorCode] < 0} {
+        error "spicerun: ngspice did not start for $path: $message"
+    }
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {(?mi)simulation\(s\) aborted}
+        {(?mi)Timestep too small}
+        {(?m)^Undefined parameter}
+        {(?mi)could not find a valid modelname}
+        {(?mi)no such vector}
+        {(?mi)Transient op}
+        {(?mi)gmin stepping failed}
+    } {
+        if {[regexp -- $pattern $text line]} {
+            error "spicerun: ngspice failed on [file tail $path] ($line); see $log"
+        }
+    }
+    if {$status} {
+        error "spicerun: ngspice exited abnormally on [file tail $path]; see $log"
+    }
+    return $text
+}
+
+# one figure a line, as signoff reads them
+proc spicerun::figure {name value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "spicerun: figure $name is not a number ($value)"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# the whole circuit between two 50 ohm ports, codes on driven pins
+proc spicerun::fixture {} {
+    set lines "xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter\n"
+    append lines "vdd vdd 0 \{vdd\}\n"
+    append lines "vrf1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n"
+    append lines "vrf2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    foreach {prefix count} {p 6 gc 5} {
+        for {set bit 0} {$bit < $count} {incr bit} {
+            append lines "v$prefix$bit d$prefix$bit 0 dc 0\n"
+            append lines "r$prefix$bit d$prefix$bit $prefix$bit 100\n"
+        }
+    }
+    return $lines
+}
+
+# control lines that set both codes on the fixture's pins
+proc spicerun::set_codes {phase gain} {
+    set vdd [setting vdd]
+    set lines ""
+    foreach {prefix count code} [list p 6 $phase gc 5 $gain] {
+        if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $count)} {
+            error "spicerun: code $code is out of range for $prefix"
+        }
+        for {set bit 0} {$bit < $count} {incr bit} {
+            append lines "alter v$prefix$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]\n"
+        }
+    }
+    return $lines
+}
+
+# S-parameters at each {phase gain} point: a list, per point, of rows {f s11 s21 s12 s22}, each s a {re im} pair
+proc spicerun::sp_sweep {name points frequencies} {
+    set count [llength $frequencies]
+    set low [lindex $frequencies 0]
+    set high [lindex $frequencies end]
+    set data [file join [setting dir] $name.data]
+    file delete $data
+    set control ".control\nset appendwrite\n"
+    foreach point $points {
+        append control [set_codes {*}$point]
+        append control "sp lin $count $low $high\n"
+        append control "wrdata $data s_1_1 s_2_1 s_1_2 s_2_2\n"
+        append control "destroy all\n"
+    }
+    append control ".endc\n"
+    run [deck $name "$name sweep" "[fixture]$control"]
+    set rows [measure::read_columns $data 12]
+    if {[llength $rows] != [llength $points] * $count} {
+        error "spicerun: $name.data holds [llength $rows] rows, not [expr {[llength $points] * $count}]"
+    }
+    set result {}
+    set index 0
+    foreach point $points {
+        set block {}
+        foreach frequency $frequencies {
+            set row [lindex $rows $index]
+            incr index
+            if {abs([lindex $row 0] - $frequency) > 1e-6 * $frequency} {
+                error "spicerun: $name.data row $index is at [lindex $row 0] Hz, not $frequency"
+            }
+            lappend block [list $frequency [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] [lrange $row 10 11]]
+        }
+        lappend result $block
+    }
+    return $result
+}

@@ -1,0 +1,377 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib measure.tcl]
+set cases [file join $here cases]
+
+# numbers within a part in a million, element by element
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-6 * max(1.0, abs($e))} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+proc cosine {amplitude phase_deg freq cycles} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set t 0.0
+    expr {srand(11)}
+    while {$t <= $cycles / $freq} {
+        lappend times $t
+        lappend values [expr {$amplitude * cos(2 * $pi * $freq * $t + $phase_deg * $pi / 180)}]
+        set t [expr {$t + (0.3 + rand()) / $freq / 100}]
+    }
+    return [list $times $values]
+}
+
+# read_columns
+
+test read_columns-1 "wrdata file" -body {
+    concat {*}[measure::read_columns [file join $cases columns_wrdata.txt] 2]
+} -match near -result {0 0 0.25 -2.5e-4 0.5 -5e-4 0.75 -7.5e-4 1 -1e-3}
+
+test read_columns-2 "wrdata rows" -body {
+    llength [measure::read_columns [file join $cases columns_wrdata.txt] 2]
+} -result 5
+
+test read_columns-3 "print file, index column counted" -body {
+    lindex [measure::read_columns [file join $cases columns_print.txt] 3] end
+} -match near -result {4 1 -1e-3}
+
+test read_columns-4 "missing file" -body {
+    measure::read_columns [file join $cases no_such_file.txt] 2
+} -returnCodes error -match glob -result "*no file*"
+
+test read_columns-5 "garbled line" -body {
+    measure::read_columns [file join $cases columns_garbled.txt] 2
+} -returnCodes error -match glob -result "*line 3 is not a number*"
+
+test read_columns-6 "short line" -body {
+    measure::read_columns [file join $cases columns_short.txt] 2
+} -returnCodes error -match glob -result "*line 2 has 1 columns, 2 expected*"
+
+test read_columns-7 "wrong column count" -body {
+    measure::read_columns [file join $cases columns_wrdata.txt] 3
+} -returnCodes error -match glob -result "*line 1 has 2 columns, 3 expected*"
+
+test read_columns-8 "NaN" -body {
+    measure::read_columns [file join $cases columns_nan.txt] 2
+} -returnCodes error -match glob -result "*line 2 is not a number (nan)*"
+
+test read_columns-9 "no rows" -body {
+    measure::read_columns [file join $cases columns_empty.txt] 2
+} -returnCodes error -match glob -result "*holds no rows*"
+
+test read_columns-10 "last line cut off" -body {
+    measure::read_columns [file join $cases columns_cut.txt] 2
+} -returnCodes error -match glob -result "*line 3 is not a number*"
+
+test read_columns-11 "column count not a number" -body {
+    measure::read_columns [file join $cases columns_wrdata.txt] two
+} -returnCodes error -match glob -result "*positive integer*"
+
+# unwrap
+
+test unwrap-1 "rising through 180" -body {
+    measure::unwrap {170 -170 -150}
+} -match near -result {170 190 210}
+
+test unwrap-2 "falling through -180" -body {
+    measure::unwrap {-170 170 150}
+} -match near -result {-170 -190 -210}
+
+test unwrap-3 "steps under 180 kept" -body {
+    measure::unwrap {0 90 179 268 357}
+} -match near -result {0 90 179 268 357}
+
+test unwrap-4 "two turns" -body {
+    measure::unwrap {0 120 -120 0 120 -120 0}
+} -match near -result {0 120 240 360 480 600 720}
+
+test unwrap-5 "NaN" -body {
+    measure::unwrap {0 NaN 10}
+} -returnCodes error -match glob -result "*item 1 is not a number*"
+
+test unwrap-6 "empty" -body {
+    measure::unwrap {}
+} -returnCodes error -match glob -result "*0 values*"
+
+# phase_deg and db
+
+test phase_deg-1 "four quadrants" -body {
+    list [measure::phase_deg 1 1] [measure::phase_deg -1 1] [measure::phase_deg -1 -1] [measure::phase_deg 1 -1]
+} -match near -result {45 135 -135 -45}
+
+test phase_deg-2 "negative real axis" -body {
+    measure::phase_deg -2 0
+} -match near -result 180
+
+test phase_deg-3 "zero" -body {
+    measure::phase_deg 0 0
+} -returnCodes error -match glob -result "*no phase*"
+
+test phase_deg-4 "not a number" -body {
+    measure::phase_deg 1 j
+} -returnCodes error -match glob -result "*im is not a number*"
+
+test db-1 "voltage ratio, not power" -body {
+    list [measure::db 0.5 0] [measure::db 0 10] [measure::db 3 -4]
+} -match near -result {-6.0205999 20 13.9794001}
+
+test db-2 "zero" -body {
+    measure::db 0 0
+} -returnCodes error -match glob -result "*no level*"
+
+test db-3 "infinite" -body {
+    measure::db 1e400 0
+} -returnCodes error -match glob -result "*out of range*"
+
+# demod
+
+test demod-1 "+30 degrees on uneven steps" -body {
+    lassign [cosine 0.7 30 2.45e9 12] times values
+    lassign [measure::demod $times $values 2.45e9 [expr {0.37 / 2.45e9}] 10] amplitude phase
+    format "%.3f %.2f" $amplitude $phase
+} -result "0.700 30.00"
+
+test demod-2 "-30 degrees" -body {
+    lassign [cosine 0.7 -30 2.45e9 12] times values
+    lassign [measure::demod $times $values 2.45e9 [expr {1.0 / 2.45e9}] 10] amplitude phase
+    format "%.3f %.2f" $amplitude $phase
+} -result "0.700 -30.00"
+
+test demod-3 "-150 degrees, a different amplitude" -body {
+    lassign [cosine 2.0 -150 1e6 4] times values
+    lassign [measure::demod $times $values 1e6 0 3] amplitude phase
+    format "%.3f %.2f" $amplitude $phase
+} -result "2.000 -150.00"
+
+test demod-4 "window past the samples" -body {
+    lassign [cosine 0.7 30 2.45e9 12] times values
+    measure::demod $times $values 2.45e9 [expr {3.0 / 2.45e9}] 10
+} -returnCodes error -match glob -result "*outside the samples*"
+
+test demod-5 "window before the samples" -body {
+    lassign [cosine 0.7 30 2.45e9 12] times values
+    measure::demod $times $values 2.45e9 [expr {-1.0 / 2.45e9}] 2
+} -returnCodes error -match glob -result "*outside the samples*"
+
+test demod-6 "whole cycles only" -body {
+    lassign [cosine 0.7 30 2.45e9 12] times values
+    measure::demod $times $values 2.45e9 0 2.5
+} -returnCodes error -match glob -result "*cycles must be a positive integer*"
+
+test demod-7 "unequal lengths" -body {
+    measure::demod {0 1 2 3} {0 1 2} 1 0 1
+} -returnCodes error -match glob -result "*4 times but 3 values*"
+
+test demod-8 "NaN sample" -body {
+    measure::demod {0 1 2 3} {0 nan 2 3} 1 0 1
+} -returnCodes error -match glob -result "*values item 1 is not a number*"
+
+test demod-9 "times out of order" -body {
+    measure::demod {0 2 1 3} {0 1 2 3} 1 0 1
+} -returnCodes error -match glob -result "*do not increase*"
+
+# dnl
+
+test dnl-1 "ideal ramp" -body {
+    set result [measure::dnl {0 1 2 3 4}]
+    list {*}[dict get $result dnl] [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {0 0 0 0 0 1}
+
+test dnl-2 "widest step first" -body {
+    set result [measure::dnl {0 2.5 3 3.5 4}]
+    list {*}[dict get $result dnl] [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {1.5 -0.5 -0.5 -0.5 1.5 1}
+
+test dnl-3 "widest step last" -body {
+    set result [measure::dnl {0 0.5 1 1.5 4}]
+    list {*}[dict get $result dnl] [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {-0.5 -0.5 -0.5 1.5 1.5 1}
+
+test dnl-4 "backward step first" -body {
+    set result [measure::dnl {0 -0.2 1.2 2.6 4}]
+    list [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {1.2 0}
+
+test dnl-5 "backward step last" -body {
+    set result [measure::dnl {0 1.4 2.8 4.2 4}]
+    list [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {1.2 0}
+
+test dnl-6 "falling transfer" -body {
+    set result [measure::dnl {4e-3 3e-3 2e-3 1e-3 0}]
+    list [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {0 1}
+
+test dnl-7 "bit 3 of four units: -4.44 LSB at 7 to 8, +4.74 at 15 to 16" -body {
+    set currents [lmap row [measure::read_columns [file join $cases dnl_bit3 stage_current.txt] 2] {lindex $row 1}]
+    set result [measure::dnl $currents]
+    list [lindex [dict get $result dnl] 7] [lindex [dict get $result dnl] 15] [dict get $result dnl_max] [dict get $result monotonic]
+} -match near -result {-4.4444444 4.7407407 4.7407407 0}
+
+test dnl-8 "two codes" -body {
+    measure::dnl {0 1}
+} -returnCodes error -match glob -result "*at least 3*"
+
+test dnl-9 "flat transfer" -body {
+    measure::dnl {1 2 1}
+} -returnCodes error -match glob -result "*no LSB*"
+
+test dnl-10 "NaN" -body {
+    measure::dnl {0 1 nan 3}
+} -returnCodes error -match glob -result "*not a number*"
+
+# mu
+
+test mu-1 "matched 6 dB attenuator" -body {
+    measure::mu {0 0} {0.5 0} {0.5 0} {0 0}
+} -match near -result {4 4}
+
+test mu-2 "input mismatched, mu and mu' differ" -body {
+    measure::mu {0.5 0} {0.5 0} {0.5 0} {0 0}
+} -match near -result {2 1.3333333}
+
+test mu-3 "output mismatched" -body {
+    measure::mu {0 0} {0.5 0} {0.5 0} {0.5 0}
+} -match near -result {1.3333333 2}
+
+test mu-4 "imaginary reflections need the conjugate" -body {
+    measure::mu {0 0.5} {0.5 0} {0.5 0} {0 0.5}
+} -match near -result {1.5 1.5}
+
+test mu-5 "not a pair" -body {
+    measure::mu {0 0 0} {0.5 0} {0.5 0} {0 0}
+} -returnCodes error -match glob -result "*s11 must be a {re im} pair*"
+
+test mu-6 "NaN" -body {
+    measure::mu {0 0} {0.5 0} {nan 0} {0 0}
+} -returnCodes error -match glob -result "*s21 re is not a number*"
+
+test mu-7 "no transmission, no reflection" -body {
+    measure::mu {0 0} {0 0} {0.5 0} {0 0}
+} -returnCodes error -match glob -result "*undefined*"
+
+# calibrate
+
+test calibrate-1 "0 dB inside the range" -body {
+    set result [measure::calibrate {0 {-3 -1 0.4 2} 1 {-4 -2 -0.3 0.2}}]
+    list [dict get $result target] {*}[dict get $result codes]
+} -match near -result {0 2 3}
+
+test calibrate-2 "same, phase codes given in the other order" -body {
+    set result [measure::calibrate {1 {-3 -1 0.4 2} 0 {-4 -2 -0.3 0.2}}]
+    list [dict get $result target] {*}[dict get $result codes]
+} -match near -result {0 3 2}
+
+test calibrate-3 "clamped up to the weakest code-0 gain, tie to the lower code" -body {
+    set result [measure::calibrate {0 {1 2 3} 1 {1.5 2.5 3.5}}]
+    list [dict get $result target] {*}[dict get $result codes]
+} -match near -result {1.5 0 0}
+
+test calibrate-4 "clamped down to the lowest top gain, tie to the lower code" -body {
+    set result [measure::calibrate {0 {-5 -4 -3} 1 {-6 -5 -3.5}}]
+    list [dict get $result target] {*}[dict get $result codes]
+} -match near -result {-3.5 1 2}
+
+test calibrate-5 "bounds found whichever phase code holds them" -body {
+    set result [measure::calibrate {0 {-6 -5 -3.5} 1 {-5 -4 -3}}]
+    list [dict get $result low] [dict get $result high]
+} -match near -result {-5 -3.5}
+
+test calibrate-6 "no common range, target at the midpoint" -body {
+    set result [measure::calibrate {0 {1 2} 1 {-3 -2}}]
+    list [dict get $result target] {*}[dict get $result codes]
+} -match near -result {-0.5 0 1}
+
+test calibrate-7 "phase code missing" -body {
+    measure::calibrate {0 {1 2} 2 {1 2}}
+} -returnCodes error -match glob -result "*must run from 0 to 1*"
+
+test calibrate-8 "unequal gain codes" -body {
+    measure::calibrate {0 {1 2 3} 1 {1 2}}
+} -returnCodes error -match glob -result "*phase code 1 has 2 gain codes*"
+
+test calibrate-9 "NaN" -body {
+    measure::calibrate {0 {1 2 3} 1 {1 NaN 3}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test calibrate-10 "empty" -body {
+    measure::calibrate {}
+} -returnCodes error -match glob -result "*non-empty*"
+
+# target, nearest, highest and lowest
+
+test target-1 "0 dB inside the range, either order" -body {
+    list [measure::target {-3 -4} {2 0.2}] [measure::target {-4 -3} {0.2 2}]
+} -match near -result {0 0}
+
+test target-2 "clamped to the weakest low and the lowest high" -body {
+    list [measure::target {1.5 1} {3 3.5}] [measure::target {-6 -5} {-3.5 -3}]
+} -match near -result {1.5 -3.5}
+
+test target-3 "unequal lists" -body {
+    measure::target {1 2} {3}
+} -returnCodes error -match glob -result "*2 lows and 1 highs*"
+
+test nearest-1 "nearer code wins, whatever the order given" -body {
+    list [measure::nearest {4 -0.5 5 0.1} 0] [measure::nearest {5 0.1 4 -0.5} 0] [measure::nearest {4 -0.1 5 0.5} 0]
+} -result {5 5 4}
+
+test nearest-2 "tie to the lower code" -body {
+    measure::nearest {7 0.25 6 -0.25} 0
+} -result 6
+
+test nearest-3 "garbled value" -body {
+    measure::nearest {4 x} 0
+} -returnCodes error -match glob -result "*not a number*"
+
+test highest-1 "both orders" -body {
+    list [measure::highest {-9 -3 -7}] [measure::highest {-3 -7 -9}] [measure::lowest {-9 -3 -7}] [measure::lowest {-3 -7 -9}]
+} -match near -result {-3 -3 -9 -9}
+
+test highest-2 "empty" -body {
+    measure::highest {}
+} -returnCodes error -match glob -result "*0 values*"
+
+# spread, worst and monotonic
+
+test spread-1 "both orders" -body {
+    list [measure::spread {1 -2 3}] [measure::spread {3 -2 1}] [measure::spread {-2 1 3}]
+} -match near -result {5 5 5}
+
+test worst-1 "largest magnitude first and last" -body {
+    list [measure::worst {-4 1 3}] [measure::worst {1 3 -4}] [measure::worst {4 -3}] [measure::worst {-3 4}]
+} -match near -result {-4 -4 4 4}
+
+test spread-2 "garbled" -body {
+    measure::spread {1 x 3}
+} -returnCodes error -match glob -result "*not a number*"
+
+test monotonic-1 "rising, flat step allowed" -body {
+    list [measure::monotonic {1 2 2 3} 1] [measure::monotonic {1 2 2 3} -1]
+} -result {1 0}
+
+test monotonic-2 "falling" -body {
+    list [measure::monotonic {3 2 1} -1] [measure::monotonic {3 2 1} 1]
+} -result {1 0}
+
+test monotonic-3 "backward step first and last" -body {
+    list [measure::monotonic {2 1 3 4} 1] [measure::monotonic {1 2 3 2.9} 1]
+} -result {0 0}
+
+test monotonic-4 "bad sign" -body {
+    measure::monotonic {1 2} 0
+} -returnCodes error -match glob -result "*sign must be 1 or -1*"
+
+cleanupTests

@@ -114,7 +114,9 @@ set data [file join $folder tran.data]
 file delete $data
 append body ".control\n"
 append body "save v(rfout) v(xdut.vtune) v(gc0) v(gc1) v(gc2) v(gc3) v(gc4)\n"
-append body "tran 20p [format %.6g [lindex $ends end]]\n"
+# ngspice never steps further than tstep, so tstep is long and the error
+# control shortens the step under the carrier
+append body "tran 10n [format %.6g [lindex $ends end]] 0 10n\n"
 append body "wrdata $data v(rfout) v(xdut.vtune) v(gc0) v(gc1) v(gc2) v(gc3) v(gc4)\n"
 append body ".endc\n"
 

@@ -2,9 +2,17 @@
 .subckt bias_dac_unit vbp on_n off_n out dump vdd
 * 4/4 um keeps the unit current sigma near 1 % for the pfet_01v8 vth matching
 xsource x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xon out on_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff dump off_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon out on_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff dump off_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_unit
+
+* code buffer, two inverters
+.subckt bias_dac_buffer g b_n b vdd vss
+xn1 b_n g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 b_n g vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 b b_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 b b_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_dac_buffer
 
 .subckt bias_dac g0 g1 g2 g3 g4 vbias vdd vss
 
@@ -22,16 +30,11 @@ xref6 vbp vss vdd vbp vss vdd bias_dac_unit
 xref7 vbp vss vdd vbp vss vdd bias_dac_unit
 
 * code buffers
-xinv0a g0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
-xinv0b b0_n vss vss vdd vdd b0 sky130_fd_sc_hd__inv_1
-xinv1a g1 vss vss vdd vdd b1_n sky130_fd_sc_hd__inv_1
-xinv1b b1_n vss vss vdd vdd b1 sky130_fd_sc_hd__inv_1
-xinv2a g2 vss vss vdd vdd b2_n sky130_fd_sc_hd__inv_1
-xinv2b b2_n vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
-xinv3a g3 vss vss vdd vdd b3_n sky130_fd_sc_hd__inv_1
-xinv3b b3_n vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
-xinv4a g4 vss vss vdd vdd b4_n sky130_fd_sc_hd__inv_1
-xinv4b b4_n vss vss vdd vdd b4 sky130_fd_sc_hd__inv_1
+xbuf0 g0 b0_n b0 vdd vss bias_dac_buffer
+xbuf1 g1 b1_n b1 vdd vss bias_dac_buffer
+xbuf2 g2 b2_n b2 vdd vss bias_dac_buffer
+xbuf3 g3 b3_n b3 vdd vss bias_dac_buffer
+xbuf4 g4 b4_n b4 vdd vss bias_dac_buffer
 
 * base segment, on switches held closed to match the steered units
 xbase0 vbp vss vdd vbias vss vdd bias_dac_unit

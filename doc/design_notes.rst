@@ -33,6 +33,66 @@ Stage current follows the corner (open)
    fast_hot. At fast_hot the gain range falls to 3.9 dB and the stages draw
    27.4 mW (``dnl`` bench). The power row holds at tt only.
 
+Operating point at slow_cold
+   Every operating point of the whole circuit at slow_cold fell back to
+   gmin stepping, so a sweep point took 1.2 s against 0.3 s at tt and the
+   ``grid`` bench would have run for 40 minutes. The bias DAC alone showed
+   it, and any one of its parts removed cured it. The steering switches of
+   0.15 um sit in the kit's shortest length bin, and at 0.18 um the direct
+   Newton solution converges again, with the stage current unchanged
+   (3.53 mA at tt, 2.85 mA at slow_cold, ``dnl`` bench).
+
+Code buffers from the standard-cell library
+   The bias DAC first buffered its code bits with ``sky130_fd_sc_hd__inv_1``
+   cells. They are replaced by the block's own inverters, so that the block
+   is drawn from the kit's primitive devices only.
+
+Ladders and phase DAC
+---------------------
+
+Parameters inside a subcircuit
+   A ``.param`` line inside the varactor subcircuit gave "Mismatch: 7 formal
+   but 1 actual params" and "Undefined parameter [swx_nrds]" under the
+   compatibility mode that the benches run in. Every size is now written
+   inline from the subcircuit's ``fingers`` parameter.
+
+Plot names in control loops
+   ngspice numbers its plots across analysis types (op1, op2, ac2, op3), so
+   ``acN.x`` picked the wrong runs in the varactor bench. Each result is
+   copied into vectors of the first plot as it is made.
+
+Split channel lowers the tuning ratio (open)
+   Each series device adds its own overlap and fringe capacitance at the
+   inner cuts, and the decap sits in series with the bank. The bare-device
+   ratio falls from 5.6 for one 0.45 um device to 2.84, and the bank ratio
+   to 2.5 to 2.65, so the calibrated range is about 140 degrees against the
+   169 of the plan. The 0.15 um segments also fall in the bin whose vth0 is
+   -0.86 V, so inversion starts near 0.8 to 0.9 V of vtune at tt. Short
+   segments are kept because Q falls as 1/L^2; the range still clears the
+   90 degree row at every corner, and the 180 degree stretch row is missed.
+
+Mid-code loss above the plan (open)
+   Near threshold the varactor Q is 4.6 to 5.3, not 8, so the worst loss of
+   the ladder pair is 7.3, 7.8 and 7.0 dB at tt, slow_cold and fast_hot,
+   against 5.5 dB in the plan. The amplifier's gain at code 31 covers it,
+   and the calibrated S21 stays above 4 dB.
+
+Slow settling at mid-rail
+   Standard-Vt transmission gates of 4 um took 14.4 us to settle within
+   10 mV on a 0 to 32 step at slow_cold, while the 0 to 63 step took only
+   4 us. Low-Vt gates of 8 um bring the worst step to 4.25 us, and the
+   ``vtune_settle`` bench now includes the 0 to 32 step.
+
+Varactor Q against the channel estimate
+   The simulated Q is 1.19 to 1.49 times the R_sheet L / (12 W) estimate.
+   The estimate sends all of the capacitance through the channel, overlap
+   and depletion included, and three segments give R/13.5 rather than R/12.
+
+Body network sets the depletion Q
+   The kit's cards use rbodymod = 1 with a fixed body network per
+   instance, which sets the depletion Q near 52 whatever the well. It is
+   noted, not corrected.
+
 Lookup table and measurement code
 ---------------------------------
 
@@ -50,3 +110,20 @@ Test runner exit status
    tcltest's ``runAllTests`` resets its counters and exits 0 even when tests
    fail. ``tests/all.tcl`` runs each file in its own tclsh, sums the summary
    lines and exits 1 on any failure.
+
+Whole-circuit benches
+---------------------
+
+Transient step held at tstep
+   The first ``tran`` run asked for ``tran 20p`` over 16.4 us and had not
+   finished after five minutes, because ngspice never steps further than
+   tstep. The bench now asks for ``tran 10n`` with a 10 ns ceiling, and the
+   error control shortens the step to about 5 ps under the carrier bursts.
+   The phase span agrees with the AC result of ``calibrate`` within 0.05
+   degrees at tt (141.39 against 141.42).
+
+Shunt resistance as a convergence aid
+   The varactor's inner channel nodes are held only by the channel's
+   sub-threshold conduction when vtune is low. An ``rshunt`` of 1e12 ohm,
+   tried as a convergence aid, pulled them toward ground at slow_cold and
+   moved S21, so no shunt option is used.

@@ -115,7 +115,9 @@ file delete $data
 append body ".control\n"
 append body "save v(rfout) v(xdut.vtune) v(gc0) v(gc1) v(gc2) v(gc3) v(gc4)\n"
 # ngspice never steps further than tstep, so tstep is long and the error
-# control shortens the step under the carrier
+# control shortens the step under the carrier. A reltol of 1e-3 halves the
+# run time and reads the span 0.6 degrees long at tt against the AC result.
+append body ".options reltol=1e-3\n"
 append body "tran 10n [format %.6g [lindex $ends end]] 0 10n\n"
 append body "wrdata $data v(rfout) v(xdut.vtune) v(gc0) v(gc1) v(gc2) v(gc3) v(gc4)\n"
 append body ".endc\n"

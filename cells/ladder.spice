@@ -9,6 +9,12 @@ xm2 channel1 gate channel2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf=
 + ad=0 as=0 pd=0 ps=0
 xm3 channel2 gate end2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
 + ad=0 as={0.29*(fingers+1)} pd=0 ps={2.29*(fingers+1)}
+
+* Model element, not drawn: the simulator's gmin ties each inner node to the
+* well, and at -40 C it outweighs the off channel, so these hold the inner
+* nodes at the channel ends' potential, as the continuous channel would.
+rhold1 channel1 end1 100meg
+rhold2 channel2 end2 100meg
 .ends ladder_channel
 
 * inversion-mode varactor bank

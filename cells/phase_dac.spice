@@ -2,7 +2,7 @@
 * Low-threshold devices keep six gates in series conducting at mid-rail at
 * slow_cold, where standard ones nearly turn off and vtune took 14 us to settle.
 .subckt phase_dac_gate a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt l=0.18 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends phase_dac_gate
 

@@ -36,11 +36,20 @@ Stage current follows the corner (open)
 Operating point at slow_cold
    Every operating point of the whole circuit at slow_cold fell back to
    gmin stepping, so a sweep point took 1.2 s against 0.3 s at tt and the
-   ``grid`` bench would have run for 40 minutes. The bias DAC alone showed
-   it, and any one of its parts removed cured it. The steering switches of
-   0.15 um sit in the kit's shortest length bin, and at 0.18 um the direct
-   Newton solution converges again, with the stage current unchanged
-   (3.53 mA at tt, 2.85 mA at slow_cold, ``dnl`` bench).
+   ``grid`` bench would have run for 40 minutes. Three causes were found
+   by taking the blocks apart. The bias DAC's steering switches and the
+   phase DAC's n-channel transmission gates were 0.15 um long, in the
+   kit's shortest length bin, and at 0.18 um the direct Newton solution
+   converges again, with the stage current unchanged (3.53 mA at tt,
+   2.85 mA at slow_cold, ``dnl`` bench) and vtune settled within 4.38 us
+   at slow_cold (``vtune_settle``). The varactor's inner channel nodes were
+   held only by the simulator's gmin to the well once the channel was off
+   at -40 C, so they drifted toward VDD, half-inverted the segments and
+   moved the phase at the low codes by about 1 degree. A 100 Mohm model
+   element from each inner node to its channel end now holds them where
+   the continuous channel would, and carries no RF current of note. The
+   sweeps also visit the codes in Gray order, so that each operating
+   point starts near the last one.
 
 Code buffers from the standard-cell library
    The bias DAC first buffered its code bits with ``sky130_fd_sc_hd__inv_1``
@@ -118,9 +127,13 @@ Transient step held at tstep
    The first ``tran`` run asked for ``tran 20p`` over 16.4 us and had not
    finished after five minutes, because ngspice never steps further than
    tstep. The bench now asks for ``tran 10n`` with a 10 ns ceiling, and the
-   error control shortens the step to about 5 ps under the carrier bursts.
-   The phase span agrees with the AC result of ``calibrate`` within 0.05
-   degrees at tt (141.39 against 141.42).
+   error control shortens the step under the carrier bursts. At the
+   header's reltol of 1e-4 the bench took 4 min 34 s at tt and its phase
+   span agreed with the AC result of ``calibrate`` within 0.05 degrees. It
+   now sets reltol to 1e-3 for its own run, takes about 2 min at tt, and
+   reads 0.6 degrees more span than the AC result (142.37 against 141.74
+   degrees at tt), which is the phase error of the trapezoidal rule at
+   about 50 steps a carrier cycle.
 
 Shunt resistance as a convergence aid
    The varactor's inner channel nodes are held only by the channel's

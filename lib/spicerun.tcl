@@ -102,6 +102,39 @@ proc spicerun::set_codes {phase gain} {
     return $lines
 }
 
+# position of a code in Gray order
+proc spicerun::gray_rank {code} {
+    set rank 0
+    while {$code} {
+        set rank [expr {$rank ^ $code}]
+        set code [expr {$code >> 1}]
+    }
+    return $rank
+}
+
+# Points in Gray order of the phase code, and of the gain code reversed on
+# every other phase code, change one code bit at a time where they can, so
+# that each operating point starts near the last one.
+proc spicerun::run_order {points} {
+    set keyed {}
+    set index 0
+    foreach point $points {
+        lassign $point phase gain
+        set outer [gray_rank $phase]
+        set inner [gray_rank $gain]
+        if {$outer % 2} {
+            set inner [expr {-$inner}]
+        }
+        lappend keyed [list $outer $inner $index]
+        incr index
+    }
+    set order {}
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend order [lindex $entry 2]
+    }
+    return $order
+}
+
 # S-parameters at each {phase gain} point: a list, per point, of rows {f s11 s21 s12 s22}, each s a {re im} pair
 proc spicerun::sp_sweep {name points frequencies} {
     set count [llength $frequencies]
@@ -109,9 +142,10 @@ proc spicerun::sp_sweep {name points frequencies} {
     set high [lindex $frequencies end]
     set data [file join [setting dir] $name.data]
     file delete $data
+    set order [run_order $points]
     set control ".control\nset appendwrite\n"
-    foreach point $points {
-        append control [set_codes {*}$point]
+    foreach index $order {
+        append control [set_codes {*}[lindex $points $index]]
         append control "sp lin $count $low $high\n"
         append control "wrdata $data s_1_1 s_2_1 s_1_2 s_2_2\n"
         append control "destroy all\n"
@@ -122,19 +156,19 @@ proc spicerun::sp_sweep {name points frequencies} {
     if {[llength $rows] != [llength $points] * $count} {
         error "spicerun: $name.data holds [llength $rows] rows, not [expr {[llength $points] * $count}]"
     }
-    set result {}
-    set index 0
-    foreach point $points {
+    set result [lrepeat [llength $points] {}]
+    set row_index 0
+    foreach index $order {
         set block {}
         foreach frequency $frequencies {
-            set row [lindex $rows $index]
-            incr index
+            set row [lindex $rows $row_index]
+            incr row_index
             if {abs([lindex $row 0] - $frequency) > 1e-6 * $frequency} {
-                error "spicerun: $name.data row $index is at [lindex $row 0] Hz, not $frequency"
+                error "spicerun: $name.data row $row_index is at [lindex $row 0] Hz, not $frequency"
             }
             lappend block [list $frequency [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] [lrange $row 10 11]]
         }
-        lappend result $block
+        lset result $index $block
     }
     return $result
 }

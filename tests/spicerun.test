@@ -1,0 +1,86 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require measure
+package require spicerun
+
+set folder [makeDirectory spicerun_run]
+set env(SIGNOFF_DIR) $folder
+set env(SIGNOFF_VDD) 1.8
+set env(SIGNOFF_HEADER) [file join $folder header.spice]
+set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+
+# A stand-in for ngspice reads the codes that each point's alter lines set
+# and writes S21 = phase + j gain at every frequency, as wrdata would.
+proc spicerun::run {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    regexp {wrdata (\S+)} $text -> data
+    set out [open $data w]
+    set levels [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^alter v(p|gc)(\d) dc = (\S+)} $line -> prefix bit level]} {
+            dict set levels $prefix$bit $level
+        } elseif {[regexp {^sp lin (\d+) (\S+) (\S+)} $line -> count low high]} {
+            set phase 0
+            set gain 0
+            for {set bit 0} {$bit < 6} {incr bit} {
+                incr phase [expr {([dict get $levels p$bit] > 0.9) << $bit}]
+            }
+            for {set bit 0} {$bit < 5} {incr bit} {
+                incr gain [expr {([dict get $levels gc$bit] > 0.9) << $bit}]
+            }
+            for {set step 0} {$step < $count} {incr step} {
+                set frequency [expr {$count > 1 ? $low + ($high - $low) * $step / ($count - 1) : $low}]
+                puts $out "$frequency 0.1 0 $frequency $phase $gain $frequency 0 0 $frequency 0.2 0"
+            }
+        }
+    }
+    close $out
+    return ""
+}
+
+test gray-1 "rank of each code in Gray order" -body {
+    lmap code {0 1 2 3 4 5 6 7} {spicerun::gray_rank $code}
+} -result {0 1 3 2 7 6 4 5}
+
+test order-1 "phase codes in Gray order, gain codes reversed on odd ranks" -body {
+    set points {{0 0} {0 31} {1 0} {1 31} {2 0} {2 31} {3 0} {3 31}}
+    lmap index [spicerun::run_order $points] {lindex $points $index}
+} -result {{0 0} {0 31} {1 31} {1 0} {3 0} {3 31} {2 31} {2 0}}
+
+test sweep-1 "each point gets its own result back, whatever the run order" -body {
+    set points {{5 3} {0 31} {63 0} {2 17} {5 4}}
+    set blocks [spicerun::sp_sweep check $points {2.40e9 2.45e9 2.50e9}]
+    lmap block $blocks {lindex $block 1 2}
+} -result {{5.0 3.0} {0.0 31.0} {63.0 0.0} {2.0 17.0} {5.0 4.0}}
+
+test sweep-2 "rows are frequency, S11, S21, S12, S22" -body {
+    set block [lindex [spicerun::sp_sweep check {{7 9}} {2.45e9}] 0]
+    lindex $block 0
+} -result {2.45e9 {0.1 0.0} {7.0 9.0} {0.0 0.0} {0.2 0.0}}
+
+test sweep-3 "a data file cut short fails" -body {
+    proc spicerun::run {path} {
+        regexp {wrdata (\S+)} [read [open $path]] -> data
+        set out [open $data w]
+        puts $out "2.45e9 0.1 0 2.45e9 1 1 2.45e9 0 0 2.45e9 0.2 0"
+        close $out
+    }
+    spicerun::sp_sweep check {{1 1} {2 2}} {2.45e9}
+} -returnCodes error -match glob -result "*holds 1 rows, not 2*"
+
+test codes-1 "a code out of range fails" -body {
+    spicerun::set_codes 64 0
+} -returnCodes error -match glob -result "*out of range*"
+
+test setting-1 "no run folder outside signoff" -body {
+    unset env(SIGNOFF_DIR)
+    spicerun::setting dir
+} -returnCodes error -match glob -result "*SIGNOFF_DIR is not set*"
+
+removeDirectory spicerun_run
+cleanupTests

@@ -83,6 +83,7 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 6 s |
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 25 s |
+| cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 4 s |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 to 8 s |
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 22 s of wall time and 55 min of CPU on 8 cores, for the commit that these figures come from. The grid bench runs over the plan's 8 minutes at one corner, within twice that. Its operating points dominate, so the sweeps visit the codes in Gray order, and each operating point starts near the last one.

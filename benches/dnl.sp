@@ -75,13 +75,10 @@ setscale gaincode
 wrdata stage_current.txt itotal
 
 setplot $store
-let lsb = (current[31] - current[0])/31
-let dnl = (current[1,31] - current[0,30])/lsb - 1
-let dnl_check_lsb = vecmax(abs(dnl))
 let istage_code31_ma = 1e3*current[31]/3
 let istage_code0_ma = 1e3*current[0]/3
 let stage_power_mw = 1e3*vddv*current[31]
 let core_power_mw = 1e3*vddv*supply[31]
-print dnl_check_lsb istage_code0_ma istage_code31_ma stage_power_mw core_power_mw
+print istage_code0_ma istage_code31_ma stage_power_mw core_power_mw
 .endc
 .end

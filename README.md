@@ -86,6 +86,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 4 s |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 to 8 s |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 22 s of wall time and 55 min of CPU on 8 cores, for the commit that these figures come from. The grid bench runs over the plan's 8 minutes at one corner, within twice that. Its operating points dominate, so the sweeps visit the codes in Gray order, and each operating point starts near the last one.
+The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 14 min 59 s of wall time and 58 min of CPU on 8 cores, for the commit that these figures come from. The grid bench runs over the plan's 8 minutes at one corner, within twice that. Its operating points dominate, so the sweeps visit the codes in Gray order, and each operating point starts near the last one.
 
 The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.73 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.

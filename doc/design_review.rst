@@ -80,8 +80,10 @@ Plan review
        2.2 %, not 2.6 %, and a halved unit sits on the 0.5 LSB limit.
      - costs margin
      - Unit sigma bound 2.2 % (design 1.5 %). The planted slip wires bit 3
-       with four units in place of eight, which gives a worst step of
-       +4.74 LSB (codes 15 to 16) and -4.44 LSB (codes 7 to 8).
+       with four units in place of eight. With ideal unit currents, as in
+       the test case ``tests/cases/dnl_bit3``, the endpoint DNL is
+       +4.74 LSB (codes 15 to 16) and -4.44 LSB (codes 7 to 8); it is not
+       simulated yet.
      - Fault on row ``bias_dac_dnl_corners``, not built yet (pending).
        The DNL measurement is tested on that case in ``tests/cases``.
    * - R8

@@ -88,4 +88,4 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 14 min 59 s of wall time and 58 min of CPU on 8 cores, for the commit that these figures come from. The grid bench runs over the plan's 8 minutes at one corner, within twice that. Its operating points dominate, so the sweeps visit the codes in Gray order, and each operating point starts near the last one.
 
-The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.73 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.
+The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.74 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.

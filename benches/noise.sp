@@ -3,9 +3,10 @@ noise figure at the band centre
 
 xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter
 vdd vdd 0 {vdd}
-* noisy 50 ohm source, noiseless 50 ohm load
+* noiseless 50 ohm source and load, because the post-script adds the
+* source's noise at 290 K whatever the corner temperature
 vsrc src 0 dc 0 ac 1
-rsrc src rfin 50
+rsrc src rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 vp0 dp0 0 0

@@ -4,11 +4,11 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-proc post {script folder} {
+proc post {script folder {temp 27}} {
     global root
     set saved [pwd]
     cd $root
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_TEMP=27 tclsh benches/$script 2>@1} output]
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_TEMP=$temp tclsh benches/$script 2>@1} output]
     cd $saved
     return [list $status $output]
 }
@@ -25,8 +25,12 @@ test stability-3 "missing file" -body {
     post stability_post.tcl [file join $cases none]
 } -match glob -result {1 *}
 
-test noise-1 "twice the source's noise density is 6.02 dB" -body {
+test noise-1 "circuit noise three times that of 50 ohm at 290 K is 6.02 dB" -body {
     post noise_post.tcl [file join $cases noise_good]
+} -result {0 {nf_db = 6.0206}}
+
+test noise-1a "the reference stays at 290 K at a cold corner" -body {
+    post noise_post.tcl [file join $cases noise_good] -40
 } -result {0 {nf_db = 6.0206}}
 
 test noise-2 "fewer rows than code pairs" -body {

@@ -2,7 +2,12 @@ two-port stability from 10 MHz to 20 GHz
 .include ../cells/phase_shifter.spice
 
 xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter
-vdd vdd 0 {vdd}
+
+* supply through a bond wire, so that a loop through the stages' shared
+* supply meets the package inductance and only the on-chip decaps
+vdd pad 0 {vdd}
+lbond pad bond 1n
+rbond bond vdd 0.1
 vrf1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vrf2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

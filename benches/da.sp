@@ -4,7 +4,7 @@ distributed amplifier s-parameters against gain code
 .include ../cells/da_core.spice
 
 * half-section inductors, z^2 c / 2 from the stage bench at code 31
-.param lgate=1.48n ldrain=0.78n
+.param lgate=1.47n ldrain=0.79n
 
 vsupply vdd 0 {vdd}
 
@@ -29,18 +29,23 @@ rport2 p2 out 100
 xdut in out gc0 gc1 gc2 gc3 gc4 s1gi s1g s1gt s1dt s1d s1do s2gi s2g s2gt s2dt s2d s2do s3gi s3g s3gt s3dt s3d s3do vdd 0 da_core
 
 * lines
-xl1a s1gi s1g ind_q10 l={lgate}
-xl1b s1g s1gt ind_q10 l={lgate}
+xl1a s1gi s1gm ind_q10 l={lgate}
+xl1b s1gm s1gt ind_q10 l={lgate}
 xl1c s1dt s1d ind_q10 l={ldrain}
 xl1d s1d s1do ind_q10 l={ldrain}
-xl2a s2gi s2g ind_q10 l={lgate}
-xl2b s2g s2gt ind_q10 l={lgate}
+xl2a s2gi s2gm ind_q10 l={lgate}
+xl2b s2gm s2gt ind_q10 l={lgate}
 xl2c s2dt s2d ind_q10 l={ldrain}
 xl2d s2d s2do ind_q10 l={ldrain}
-xl3a s3gi s3g ind_q10 l={lgate}
-xl3b s3g s3gt ind_q10 l={lgate}
+xl3a s3gi s3gm ind_q10 l={lgate}
+xl3b s3gm s3gt ind_q10 l={lgate}
 xl3c s3dt s3d ind_q10 l={ldrain}
 xl3d s3d s3do ind_q10 l={ldrain}
+
+* gate-poly resistance, as in the top level
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
 
 .control
 save in out vdd

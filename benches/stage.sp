@@ -3,7 +3,7 @@ stage node capacitance and current against gain code
 .include ../cells/ind_q10.spice
 .include ../cells/da_core.spice
 
-.param lgate=1.48n ldrain=0.78n
+.param lgate=1.47n ldrain=0.79n
 
 vsupply vdd 0 {vdd}
 
@@ -27,26 +27,31 @@ rport2 p2 out 100
 
 xdut in out gc0 gc1 gc2 gc3 gc4 s1gi s1g s1gt s1dt s1d s1do s2gi s2g s2gt s2dt s2d s2do s3gi s3g s3gt s3dt s3d s3do vdd 0 da_core
 
-* lines, with ammeters at the stage pins
-xl1a s1gi s1g ind_q10 l={lgate}
-xl1b s1g s1gt ind_q10 l={lgate}
+* lines, with ammeters at the drain pins and at the line side of stage 2's gate resistance
+xl1a s1gi s1gm ind_q10 l={lgate}
+xl1b s1gm s1gt ind_q10 l={lgate}
 xl1c s1dt m1d ind_q10 l={ldrain}
 xl1d m1d s1do ind_q10 l={ldrain}
 vmeter1d m1d s1d dc 0
 xl2a s2gi m2g ind_q10 l={lgate}
 xl2b m2g s2gt ind_q10 l={lgate}
-vmeter2g m2g s2g dc 0
+vmeter2g m2g s2gm dc 0
 xl2c s2dt m2d ind_q10 l={ldrain}
 xl2d m2d s2do ind_q10 l={ldrain}
 vmeter2d m2d s2d dc 0
-xl3a s3gi s3g ind_q10 l={lgate}
-xl3b s3g s3gt ind_q10 l={lgate}
+xl3a s3gi s3gm ind_q10 l={lgate}
+xl3b s3gm s3gt ind_q10 l={lgate}
 xl3c s3dt m3d ind_q10 l={ldrain}
 xl3d m3d s3do ind_q10 l={ldrain}
 vmeter3d m3d s3d dc 0
 
+* gate-poly resistance, as in the top level; the stage is seen from the line through it
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
+
 .control
-save vdd s2g s2d xdut.vbias vmeter1d#branch vmeter2g#branch vmeter2d#branch vmeter3d#branch
+save vdd s2gm s2d xdut.vbias vmeter1d#branch vmeter2g#branch vmeter2d#branch vmeter3d#branch
 op
 let vddv = v(vdd)
 set store = $curplot
@@ -77,11 +82,11 @@ while index < 2
 
 * stage 2 admittance from the two drives
   setplot $store
-  let vgf = {$forward}.v(s2g)
+  let vgf = {$forward}.v(s2gm)
   let vdf = {$forward}.v(s2d)
   let igf = {$forward}.i(vmeter2g)
   let idf = {$forward}.i(vmeter2d)
-  let vgr = {$reverse}.v(s2g)
+  let vgr = {$reverse}.v(s2gm)
   let vdr = {$reverse}.v(s2d)
   let igr = {$reverse}.i(vmeter2g)
   let idr = {$reverse}.i(vmeter2d)

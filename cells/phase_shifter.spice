@@ -8,23 +8,31 @@ xdac p0 p1 p2 p3 p4 p5 vtune vdd vss phase_dac
 xlin rfin ain vtune vdd vss ladder
 
 * amplifier core and its line inductors, Z^2 C / 2 each for 100 ohm lines
-* on 298 fF gate and 155 fF drain nodes at gain code 31
+* on 293 fF gate and 157 fF drain nodes at gain code 31 (stage bench, tt)
 xda ain aout gc0 gc1 gc2 gc3 gc4
 + s1gi s1g s1gt s1dt s1d s1do
 + s2gi s2g s2gt s2dt s2d s2do
 + s3gi s3g s3gt s3dt s3d s3do vdd vss da_core
-xl1a s1gi s1g ind_q10 l=1.48n
-xl1b s1g s1gt ind_q10 l=1.48n
-xl1c s1dt s1d ind_q10 l=0.78n
-xl1d s1d s1do ind_q10 l=0.78n
-xl2a s2gi s2g ind_q10 l=1.48n
-xl2b s2g s2gt ind_q10 l=1.48n
-xl2c s2dt s2d ind_q10 l=0.78n
-xl2d s2d s2do ind_q10 l=0.78n
-xl3a s3gi s3g ind_q10 l=1.48n
-xl3b s3g s3gt ind_q10 l=1.48n
-xl3c s3dt s3d ind_q10 l=0.78n
-xl3d s3d s3do ind_q10 l=0.78n
+xl1a s1gi s1gm ind_q10 l=1.47n
+xl1b s1gm s1gt ind_q10 l=1.47n
+xl1c s1dt s1d ind_q10 l=0.79n
+xl1d s1d s1do ind_q10 l=0.79n
+xl2a s2gi s2gm ind_q10 l=1.47n
+xl2b s2gm s2gt ind_q10 l=1.47n
+xl2c s2dt s2d ind_q10 l=0.79n
+xl2d s2d s2do ind_q10 l=0.79n
+xl3a s3gi s3gm ind_q10 l=1.47n
+xl3b s3gm s3gt ind_q10 l=1.47n
+xl3c s3dt s3d ind_q10 l=0.79n
+xl3d s3d s3do ind_q10 l=0.79n
+
+* Gate-poly resistance, a model element with no drawn device, because the
+* kit's cards have rgatemod = 0. Each 2 um finger is contacted at one end, so
+* it has 48 * 2 / (3 * 0.18) = 178 ohm, and 80 fingers in parallel give
+* 2.2 ohm, here 0.046 squares of the kit's 48 ohm/sq poly.
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
 
 * output ladder, 100 to 50 ohm
 xlout rfout aout vtune vdd vss ladder

@@ -39,6 +39,7 @@ foreach phase $phases code $codes degrees $phase_deg gain $s21_db {
 close $out
 
 spicerun::figure target_db [dict get $table target]
+spicerun::figure gain_overlap_db [dict get $table overlap]
 spicerun::figure phase_range_deg [expr {abs([lindex $phase_deg end] - [lindex $phase_deg 0])}]
 spicerun::figure s21_min_db [measure::lowest $s21_db]
 spicerun::figure s21_spread_db [measure::spread $s21_db]

@@ -341,6 +341,18 @@ proc measure::target {lows highs} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Room left for the trim: the weakest phase code's S21 at the top gain code
+# less the strongest phase code's S21 at gain code 0. Below zero, no single
+# S21 is reachable at every phase code.
+proc measure::overlap {lows highs} {
+    set lows [Numbers measure::overlap lows $lows]
+    set highs [Numbers measure::overlap highs $highs]
+    if {[llength $lows] != [llength $highs]} {
+        error "measure::overlap: [llength $lows] lows and [llength $highs] highs"
+    }
+    return [expr {[lowest $highs] - [highest $lows]}]
+}
+
 # gain code whose S21 lies nearest the target, ties to the lower code
 proc measure::nearest {found target} {
     set target [Number measure::nearest target $target]

@@ -28,6 +28,7 @@ proc trim::search {phases} {
         lappend highs [dict get $probed [list $phase 31]]
     }
     set target [measure::target $lows $highs]
+    set overlap [measure::overlap $lows $highs]
 
     # smallest code that reaches the target, since S21 rises with the code
     foreach phase $phases {
@@ -86,5 +87,5 @@ proc trim::search {phases} {
         }
         lappend codes [measure::nearest $found $target]
     }
-    return [dict create target $target codes $codes]
+    return [dict create target $target overlap $overlap codes $codes]
 }

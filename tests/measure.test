@@ -324,6 +324,26 @@ test target-3 "unequal lists" -body {
     measure::target {1 2} {3}
 } -returnCodes error -match glob -result "*2 lows and 1 highs*"
 
+test overlap-1 "lowest top gain less highest bottom gain" -body {
+    measure::overlap {-3.2 -1.7 -2.5} {4.1 2.9 5.0}
+} -match near -result 4.6
+
+test overlap-2 "no overlap, bounds first and last in either order" -body {
+    list [measure::overlap {5.78 5.1} {5.29 6.0}] [measure::overlap {5.1 5.78} {6.0 5.29}]
+} -match near -result {-0.49 -0.49}
+
+test overlap-3 "garbled value" -body {
+    measure::overlap {1.0 -2.x} {3.0 4.0}
+} -returnCodes error -match glob -result "*lows item 1 is not a number*"
+
+test overlap-4 "no values" -body {
+    measure::overlap {} {}
+} -returnCodes error -match glob -result "*lows has 0 values*"
+
+test overlap-5 "unequal lists" -body {
+    measure::overlap {1 2} {3}
+} -returnCodes error -match glob -result "*2 lows and 1 highs*"
+
 test nearest-1 "nearer code wins, whatever the order given" -body {
     list [measure::nearest {4 -0.5 5 0.1} 0] [measure::nearest {5 0.1 4 -0.5} 0] [measure::nearest {4 -0.1 5 0.5} 0]
 } -result {5 5 4}

@@ -43,6 +43,10 @@ test search-4 "0 dB inside every code's range" -body {
     dict get [trim::search {0}] codes
 } -result 24
 
+test search-6 "overlap from the bounds, either order of phase codes" -body {
+    list [format %.3f [dict get [trim::search {0 10 63}] overlap]] [format %.3f [dict get [trim::search {63 10 0}] overlap]]
+} -result {5.860 5.860}
+
 test search-5 "garbled simulator output" -body {
     set garble 1
     trim::search {0 10}

@@ -14,7 +14,8 @@ Unit and stage current off target
    between the diode at 0.84 V and the stage drains at 1.45 V adds about
    25 % to the finger ratio. The reference resistor was shortened to 96 um
    (2.2 uA a unit) and the finger ratio set to 16 from the simulated stage
-   current at gain code 31.
+   current at gain code 31. Both were changed again with the base segment
+   (below).
 
 Too little amplifier gain
    A 64-finger stage gave 9.5 dB and a 5.3 dB gain range (``da`` bench at
@@ -23,17 +24,114 @@ Too little amplifier gain
    96-finger trial gave 14.8 dB but only 5.9 dB of range, with much more
    line capacitance, so 80 fingers were kept.
 
-Gain range below the plan (open)
-   In moderate inversion g_m rises only about as I^0.4, so 61 % of the
-   current at code 0 gives about 1.9 dB a stage, and the range stays under
-   6 dB at tt (5.6 dB in the ``da`` bench). It is still wider than the
-   ladders' loss spread.
+Gain trim without overlap at fast_hot
+   With a 48-unit base the gain range at fast_hot was 3.9 dB (``da`` at
+   fast_hot) against 4.4 dB of ladder loss spread. The highest S21 at gain
+   code 0 lay 0.49 dB above the lowest at code 31, so the trim target fell
+   back to the midpoint and the calibrated spread was 0.50 dB (``calibrate``
+   at fast_hot). The stages drew 4.83 mA there, 37 % more than at tt, and
+   in the ff corner at 85 C their g_m flattens with current. Each neper of
+   stage current adds 11 to 12 dB of S21 at fast_hot against 14.5 to 15 dB
+   at tt (``da`` and ``dnl`` at both corners, one-off runs with bases of 32
+   and 28 units). The base segment
+   is now 28 units, which puts the DAC current at code 0 at 47 % of that at
+   code 31, and the reference resistor is 104 um long, so a stage draws
+   3.18 mA at code 31 at tt and 4.39 mA at fast_hot. ``calibrate`` prints
+   the overlap as ``gain_overlap_db`` from the bounds of its trim search,
+   and the project row ``gain_overlap`` holds it at 0 dB or more.
 
-Stage current follows the corner (open)
-   The reference is a resistor into an NMOS diode, so I = (VDD - V_GS) / R
-   and the stage current is 19 % low at slow_cold and 37 % high at
-   fast_hot. At fast_hot the gain range falls to 3.9 dB and the stages draw
-   27.4 mW (``dnl`` bench). The power row holds at tt only.
+   .. list-table:: Schematic, nominal, by the bench named
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - slow_cold
+        - fast_hot
+        - bench
+      * - stage current at gain codes 0 and 31
+        - 1.73, 3.18 mA
+        - 1.40, 2.57 mA
+        - 2.51, 4.39 mA
+        - ``dnl``
+      * - S21 at 100 ohm, gain codes 0 and 31
+        - 1.75, 10.99 dB
+        - 2.90, 12.84 dB
+        - 4.28, 11.17 dB
+        - ``da``
+      * - gain range, codes 0 to 31
+        - 9.23 dB
+        - 9.94 dB
+        - 6.89 dB
+        - ``da``
+      * - largest gain step
+        - 0.48 dB
+        - 0.51 dB
+        - 0.39 dB
+        - ``da``
+      * - gain overlap
+        - 4.47 dB
+        - 4.65 dB
+        - 2.47 dB
+        - ``calibrate``
+      * - calibrated S21 spread
+        - 0.46 dB
+        - 0.45 dB
+        - 0.36 dB
+        - ``calibrate``
+
+   The overlap is the gain range less the ladder pair's loss spread, which
+   is about 4.4 dB at fast_hot with the present ladders. A pair whose spread
+   reaches 6 dB would leave about 0.9 dB at fast_hot. The larger steps near
+   code 0 raise the calibrated spread at tt to 0.46 dB (0.22 dB before).
+   The wider span moves the phase across gain codes by at most 1.23 degrees
+   at fast_hot (``grid`` at fast_hot, 1.01 degrees before), where S11 and
+   S22 stay at -12.6 and -11.0 dB. The lower current at code 0 raised the
+   noise figure at tt from 12.8 to 14.7 dB (``noise`` at tt), a stretch
+   figure that was missed before.
+
+Constant-g_m reference tried and dropped
+   A beta-multiplier reference (a 1:8 pair of nfet_01v8 of L = 0.18 um, a
+   res_high_po source resistor and a start-up device) held S21 at gain
+   code 31 within 0.75 dB over the corners (12.24, 12.99 and 12.56 dB,
+   ``da`` with a 32-unit base). At fast_hot, though, the stages drew
+   5.05 mA against 4.81 mA with the resistor reference and the same base,
+   and the gain range fell to 5.43 dB against 5.68 dB. Holding g_m at 85 C
+   takes more current, because g_m/I falls with temperature, and the
+   low-resistance corner raises the g_m that the resistor sets, so the
+   stages are pushed further into the flat part of their g_m curve at the
+   corner that is short of range. The resistor reference was kept, and it
+   has no zero-current state, so no start-up circuit is needed. The
+   multiplier's first start-up switch, from the PMOS gate node to the NMOS
+   diode, also held the loop at 5 uA at slow_cold, where a unit's V_SG of
+   1.13 V and the diode's 0.59 V fill the 1.71 V supply. A switch from VDD
+   into the diode node cured that, and was dropped with the multiplier.
+
+Stage current follows the corner
+   The reference is (VDD - V_GS) / R into an NMOS diode, so the stage
+   current at code 31 is 19 % lower at slow_cold and 38 % higher at
+   fast_hot than at tt (``dnl``). The core draws 25.3 mW at code 31 at
+   fast_hot (``dnl``). The specification states power at tt only, where the
+   whole circuit draws 18.0 mW (``power`` at tt).
+
+Drain termination over the kit's current density
+   Seven 5.73 um strips carried 4.83 mA at fast_hot, 120 uA/um against the
+   100 uA/um that the kit's documentation prefers for its precision poly
+   resistors. Each drain termination is now nine 5.73 um strips of
+   14.57 um, still 100 ohm, and with the lower current the density at
+   fast_hot is 85.1 uA/um (49.9 at slow_cold and 61.7 at tt, at most 67.6
+   over 30 mismatch samples at tt, ``dnl``). The dnl bench prints
+   ``termination_ua_per_um`` at every corner, held by the project row
+   ``termination_density``.
+
+Gate resistance inside the drawn core
+   Each stage's 2.2 ohm gate-poly resistance was a res_generic_po inside
+   da_stage, for which the layout has no device, so LVS of the drawn core
+   would have found an extra resistor. It is now a model element in
+   phase_shifter between the gate line's midpoint and the stage's gate pin,
+   and the dnl, stage and da benches place the same element beside their
+   own lines. With the lower stage current the nodes are 293 fF (gate) and
+   157 fF (drain) at code 31, so the line inductors are 1.47 and 0.79 nH
+   (``stage`` at tt).
 
 Operating point at slow_cold
    Every operating point of the whole circuit at slow_cold fell back to

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLE := build/signoff/phase_shifter.sim.calibrate/spec/calibrate/tt/table.csv
 
-.PHONY: all rtl unit signoff test table clean
+.PHONY: all rtl layout unit signoff test table clean
 
 all: rtl
 
@@ -12,10 +12,17 @@ build/gain_lut.vvp: rtl/gain_lut.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout: build/layout/da_core.gds
+
+build/layout/da_core.gds: layout/da_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/da_core.tcl </dev/null >build/layout.log 2>&1
+	test -s $@ || (tail -20 build/layout.log; false)
+
 unit:
 	tclsh tests/all.tcl
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl unit signoff

@@ -16,8 +16,8 @@ xp2 b b_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 
 .subckt bias_dac g0 g1 g2 g3 g4 vbias vdd vss
 
-* reference, about 2.2 uA a unit
-xrref vdd nref vss sky130_fd_pr__res_high_po w=0.69 l=96
+* reference, about 2.1 uA a unit
+xrref vdd nref vss sky130_fd_pr__res_high_po w=0.69 l=104
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnmirror vbp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref0 vbp vss vdd vbp vss vdd bias_dac_unit
@@ -36,7 +36,9 @@ xbuf2 g2 b2_n b2 vdd vss bias_dac_buffer
 xbuf3 g3 b3_n b3 vdd vss bias_dac_buffer
 xbuf4 g4 b4_n b4 vdd vss bias_dac_buffer
 
-* base segment, on switches held closed to match the steered units
+* base segment, on switches held closed to match the steered units. 28 units
+* put code 0 at 47 % of the code-31 DAC current, which leaves the gain range
+* near 7 dB at fast_hot, where the stages' g_m flattens with current.
 xbase0 vbp vss vdd vbias vss vdd bias_dac_unit
 xbase1 vbp vss vdd vbias vss vdd bias_dac_unit
 xbase2 vbp vss vdd vbias vss vdd bias_dac_unit
@@ -65,26 +67,6 @@ xbase24 vbp vss vdd vbias vss vdd bias_dac_unit
 xbase25 vbp vss vdd vbias vss vdd bias_dac_unit
 xbase26 vbp vss vdd vbias vss vdd bias_dac_unit
 xbase27 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase28 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase29 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase30 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase31 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase32 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase33 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase34 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase35 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase36 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase37 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase38 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase39 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase40 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase41 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase42 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase43 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase44 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase45 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase46 vbp vss vdd vbias vss vdd bias_dac_unit
-xbase47 vbp vss vdd vbias vss vdd bias_dac_unit
 
 * bit 0
 xbit0_0 vbp b0_n b0 vbias vss vdd bias_dac_unit
@@ -127,7 +109,7 @@ xbit4_13 vbp b4_n b4 vbias vss vdd bias_dac_unit
 xbit4_14 vbp b4_n b4 vbias vss vdd bias_dac_unit
 xbit4_15 vbp b4_n b4 vbias vss vdd bias_dac_unit
 
-* diode with the stage's 2 um fingers. The 16:1 finger ratio gives 20:1 in current
-* because the stage drains sit at 1.45 V.
-xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* diode with the stage's 2 um fingers. The 20:1 finger ratio gives about 26:1 in
+* current because the stage drains sit near 1.5 V.
+xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 .ends bias_dac

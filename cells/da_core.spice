@@ -2,10 +2,8 @@
 
 * one common-source stage with its line terminations and bias feed
 .subckt da_stage g gt dt d vbias vdd vss
-* 80 fingers of 2 um give about 35 mS at 3.5 mA and keep the gate poly short
-xamp d gate vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
-* gate poly 48*2/(3*0.18)/80 = 2.2 ohm, because the model has no gate resistance
-xrgate g gate sky130_fd_pr__res_generic_po w=10 l=0.46
+* 80 fingers of 2 um give 33 mS at 3.2 mA and keep the gate poly short
+xamp d g vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
 
 * gate line termination
 xrgt1 gt bias vss sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -15,8 +13,9 @@ xrgt2 gt bias vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xriso vbias bias vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
 
-* drain line termination, 7 x 5.73 um wide for 3.5 mA at under 100 uA/um
-xrdt dt vdd vss sky130_fd_pr__res_high_po w=5.73 l=11.05 m=7
+* drain line termination, 100 ohm. Nine 5.73 um strips keep 4.4 mA at fast_hot
+* under 100 uA/um, and the length is scaled to hold the resistance.
+xrdt dt vdd vss sky130_fd_pr__res_high_po w=5.73 l=14.57 m=9
 xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
 
 * wire load estimate

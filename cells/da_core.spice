@@ -17,12 +17,6 @@ xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
 * under 100 uA/um, and the length is scaled to hold the resistance.
 xrdt dt vdd vss sky130_fd_pr__res_high_po w=5.73 l=14.57 m=9
 xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
-
-* wire load estimate
-cwg g vss 10f
-cwd d vss 10f
-cwgt gt vss 5f
-cwdt dt vss 5f
 .ends da_stage
 
 .subckt da_core in out gc0 gc1 gc2 gc3 gc4 s1gi s1g s1gt s1dt s1d s1do s2gi s2g s2gt s2dt s2d s2do s3gi s3g s3gt s3dt s3d s3do vdd vss
@@ -37,14 +31,4 @@ xcin in s1gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 xc12 s1do s2gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 xc23 s2do s3gi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 xcout s3do out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-
-* wire load estimate
-cwin in vss 10f
-cwout out vss 10f
-cw1gi s1gi vss 5f
-cw2gi s2gi vss 5f
-cw3gi s3gi vss 5f
-cw1do s1do vss 5f
-cw2do s2do vss 5f
-cw3do s3do vss 5f
 .ends da_core

@@ -69,8 +69,8 @@ set rgt_n 2
 set rgt [device sky130_fd_pr__res_high_po_5p73 w $rgt_w l $rgt_l nx $rgt_n]
 
 set rdt_w 5.73
-set rdt_l 11.05
-set rdt_n 7
+set rdt_l 14.57
+set rdt_n 9
 set rdt [device sky130_fd_pr__res_high_po_5p73 w $rdt_w l $rdt_l nx $rdt_n]
 
 set riso [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 20]
@@ -194,16 +194,16 @@ proc stage {k} {
     stack [expr {$x + 4}] [expr {$top - 29.0}] [expr {$x + 12}] [expr {$top - 28.4}] 1 4
 
     # drain line termination, dt on top, vdd below and out to the gap on the right
-    set rx [expr {$x + 58}]
-    set ry [expr {$top - 12}]
+    set rx [expr {$x + 61}]
+    set ry [expr {$top - 13.8}]
     place $rdt xrdt$k $rx $ry
     lassign [res_pads $rx $ry $rdt_w $rdt_l $rdt_n] pad_top pad_bottom
     rect m1 {*}$pad_top
     rect m1 [lindex $pad_bottom 0] [lindex $pad_bottom 1] [expr {$x + 98}] [lindex $pad_bottom 3]
     set y1 [lindex $pad_top 1]
     set y2 [lindex $pad_top 3]
-    stack [expr {$x + 38}] [expr {$y1 + 0.3}] [expr {$x + 78}] [expr {$y2 - 0.3}] 1 3
-    pin s${k}dt m3 [expr {$x + 50}] [expr {$y1 + 0.24}] [expr {$x + 66}] $top
+    stack [expr {$x + 35}] [expr {$y1 + 0.3}] [expr {$x + 87}] [expr {$y2 - 0.3}] 1 3
+    pin s${k}dt m3 [expr {$x + 53}] [expr {$y1 + 0.24}] [expr {$x + 69}] $top
     set y1 [lindex $pad_bottom 1]
     set y2 [lindex $pad_bottom 3]
     via via1 [expr {$x + 94.2}] [expr {$y1 + 0.2}] [expr {$x + 97.8}] [expr {$y2 - 0.2}]
@@ -311,21 +311,21 @@ rect m1 4.35 4.7 4.86 5.235
 
 load da_core
 
-# bias DAC array: 15 x 9 units with a ring of dummies around the 13 x 7
+# bias DAC array: 13 x 9 units with a ring of dummies around the 11 x 7
 # units of this map (top row first). R reference, B base, 0 to 4 the code
 # bits, D dummy. Every group is point-symmetric about the bit-0 unit.
 set dac_map {
-    B4BRB3B4B2BDB
-    4BBRB3B4B1B4B
-    RB3BB4B2BDB4B
-    RB3B4B0B4B3BR
-    B4BDB2B4BB3BR
-    B4B1B4B3BRBB4
-    BDB2B4B3BRB4B
+    B4DBR3B42BD
+    4BR3B4BD1B4
+    BR3B4DB24BR
+    3BD4B0B4DB3
+    RB42BD4B3RB
+    4B1DB4B3RB4
+    DB24B3RBD4B
 }
-set array_x 322.0
+set array_x 338.0
 set array_y 3.8
-set columns 15
+set columns 13
 set rows 9
 
 # each row carries these met2 tracks over its units, and each track reaches
@@ -485,16 +485,16 @@ for {set bit 0} {$bit < 5} {incr bit} {
 
 # output diode, drains tied to the gate straps on met2 and to the vbias
 # track of the top row, sources to the tap ring and on to bus 0
-set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 5 viagb 100]
+set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 4 viagb 100]
 set vbias_y [track_y 8 1]
-set dx 307.5
+set dx 321.0
 set dy [expr {$vbias_y - 1.8}]
 place $diode xdiode $dx $dy
-rect m1 [expr {$dx - 1.0}] [expr {$dy + 1.14}] [expr {$dx + 1.77}] [expr {$dy + 1.42}]
-rect m1 [expr {$dx - 1.105}] [expr {$dy - 1.42}] [expr {$dx + 1.77}] [expr {$dy - 1.14}]
-rect m1 [expr {$dx + 1.48}] [expr {$dy - 1.42}] [expr {$dx + 1.77}] [expr {$dy + 1.42}]
-for {set i 0} {$i <= 5} {incr i} {
-    set sx [expr {$dx - 1.2 + 0.48 * $i}]
+rect m1 [expr {$dx - 1.0}] [expr {$dy + 1.14}] [expr {$dx + 1.525}] [expr {$dy + 1.42}]
+rect m1 [expr {$dx - 0.865}] [expr {$dy - 1.42}] [expr {$dx + 1.525}] [expr {$dy - 1.14}]
+rect m1 [expr {$dx + 1.235}] [expr {$dy - 1.42}] [expr {$dx + 1.525}] [expr {$dy + 1.42}]
+for {set i 0} {$i <= 4} {incr i} {
+    set sx [expr {$dx - 0.96 + 0.48 * $i}]
     rect m1 [expr {$sx - 0.13}] [expr {$dy - 0.96}] [expr {$sx + 0.13}] [expr {$dy + 0.96}]
     rect via1 [expr {$sx - 0.13}] [expr {$dy - 0.9}] [expr {$sx + 0.13}] [expr {$dy + 0.9}]
     if {$i % 2} {
@@ -506,52 +506,55 @@ for {set i 0} {$i <= 5} {incr i} {
         rect via1 [expr {$sx - 0.13}] [expr {$dy - 1.915}] [expr {$sx + 0.13}] [expr {$dy - 1.655}]
     }
 }
-rect m2 [expr {$dx - 0.85}] [expr {$vbias_y - 0.13}] [bus_x 1] [expr {$vbias_y + 0.13}]
+rect m2 [expr {$dx - 0.61}] [expr {$vbias_y - 0.13}] [bus_x 1] [expr {$vbias_y + 0.13}]
 set bx [bus_x 0]
-rect m1 [expr {$dx + 1.5}] [expr {$dy - 1.955}] [expr {$bx + 0.4}] [expr {$dy - 1.615}]
+rect m1 [expr {$dx + 1.3}] [expr {$dy - 1.955}] [expr {$bx + 0.4}] [expr {$dy - 1.615}]
 rect via1 [expr {$bx + 0.07}] [expr {$dy - 1.915}] [expr {$bx + 0.33}] [expr {$dy - 1.655}]
 rect m2 $bx [expr {$dy - 1.925}] [expr {$bx + 0.4}] [expr {$dy - 1.645}]
 rect via2 [expr {$bx + 0.06}] [expr {$dy - 1.925}] [expr {$bx + 0.34}] [expr {$dy - 1.645}]
 
 # reference: res_high_po from vdd into the nref diode, mirrored into the
-# reference units on vbp
-set rref [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 16 nx 6 snake 1]
+# reference units on vbp. The resistor is the kit's meander of eight legs.
+# Magic extracts it 0.27 um short of 8 x l, so legs of 13.03 um give the
+# schematic's 104 um within 0.03 um.
+set rref [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 13.03 nx 8 snake 1]
 set nref [device sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 viagb 100 botc 0]
-set rx 294.5
-set ry 51.5
+set rx 296.0
+set ry 52.0
 place $rref xrref $rx $ry
-foreach x [list [expr {$rx - 2.925}] [expr {$rx + 2.925}]] {
-    via mcon [expr {$x - 0.2}] [expr {$ry - 9.2}] [expr {$x + 0.2}] [expr {$ry - 7.3}]
+foreach x [list [expr {$rx - 4.095}] [expr {$rx + 4.095}]] {
+    via mcon [expr {$x - 0.2}] [expr {$ry - 7.7}] [expr {$x + 0.2}] [expr {$ry - 5.82}]
 }
 set rail [expr {$array_y + 1.7 + 7.035 * 4 + 4.94}]
-rect m1 [expr {$rx - 3.185}] $rail [expr {$buffer_x - 0.7}] [expr {$rail + 0.23}]
-rect m1 [expr {$rx - 3.185}] $rail [expr {$rx - 2.665}] [expr {$ry - 7.3}]
+rect m1 [expr {$rx - 4.355}] $rail [expr {$buffer_x - 0.7}] [expr {$rail + 0.23}]
+rect m1 [expr {$rx - 4.355}] $rail [expr {$rx - 3.835}] [expr {$ry - 5.82}]
 
+set nx 305.0
 set bx [bus_x 0]
-foreach {name y} {nref 45.0 nmirror 50.5} {
-    place $nref x$name 302.0 $y
-    rect m1 300.74 [expr {$y - 1.6}] 300.97 [expr {$y - 1.1}]
-    rect m1 303.5 [expr {$y - 1.8}] [expr {$bx + 0.4}] [expr {$y - 1.46}]
+foreach {name y} {nref 46.0 nmirror 51.5} {
+    place $nref x$name $nx $y
+    rect m1 [expr {$nx - 1.26}] [expr {$y - 1.6}] [expr {$nx - 1.03}] [expr {$y - 1.1}]
+    rect m1 [expr {$nx - 0.5}] [expr {$y + 1.005}] [expr {$nx + 0.5}] [expr {$y + 1.8}]
+    via via1 [expr {$nx - 0.13}] [expr {$y + 1.4}] [expr {$nx + 0.13}] [expr {$y + 1.66}]
+    rect m1 [expr {$nx + 1.5}] [expr {$y - 1.8}] [expr {$bx + 0.4}] [expr {$y - 1.46}]
     rect via1 [expr {$bx + 0.07}] [expr {$y - 1.76}] [expr {$bx + 0.33}] [expr {$y - 1.5}]
     rect m2 $bx [expr {$y - 1.77}] [expr {$bx + 0.4}] [expr {$y - 1.49}]
     rect via2 [expr {$bx + 0.06}] [expr {$y - 1.77}] [expr {$bx + 0.34}] [expr {$y - 1.49}]
-    rect m1 301.5 [expr {$y + 1.005}] 302.5 [expr {$y + 1.8}]
-    via via1 301.87 [expr {$y + 1.4}] 302.13 [expr {$y + 1.66}]
 }
-rect m1 303.03 45.6 303.26 46.235
-rect m1 302.9 46.005 303.26 46.235
-via via1 [expr {$rx + 2.795}] 43.0 [expr {$rx + 3.055}] 43.26
-rect m2 [expr {$rx + 2.735}] 42.94 302.19 43.32
-rect m2 301.81 42.94 302.19 52.22
+rect m1 [expr {$nx + 1.03}] 46.6 [expr {$nx + 1.26}] 47.235
+rect m1 [expr {$nx + 0.9}] 47.005 [expr {$nx + 1.26}] 47.235
+via via1 [expr {$rx + 3.965}] 45.1 [expr {$rx + 4.225}] 45.36
+rect m2 [expr {$rx + 3.905}] 45.04 [expr {$nx + 0.19}] 45.42
+rect m2 [expr {$nx - 0.19}] 45.04 [expr {$nx + 0.19}] 53.22
 
 # nmirror drain up to the vbp rail of row 7, carried left of the buses
 set vbp_y [expr {$array_y + 7 * $unit_h + 6.05}]
-rect m1 303.0 49.6 303.29 51.1
-rect via1 303.015 50.2 303.275 50.46
-rect m2 302.955 50.14 310.9 50.52
-rect m2 310.5 50.14 310.9 [expr {$vbp_y + 0.4}]
-rect m1 310.44 $vbp_y [bus_x 12] [expr {$vbp_y + 0.4}]
-rect via1 310.57 [expr {$vbp_y + 0.07}] 310.83 [expr {$vbp_y + 0.33}]
+rect m1 [expr {$nx + 1.0}] 50.6 [expr {$nx + 1.29}] 52.1
+rect via1 [expr {$nx + 1.015}] 51.2 [expr {$nx + 1.275}] 51.46
+rect m2 [expr {$nx + 0.955}] 51.14 326.9 51.52
+rect m2 326.5 51.14 326.9 [expr {$vbp_y + 0.4}]
+rect m1 326.44 $vbp_y [bus_x 12] [expr {$vbp_y + 0.4}]
+rect via1 326.57 [expr {$vbp_y + 0.07}] 326.83 [expr {$vbp_y + 0.33}]
 
 # buses up to the channel: vss into the met3 plane, vbias down to met1
 set bx [bus_x 0]

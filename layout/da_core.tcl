@@ -142,7 +142,9 @@ proc stage {k} {
     global left top amp amp_rows gate_rows rgt rgt_w rgt_l rgt_n rdt rdt_w rdt_l rdt_n riso decap decap_pitch
     set x $left($k)
 
-    # transistor: 4 rows of 20 fingers, sources in even columns
+    # transistor: 4 rows of 20 fingers, sources on met2 in the even columns,
+    # drains on met3 in the odd ones. The drains ride a layer above the
+    # sources to keep the drain node's capacitance to vss and to the gate low.
     set tx [expr {$x + 26}]
     set ty [expr {$top - 13}]
     place $amp xamp$k $tx $ty
@@ -160,17 +162,19 @@ proc stage {k} {
             rect m1 [expr {$sx - 0.13}] [expr {$y - 0.96}] [expr {$sx + 0.13}] [expr {$y + 0.96}]
             rect m2 [expr {$sx - 0.13}] [expr {$y - 0.96}] [expr {$sx + 0.13}] [expr {$y + 0.96}]
             rect via1 [expr {$sx - 0.13}] [expr {$y - 0.9}] [expr {$sx + 0.13}] [expr {$y + 0.9}]
+            if {$i % 2} {
+                rect m2 [expr {$sx - 0.14}] [expr {$y - 0.96}] [expr {$sx + 0.14}] [expr {$y + 0.96}]
+                rect via2 [expr {$sx - 0.14}] [expr {$y - 0.85}] [expr {$sx + 0.14}] [expr {$y + 0.85}]
+            }
         }
         if {$i % 2} {
-            rect m2 [expr {$sx - 0.13}] [expr {$ty - 5.6}] [expr {$sx + 0.13}] [expr {$ty + 8.9}]
+            rect m3 [expr {$sx - 0.17}] [expr {$ty - 5.6}] [expr {$sx + 0.17}] [expr {$ty + 7.0}]
         } else {
             rect m2 [expr {$sx - 0.13}] [expr {$ty - 8.9}] [expr {$sx + 0.13}] [expr {$ty + 5.6}]
         }
     }
 
     # drain and gate straps up to their pins
-    rect m2 [expr {$tx - 4.93}] [expr {$ty + 6.9}] [expr {$tx + 4.93}] [expr {$ty + 8.9}]
-    via via2 [expr {$tx - 4.4}] [expr {$ty + 7.0}] [expr {$tx + 4.8}] [expr {$ty + 8.8}]
     pin s${k}d m3 [expr {$tx - 4.46}] [expr {$ty + 6.94}] [expr {$tx + 4.86}] $top
     stack [expr {$tx - 5.7}] [expr {$ty + 9.3}] [expr {$tx - 5.1}] [expr {$ty + 10.6}] 1 3
     pin s${k}g m3 [expr {$tx - 7.5}] [expr {$ty + 9.24}] [expr {$tx - 5.04}] $top
@@ -328,16 +332,22 @@ set array_y 3.8
 set columns 13
 set rows 9
 
-# each row carries these met2 tracks over its units, and each track reaches
-# its own met3 bus left of the array; the row's vbp rail reaches bus 12
-set tracks {vss vbias b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n}
+# each row carries these met2 tracks over its units, from the bottom up,
+# with vss between vbias and the code lines. Each track reaches its own met3
+# bus left of the array, vss on the far left, and the row's vbp rail
+# reaches bus 12.
+set tracks {vbias vss b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n}
+set buses {vss vbias b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n vbp}
 proc track_y {row index} {
-    global array_y unit_h
+    global array_y unit_h tracks
+    if {![string is integer $index]} {
+        set index [lsearch $tracks $index]
+    }
     expr {$array_y + $row * $unit_h + 0.85 + 0.435 * $index}
 }
-proc bus_x {index} {
-    global array_x
-    expr {$array_x - 2.0 - 0.7 * (12 - $index)}
+proc bus_x {name} {
+    global array_x buses
+    expr {$array_x - 2.0 - 0.7 * (12 - [lsearch $buses $name])}
 }
 
 proc riser {unit_x unit_y name} {
@@ -346,10 +356,9 @@ proc riser {unit_x unit_y name} {
 }
 
 proc tap {unit_x unit_y name track} {
-    global tracks
+    global array_y
     set x [riser $unit_x $unit_y $name]
-    set row_y [track_y 0 [lsearch $tracks $track]]
-    set y [expr {$unit_y + $row_y - [track_y 0 0] + 0.85}]
+    set y [expr {$unit_y + [track_y 0 $track] - $array_y}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -393,13 +402,13 @@ for {set row 0} {$row < $rows} {incr row} {
     set index 0
     foreach track $tracks {
         set ty [track_y $row $index]
-        set bx [bus_x $index]
+        set bx [bus_x $track]
         rect m2 $bx [expr {$ty - 0.13}] [expr {$right - 0.2}] [expr {$ty + 0.13}]
         rect m2 $bx [expr {$ty - 0.14}] [expr {$bx + 0.4}] [expr {$ty + 0.14}]
         rect via2 [expr {$bx + 0.06}] [expr {$ty - 0.14}] [expr {$bx + 0.34}] [expr {$ty + 0.14}]
         incr index
     }
-    set bx [bus_x 12]
+    set bx [bus_x vbp]
     rect m1 $bx [expr {$y + 6.05}] $array_x [expr {$y + 6.45}]
     rect via1 [expr {$bx + 0.07}] [expr {$y + 6.12}] [expr {$bx + 0.33}] [expr {$y + 6.38}]
     rect m2 $bx [expr {$y + 6.11}] [expr {$bx + 0.4}] [expr {$y + 6.39}]
@@ -407,8 +416,8 @@ for {set row 0} {$row < $rows} {incr row} {
     rect m1 [expr {$array_x - 1.0}] [expr {$y + 0.1}] $array_x [expr {$y + 0.5}]
     via mcon [expr {$array_x - 0.81}] [expr {$y + 0.215}] [expr {$array_x - 0.64}] [expr {$y + 0.385}]
 }
-for {set index 0} {$index <= 12} {incr index} {
-    set bx [bus_x $index]
+foreach bus $buses {
+    set bx [bus_x $bus]
     rect m3 $bx $array_y [expr {$bx + 0.4}] $upper
 }
 
@@ -458,7 +467,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
         set index [lsearch $tracks $track]
         set ty [track_y $bit $index]
         rect via1 [expr {$x + 0.5}] [expr {$ty - 0.13}] [expr {$x + 0.76}] [expr {$ty + 0.13}]
-        rect m2 [expr {$x + 0.44}] [expr {$ty - 0.13}] [bus_x $index] [expr {$ty + 0.13}]
+        rect m2 [expr {$x + 0.44}] [expr {$ty - 0.13}] [bus_x $track] [expr {$ty + 0.13}]
     }
 
     set gx [expr {290 + 0.8 * $bit}]
@@ -469,7 +478,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     pin gc$bit m3 $gx 0 [expr {$gx + 0.4}] 2
 
     # vss rail to bus 0, vdd rail to the n-tap ring
-    set bx [bus_x 0]
+    set bx [bus_x vss]
     rect m1 [expr {$buffer_x + 2.5}] [expr {$y - 1.3}] [expr {$bx + 0.4}] [expr {$y - 0.96}]
     rect via1 [expr {$bx + 0.07}] [expr {$y - 1.26}] [expr {$bx + 0.33}] [expr {$y - 1.0}]
     rect m2 $bx [expr {$y - 1.27}] [expr {$bx + 0.4}] [expr {$y - 0.99}]
@@ -486,7 +495,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # output diode, drains tied to the gate straps on met2 and to the vbias
 # track of the top row, sources to the tap ring and on to bus 0
 set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 4 viagb 100]
-set vbias_y [track_y 8 1]
+set vbias_y [track_y 8 vbias]
 set dx 321.0
 set dy [expr {$vbias_y - 1.8}]
 place $diode xdiode $dx $dy
@@ -506,8 +515,8 @@ for {set i 0} {$i <= 4} {incr i} {
         rect via1 [expr {$sx - 0.13}] [expr {$dy - 1.915}] [expr {$sx + 0.13}] [expr {$dy - 1.655}]
     }
 }
-rect m2 [expr {$dx - 0.61}] [expr {$vbias_y - 0.13}] [bus_x 1] [expr {$vbias_y + 0.13}]
-set bx [bus_x 0]
+rect m2 [expr {$dx - 0.61}] [expr {$vbias_y - 0.13}] [bus_x vbias] [expr {$vbias_y + 0.13}]
+set bx [bus_x vss]
 rect m1 [expr {$dx + 1.3}] [expr {$dy - 1.955}] [expr {$bx + 0.4}] [expr {$dy - 1.615}]
 rect via1 [expr {$bx + 0.07}] [expr {$dy - 1.915}] [expr {$bx + 0.33}] [expr {$dy - 1.655}]
 rect m2 $bx [expr {$dy - 1.925}] [expr {$bx + 0.4}] [expr {$dy - 1.645}]
@@ -530,8 +539,9 @@ rect m1 [expr {$rx - 4.355}] $rail [expr {$buffer_x - 0.7}] [expr {$rail + 0.23}
 rect m1 [expr {$rx - 4.355}] $rail [expr {$rx - 3.835}] [expr {$ry - 5.82}]
 
 set nx 305.0
-set bx [bus_x 0]
-foreach {name y} {nref 46.0 nmirror 51.5} {
+set bx [bus_x vss]
+set ny 45.7
+foreach {name y} [list nref $ny nmirror 51.5] {
     place $nref x$name $nx $y
     rect m1 [expr {$nx - 1.26}] [expr {$y - 1.6}] [expr {$nx - 1.03}] [expr {$y - 1.1}]
     rect m1 [expr {$nx - 0.5}] [expr {$y + 1.005}] [expr {$nx + 0.5}] [expr {$y + 1.8}]
@@ -541,8 +551,8 @@ foreach {name y} {nref 46.0 nmirror 51.5} {
     rect m2 $bx [expr {$y - 1.77}] [expr {$bx + 0.4}] [expr {$y - 1.49}]
     rect via2 [expr {$bx + 0.06}] [expr {$y - 1.77}] [expr {$bx + 0.34}] [expr {$y - 1.49}]
 }
-rect m1 [expr {$nx + 1.03}] 46.6 [expr {$nx + 1.26}] 47.235
-rect m1 [expr {$nx + 0.9}] 47.005 [expr {$nx + 1.26}] 47.235
+rect m1 [expr {$nx + 1.03}] [expr {$ny + 0.6}] [expr {$nx + 1.26}] [expr {$ny + 1.235}]
+rect m1 [expr {$nx + 0.9}] [expr {$ny + 1.005}] [expr {$nx + 1.26}] [expr {$ny + 1.235}]
 via via1 [expr {$rx + 3.965}] 45.1 [expr {$rx + 4.225}] 45.36
 rect m2 [expr {$rx + 3.905}] 45.04 [expr {$nx + 0.19}] 45.42
 rect m2 [expr {$nx - 0.19}] 45.04 [expr {$nx + 0.19}] 53.22
@@ -553,13 +563,13 @@ rect m1 [expr {$nx + 1.0}] 50.6 [expr {$nx + 1.29}] 52.1
 rect via1 [expr {$nx + 1.015}] 51.2 [expr {$nx + 1.275}] 51.46
 rect m2 [expr {$nx + 0.955}] 51.14 326.9 51.52
 rect m2 326.5 51.14 326.9 [expr {$vbp_y + 0.4}]
-rect m1 326.44 $vbp_y [bus_x 12] [expr {$vbp_y + 0.4}]
+rect m1 326.44 $vbp_y [bus_x vbp] [expr {$vbp_y + 0.4}]
 rect via1 326.57 [expr {$vbp_y + 0.07}] 326.83 [expr {$vbp_y + 0.33}]
 
 # buses up to the channel: vss into the met3 plane, vbias down to met1
-set bx [bus_x 0]
+set bx [bus_x vss]
 rect m3 $bx $upper [expr {$bx + 0.4}] [expr {$channel_bottom + 0.1}]
-set bx [bus_x 1]
+set bx [bus_x vbias]
 rect m3 $bx $upper [expr {$bx + 0.4}] [expr {$upper + 0.4}]
 rect m2 $bx $upper [expr {$bx + 0.4}] [expr {$upper + 0.4}]
 rect via2 [expr {$bx + 0.06}] [expr {$upper + 0.06}] [expr {$bx + 0.34}] [expr {$upper + 0.34}]

@@ -60,7 +60,6 @@ proc place {cell name x y {orient 0}} {
 
 set amp [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 20 m 4 viagb 100]
 set amp_rows {-4.635 -1.545 1.545 4.635}
-set amp_gaps {-5.91 -3.09 0 3.09 5.91}
 set gate_rows {{-6.025 -5.795} {-3.475 -2.705} {-0.385 0.385} {2.705 3.475} {5.795 6.025}}
 
 set rgt_w 5.73
@@ -77,10 +76,10 @@ set riso [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 20]
 set decap [device sky130_fd_pr__cap_mim_m3_1 w 29 l 29]
 set couple [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 
-# a res_high_po of the kit: pads on met1 at both ends of each strip
+# a res_high_po of the kit: pads on met1 at both ends of each strip, the
+# strips 0.48 um apart
 proc res_pads {x y w l n} {
-    set pitch [expr {$w + 0.48}]
-    set half [expr {$n * $pitch / 2.0 - 0.24 - 0.115}]
+    set half [expr {($n - 1) * ($w + 0.48) / 2.0 + $w / 2.0 - 0.02}]
     set top [list [expr {$x - $half}] [expr {$y + $l / 2.0 - 0.025}] [expr {$x + $half}] [expr {$y + $l / 2.0 + 2.02}]]
     set bottom [list [expr {$x - $half}] [expr {$y - $l / 2.0 - 2.02}] [expr {$x + $half}] [expr {$y - $l / 2.0 + 0.025}]]
     return [list $top $bottom]
@@ -94,7 +93,6 @@ set decap_pitch 31.0
 set gap 6.0
 set stage_width [expr {3 * $decap_pitch}]
 set top 172.5
-set channel_top [expr {$top - 98.2}]
 set channel_bottom [expr {$top - 106.0}]
 
 # columns from left: xcin, stage 1, xc12, stage 2, xc23, stage 3, xcout
@@ -335,7 +333,7 @@ set rows 9
 # each row carries these met2 tracks over its units, from the bottom up,
 # with vss between vbias and the code lines. Each track reaches its own met3
 # bus left of the array, vss on the far left, and the row's vbp rail
-# reaches bus 12.
+# reaches the vbp bus on the right.
 set tracks {vbias vss b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n}
 set buses {vss vbias b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n vbp}
 proc track_y {row index} {
@@ -459,13 +457,14 @@ rect m1 -0.765 4.94 3.065 5.17
 rect nwell -1.055 1.48 3.355 5.32
 load da_core
 
+# buffer k sits one row and one track above buffer k - 1, so that both its
+# drains cross their own tracks in row k
 set buffer_x 295.5
 for {set bit 0} {$bit < 5} {incr bit} {
-    set y [expr {$array_y + 1.7 + 7.035 * $bit}]
+    set y [expr {$array_y + 1.7 + ($unit_h + 0.435) * $bit}]
     place dac_buffer xbuf$bit $buffer_x $y
     foreach {track x} [list b$bit [expr {$buffer_x + 2.3}] b${bit}_n $buffer_x] {
-        set index [lsearch $tracks $track]
-        set ty [track_y $bit $index]
+        set ty [track_y $bit $track]
         rect via1 [expr {$x + 0.5}] [expr {$ty - 0.13}] [expr {$x + 0.76}] [expr {$ty + 0.13}]
         rect m2 [expr {$x + 0.44}] [expr {$ty - 0.13}] [bus_x $track] [expr {$ty + 0.13}]
     }
@@ -477,7 +476,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect m3 $gx 2 [expr {$gx + 0.4}] [expr {$y + 1.3}]
     pin gc$bit m3 $gx 0 [expr {$gx + 0.4}] 2
 
-    # vss rail to bus 0, vdd rail to the n-tap ring
+    # vss rail to the vss bus, vdd rail to the n-tap ring
     set bx [bus_x vss]
     rect m1 [expr {$buffer_x + 2.5}] [expr {$y - 1.3}] [expr {$bx + 0.4}] [expr {$y - 0.96}]
     rect via1 [expr {$bx + 0.07}] [expr {$y - 1.26}] [expr {$bx + 0.33}] [expr {$y - 1.0}]
@@ -493,7 +492,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 
 # output diode, drains tied to the gate straps on met2 and to the vbias
-# track of the top row, sources to the tap ring and on to bus 0
+# track of the top row, sources to the tap ring and on to the vss bus
 set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 4 viagb 100]
 set vbias_y [track_y 8 vbias]
 set dx 321.0
@@ -534,7 +533,7 @@ place $rref xrref $rx $ry
 foreach x [list [expr {$rx - 4.095}] [expr {$rx + 4.095}]] {
     via mcon [expr {$x - 0.2}] [expr {$ry - 7.7}] [expr {$x + 0.2}] [expr {$ry - 5.82}]
 }
-set rail [expr {$array_y + 1.7 + 7.035 * 4 + 4.94}]
+set rail [expr {$array_y + 1.7 + ($unit_h + 0.435) * 4 + 4.94}]
 rect m1 [expr {$rx - 4.355}] $rail [expr {$buffer_x - 0.7}] [expr {$rail + 0.23}]
 rect m1 [expr {$rx - 4.355}] $rail [expr {$rx - 3.835}] [expr {$ry - 5.82}]
 
@@ -561,10 +560,11 @@ rect m2 [expr {$nx - 0.19}] 45.04 [expr {$nx + 0.19}] 53.22
 set vbp_y [expr {$array_y + 7 * $unit_h + 6.05}]
 rect m1 [expr {$nx + 1.0}] 50.6 [expr {$nx + 1.29}] 52.1
 rect via1 [expr {$nx + 1.015}] 51.2 [expr {$nx + 1.275}] 51.46
-rect m2 [expr {$nx + 0.955}] 51.14 326.9 51.52
-rect m2 326.5 51.14 326.9 [expr {$vbp_y + 0.4}]
-rect m1 326.44 $vbp_y [bus_x vbp] [expr {$vbp_y + 0.4}]
-rect via1 326.57 [expr {$vbp_y + 0.07}] 326.83 [expr {$vbp_y + 0.33}]
+set jog [expr {[bus_x vss] - 1.1}]
+rect m2 [expr {$nx + 0.955}] 51.14 [expr {$jog + 0.4}] 51.52
+rect m2 $jog 51.14 [expr {$jog + 0.4}] [expr {$vbp_y + 0.4}]
+rect m1 [expr {$jog - 0.06}] $vbp_y [bus_x vbp] [expr {$vbp_y + 0.4}]
+rect via1 [expr {$jog + 0.07}] [expr {$vbp_y + 0.07}] [expr {$jog + 0.33}] [expr {$vbp_y + 0.33}]
 
 # buses up to the channel: vss into the met3 plane, vbias down to met1
 set bx [bus_x vss]

@@ -151,3 +151,114 @@ Shunt resistance as a convergence aid
    sub-threshold conduction when vtune is low. An ``rshunt`` of 1e12 ohm,
    tried as a convergence aid, pulled them toward ground at slow_cold and
    moved S21, so no shunt option is used.
+
+Layout
+------
+
+da_core and its bias DAC are drawn by ``layout/da_core.tcl``, which places
+the kit's own device generators (the ``sky130::*_draw`` procedures behind
+``magic::gencell_makecell``) and wires them. ``make layout`` runs it in
+Magic and writes ``build/layout/da_core.gds`` in about 2 s, and
+``signoff/da_core.toml`` holds the block to DRC in the kit's KLayout deck and
+in Magic's full rules, to LVS against ``cells/da_core.spice``, and to the
+DNL row on a C-only extraction. ``make png`` renders ``doc/da_core.png``
+from the GDS with ``layout/render.py``.
+
+The core is 443 x 172.5 um (76,418 um2), of which the 48 MIM squares take
+41,076 um2. The 20 RF pins sit on the top edge, so that the line inductors
+of the level above reach them directly: each coupling capacitor is a column
+of three squares with both plates pinned at the top, and each stage has its
+gate termination, transistor (four rows of 20 fingers, gate straps on met1,
+sources on met2, drains on met3) and drain termination in one row under its
+pins, with the six bias decap squares below. A channel under the stages
+carries vbias (met1), vdd (met2) and vss (met3) across the core. Below it
+lie the 18 vdd decap squares and the bias DAC, whose 67 units fill an 11 x 7
+common-centroid map inside a ring of dummies, 117 units in all. Every group
+of units (reference, base and each bit) is point-symmetric about the bit-0
+unit, and each unit has its own n-tap under its vdd rail. Each row of units
+carries twelve met2 tracks, and a unit joins the tracks of its group by
+via1 on its four switch risers. The code buffers, the reference and the
+output diode stand left of the array. The bit-3 units are the eight ``3``
+letters of the map in the script, so a fault that halves bit 3 turns two
+point-symmetric pairs of them into ``D`` and drops ``xbit3_4`` to
+``xbit3_7`` from ``cells/bias_dac.spice``.
+
+The extraction (``signoff extract signoff/da_core.toml da_core``) gives
+8,159 fF of wiring capacitance in all, most of it on the decap plates. The
+line pins carry the following capacitance, the same for each stage within
+1.4 fF, and the line inductors of the level above must take it into the
+100 ohm lines.
+
+=========== ============ ================================================
+pin         to vss (fF)  to other nets (fF)
+=========== ============ ================================================
+s1gi        50.1         243.2 to in, across the coupling capacitor
+s1g         26.1         9.5 to s1d
+s1gt        4.8          0.6
+s1dt        20.1         0.1
+s1d         48.8         9.5 to s1g
+s1do        3.9          243.2 to s2gi, 1.9 to vdd
+in          5.0          243.2 to s1gi
+out         50.1         243.2 to s3do, 2.3 to vdd
+=========== ============ ================================================
+
+The extracted block meets the DNL row at every corner (``signoff run
+signoff/da_core.toml``, 30 fixed-seed samples at each corner).
+
+=========== ================== =================
+corner      worst DNL (LSB)    mean DNL (LSB)
+=========== ================== =================
+tt          0.154              0.115
+slow_cold   0.177              0.123
+fast_hot    0.189              0.152
+=========== ================== =================
+
+Inner units far from an n-tap
+   The first array had n-taps only in its ring, and Magic's full rules
+   flagged LU.3 (p-diffusion more than 15 um from an n-tap) on every inner
+   unit, and nwell.4 on a unit alone (Magic ``drc(full)`` on the script's
+   output). Each unit now has an n-tap strip under its vdd rail.
+
+Switch gate pads below the met1 area
+   The steering switches reach their risers on li, which left each gate's
+   met1 pad isolated and under the met1.6 area rule (Magic full rules). The
+   switches are now generated with ``viagate 0``, without the pad.
+
+Reference mirror tied to vss through the substrate
+   LVS (``signoff run signoff/da_core.toml --only lvs``) found that nref and
+   nmirror reached vss only through the substrate, because their tap rings
+   had no metal to the vss bus. Both rings are now joined to it.
+
+Meander length of the reference resistor
+   The kit's meander of eight 13 um legs extracts at 103.73 um against the
+   schematic's 104 um (``signoff extract``), and legs between 13.005 and
+   13.035 um extract alternately near 103.8 and 104.8 um because of the
+   grid. Legs of 13.03 um extract at 103.97 um.
+
+vss pads across the vbias track
+   After vss was put between vbias and the code lines, the vss bus still
+   stood right of the vbias bus, so its via pads crossed the vbias tracks
+   0.01 um apart (Magic met2.2). The vss bus now stands leftmost while its
+   track stays second from the bottom. The new order also cut the coupling
+   of the code lines into vbias from 116 fF (b0) to 27 fF (b4_n, across the
+   row boundary) in the extraction.
+
+Drain node capacitance
+   With drains and sources both on met2, each stage's drain pin carried
+   60.8 fF in the extraction (50.4 fF to vss and 10.3 fF to the gate).
+   Drains on met3 bring it to 58.4 fF (48.8 and 9.5 fF). Most of the rest
+   lies between the drain and source contact stubs of the 80 fingers,
+   which the generator draws at full finger width.
+
+Layout build in a fresh copy
+   ``make layout`` first wrote its log under ``build/`` before the folder
+   existed, so it failed in a fresh copy of the project (the planted fault's
+   build). The recipe now makes ``build/layout`` first.
+
+Plate overlap counted twice (open)
+   Magic's extraction adds the met3 to met4 overlap inside each MIM
+   capacitor as wiring capacitance beside the MIM device itself: 243 fF
+   across each 5.4 pF coupling capacitor (4.5 %, about 0.5 ohm of its 12 ohm
+   at 2.45 GHz) and 2,755 fF between vdd and vss, because the kit's Magic
+   technology file does not let the capacitor layer shield met3 from met4.
+   The extraction is kept as the sign-off simulates it.

@@ -262,3 +262,13 @@ Plate overlap counted twice (open)
    at 2.45 GHz) and 2,755 fF between vdd and vss, because the kit's Magic
    technology file does not let the capacitor layer shield met3 from met4.
    The extraction is kept as the sign-off simulates it.
+
+Resistor models of the extraction
+   Magic names each res_high_po by its fixed width
+   (``sky130_fd_pr__res_high_po_0p69``, ``_5p73``), whose model cards carry
+   their own sheet and contact resistance, while the schematic uses the
+   generic ``sky130_fd_pr__res_high_po``. The nominal ``dnl`` runs agree at
+   tt (3.18 mA a stage at code 31, DNL 0.091 LSB, extracted and schematic),
+   but the extracted stage current is 1.6 % lower at slow_cold (2.53 against
+   2.57 mA) and 1.3 % higher at fast_hot (4.45 against 4.39 mA). It is
+   noted, not corrected.

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLE := build/signoff/phase_shifter.sim.calibrate/spec/calibrate/tt/table.csv
 
-.PHONY: all rtl unit signoff test table crossings mismatch clean
+.PHONY: all rtl layout png unit signoff test table crossings mismatch clean
 
 all: rtl
 
@@ -12,15 +12,27 @@ build/gain_lut.vvp: rtl/gain_lut.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout: build/layout/da_core.gds
+
+build/layout/da_core.gds: layout/da_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/da_core.tcl </dev/null >build/layout.log 2>&1
+	test -s $@ || (tail -20 build/layout.log; false)
+
+# the picture in doc/ is committed; remake it after a change of the layout
+png: build/layout/da_core.gds
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/da_core.gds doc/da_core.png 1600
+
 unit:
 	tclsh tests/all.tcl
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl unit signoff
 
-table: rtl
+table: rtl layout
 	$(SIGNOFF) sim signoff/phase_shifter.toml calibrate --corner tt
 	cat $(TABLE)
 
@@ -32,7 +44,7 @@ CROSSING_BENCHES := varactor vtune_settle stage dnl calibrate
 crossings: $(addprefix build/crossings/,$(addsuffix .done,$(CROSSING_BENCHES)))
 	tclsh crossings/report.tcl build/crossings > doc/crossings.rst
 
-build/crossings/%.done: rtl
+build/crossings/%.done: rtl layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim crossings/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.txt 2>&1; \
@@ -41,7 +53,7 @@ build/crossings/%.done: rtl
 	touch $@
 
 # whole-circuit calibration over five fixed-seed mismatch samples at tt
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim signoff/phase_shifter.toml calibrate --corner tt --samples 5 > build/mismatch/calibrate.txt 2>&1
 

@@ -3,8 +3,8 @@ distributed amplifier s-parameters against gain code
 .include ../cells/ind_q10.spice
 .include ../cells/da_core.spice
 
-* half-section inductors, z^2 c / 2 from the stage bench at code 31
-.param lgate=1.47n ldrain=0.79n
+* half-section inductors, as in the top level
+.param lgate=2.0n ldrain=1.3n
 
 vsupply vdd 0 {vdd}
 

@@ -3,7 +3,7 @@ bias dac stage current against gain code
 .include ../cells/ind_q10.spice
 .include ../cells/da_core.spice
 
-.param lgate=1.47n ldrain=0.79n
+.param lgate=2.0n ldrain=1.3n
 
 vsupply vdd 0 {vdd}
 

@@ -7,24 +7,28 @@ xdac p0 p1 p2 p3 p4 p5 vtune vdd vss phase_dac
 * input ladder, 50 to 100 ohm
 xlin rfin ain vtune vdd vss ladder
 
-* amplifier core and its line inductors, Z^2 C / 2 each for 100 ohm lines
-* on 293 fF gate and 157 fF drain nodes at gain code 31 (stage bench, tt)
+* amplifier core and its line inductors
+* Z^2 C / 2 each for 100 ohm lines on the extracted core at gain code 31 (stage
+* bench, tt) is 1.92 nH on the gate line (329 fF at the gate pin, 55 fF at its
+* end pins) and 1.20 nH on the drain line (216 fF and 24 fF). They are rounded
+* up to 2.0 and 1.3 nH, which also tunes out part of the 12 ohm reactance of
+* the coupling caps and gave the best S11 and S22 of the da bench at tt.
 xda ain aout gc0 gc1 gc2 gc3 gc4
 + s1gi s1g s1gt s1dt s1d s1do
 + s2gi s2g s2gt s2dt s2d s2do
 + s3gi s3g s3gt s3dt s3d s3do vdd vss da_core
-xl1a s1gi s1gm ind_q10 l=1.47n
-xl1b s1gm s1gt ind_q10 l=1.47n
-xl1c s1dt s1d ind_q10 l=0.79n
-xl1d s1d s1do ind_q10 l=0.79n
-xl2a s2gi s2gm ind_q10 l=1.47n
-xl2b s2gm s2gt ind_q10 l=1.47n
-xl2c s2dt s2d ind_q10 l=0.79n
-xl2d s2d s2do ind_q10 l=0.79n
-xl3a s3gi s3gm ind_q10 l=1.47n
-xl3b s3gm s3gt ind_q10 l=1.47n
-xl3c s3dt s3d ind_q10 l=0.79n
-xl3d s3d s3do ind_q10 l=0.79n
+xl1a s1gi s1gm ind_q10 l=2.0n
+xl1b s1gm s1gt ind_q10 l=2.0n
+xl1c s1dt s1d ind_q10 l=1.3n
+xl1d s1d s1do ind_q10 l=1.3n
+xl2a s2gi s2gm ind_q10 l=2.0n
+xl2b s2gm s2gt ind_q10 l=2.0n
+xl2c s2dt s2d ind_q10 l=1.3n
+xl2d s2d s2do ind_q10 l=1.3n
+xl3a s3gi s3gm ind_q10 l=2.0n
+xl3b s3gm s3gt ind_q10 l=2.0n
+xl3c s3dt s3d ind_q10 l=1.3n
+xl3d s3d s3do ind_q10 l=1.3n
 
 * Gate-poly resistance, a model element with no drawn device, because the
 * kit's cards have rgatemod = 0. Each 2 um finger is contacted at one end, so

@@ -1,34 +1,40 @@
-* split varactor channel
-* Three 0.15 um devices in series with tied gates stand for one 0.45 um channel,
-* because the kit's cards are quasi-static and show no channel loss in .ac.
-* The inner channel nodes have no diffusion, so their junction areas are zero.
-.subckt ladder_channel gate end1 end2 well fingers=40
-xm1 end1 gate channel1 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
-+ ad={0.29*(fingers+1)} as=0 pd={2.29*(fingers+1)} ps=0
-xm2 channel1 gate channel2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
-+ ad=0 as=0 pd=0 ps=0
-xm3 channel2 gate end2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
-+ ad=0 as={0.29*(fingers+1)} pd=0 ps={2.29*(fingers+1)}
-
-* Model element, not drawn: the simulator's gmin ties each inner node to the
-* well, and at -40 C it outweighs the off channel, so these hold the inner
-* nodes at the channel ends' potential, as the continuous channel would.
-rhold1 channel1 end1 100meg
-rhold2 channel2 end2 100meg
-.ends ladder_channel
+* stacked-gate varactor fingers, as drawn
+* Three 0.15 um gates in series over one active area make each 2 um finger, so
+* the channel loss shows in .ac on the kit's quasi-static cards. The inner
+* islands are uncontacted and 0.21 um long, the poly spacing of rule poly.2
+* (poly.7's 0.25 um applies at the outer ends only). Each island's junction is
+* split between the two devices that share it, and perimeters include the gate
+* edge (permod = 1).
+.subckt ladder_stack gate end1 end2 well fingers=40
+xm1 end1 gate island1 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
++ ad={0.29*(fingers+1)} pd={2.29*(fingers+1)} as={0.21*fingers} ps={2.21*fingers}
+xm2 island1 gate island2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
++ ad={0.21*fingers} pd={2.21*fingers} as={0.21*fingers} ps={2.21*fingers}
+xm3 island2 gate end2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fingers}
++ ad={0.21*fingers} pd={2.21*fingers} as={0.29*(fingers+1)} ps={2.29*(fingers+1)}
+.ends ladder_stack
 
 * inversion-mode varactor bank
-.subckt ladder_varactor line vtune vdd vss fingers=40
-xgate line gate sky130_fd_pr__res_generic_po w={1.35*fingers} l=2  $ 2 um fingers contacted at one end
-xchannel gate source source vdd ladder_channel fingers={fingers}
-xisolation vtune source vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kohm, far above the decap's 16 ohm
+.subckt ladder_varactor gate vtune vdd vss fingers=40
+xstack gate source source vdd ladder_stack fingers={fingers}
+xisolation vtune source vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kohm, far above the decap's reactance
 xdecap source vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(32.5*fingers)} l={sqrt(32.5*fingers)}  $ 8 times the bank's largest C
 .ends ladder_varactor
+
+* bank with its gate-poly resistance
+* Model element, not drawn: each finger's three 0.15 x 2 um gate stripes are
+* contacted at one end, so each gives R_sheet (2/0.15)/3 and the three together
+* 1.48 R_sheet, as a res_generic_po of l = 2 and w = 1.35 fingers does. The
+* kit's resistor keeps the poly's corner and temperature.
+.subckt ladder_shunt line vtune vdd vss fingers=40
+xgate line gate sky130_fd_pr__res_generic_po w={1.35*fingers} l=2
+xbank gate vtune vdd vss ladder_varactor fingers={fingers}
+.ends ladder_shunt
 
 * series-L, shunt-varactor cell
 .subckt ladder_cell in out vtune vdd vss fingers=40
 xind in out ind_q10 l=1n
-xvar out vtune vdd vss ladder_varactor fingers={fingers}
+xshunt out vtune vdd vss ladder_shunt fingers={fingers}
 cw1 out vss 4f  $ wire load estimate
 .ends ladder_cell
 

@@ -1,4 +1,4 @@
-ladder s-parameters at phase codes 0, 32 and 63
+ladder s-parameters over the 64 phase codes, 2.40 to 2.50 GHz
 .include ../cells/ind_q10.spice
 .include ../cells/ladder.spice
 
@@ -21,40 +21,60 @@ rload2 lo2 0 50
 .control
 op
 let vsup = v(vdd)
-foreach code 0 32 63
-  alter vcontrol dc = $code/64*op1.vsup
-  ac lin 3 2.40e9 2.50e9
+let s11_code = vector(64)
+let s22_code = vector(64)
+let loss_code = vector(64)
+let s21_real = vector(64)
+let s21_imag = vector(64)
+
+* every code, results copied into the first plot
+let code = 0
+while code < 64
+  alter vcontrol dc = code/64*vsup
+  ac lin 5 2.40e9 2.50e9
   let s11 = 2*v(lo1) - 1
   let s21 = 2*v(hi1)*sqrt(50/100)
   let s22 = 2*v(hi2) - 1
-  let s11_db = vecmax(db(s11))
-  let s22_db = vecmax(db(s22))
-  let loss = -db(s21[1])
+  set here = $curplot
+  setplot op1
+  let s11_code[code] = vecmax(db({$here}.s11))
+  let s22_code[code] = vecmax(db({$here}.s22))
+  let loss_code[code] = -db({$here}.s21[2])
+  let s21_real[code] = real({$here}.s21[2])
+  let s21_imag[code] = imag({$here}.s21[2])
+  destroy $here
+  let code = code + 1
 end
 
-* ac1, ac2 and ac3 hold codes 0, 32 and 63
-let phase_ladder_deg = -180/pi*ph(ac3.s21[1]/ac1.s21[1])
-let phase_code32_deg = -180/pi*ph(ac2.s21[1]/ac1.s21[1])
-let phase_range_pair_deg = 2*phase_ladder_deg
-let loss_db_code0 = ac1.loss
-let loss_db_code32 = ac2.loss
-let loss_db_code63 = ac3.loss
-let s11_worst_db = ac1.s11_db
-let s22_worst_db = ac1.s22_db
-if ac2.s11_db > s11_worst_db
-  let s11_worst_db = ac2.s11_db
+* phase at 2.45 GHz against code 0, under 180 degrees a ladder
+let s21_centre = s21_real + j(s21_imag)
+let phase_code = -180/pi*ph(s21_centre/s21_centre[0])
+let phase_ladder_deg = phase_code[63]
+let phase_code32_deg = phase_code[32]
+let s11_worst_db = vecmax(s11_code)
+let s22_worst_db = vecmax(s22_code)
+let loss_db_code0 = loss_code[0]
+let loss_db_code32 = loss_code[32]
+let loss_db_code63 = loss_code[63]
+let loss_db_worst = vecmax(loss_code)
+let loss_worst_code = 0
+let code = 0
+while code < 64
+  if loss_code[code] = loss_db_worst
+    let loss_worst_code = code
+  end
+  let code = code + 1
 end
-if ac3.s11_db > s11_worst_db
-  let s11_worst_db = ac3.s11_db
-end
-if ac2.s22_db > s22_worst_db
-  let s22_worst_db = ac2.s22_db
-end
-if ac3.s22_db > s22_worst_db
-  let s22_worst_db = ac3.s22_db
-end
-print phase_range_pair_deg phase_code32_deg
-print loss_db_code0 loss_db_code32 loss_db_code63
-print s11_worst_db s22_worst_db
+
+* the input and output ladders are the same network, so the pair loses twice
+let pair_loss_db_code0 = 2*loss_db_code0
+let pair_loss_db_code32 = 2*loss_db_code32
+let pair_loss_db_code63 = 2*loss_db_code63
+let pair_loss_db_worst = 2*loss_db_worst
+let pair_loss_spread_db = 2*(loss_db_worst - vecmin(loss_code))
+
+print phase_ladder_deg phase_code32_deg s11_worst_db s22_worst_db
+print loss_db_code0 loss_db_code32 loss_db_code63 loss_db_worst loss_worst_code
+print pair_loss_db_code0 pair_loss_db_code32 pair_loss_db_code63 pair_loss_db_worst pair_loss_spread_db
 .endc
 .end

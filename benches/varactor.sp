@@ -7,12 +7,12 @@ rcontrol control vtune 10k
 
 * first-section bank with its gate resistance, driven on its line pin
 vline line 0 dc 0 ac 1
-xbank line vtune vdd 0 ladder_shunt fingers=62
+xbank line vtune vdd 0 ladder_shunt fingers=76
 
 * channel probe, the same stacked fingers with their two ends apart by 1 mV
 vend1 end1 0 0
 vstep end1 end2 1m
-xprobe 0 end1 end2 vdd ladder_stack fingers=62
+xprobe 0 end1 end2 vdd ladder_stack fingers=76
 
 .control
 op

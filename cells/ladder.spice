@@ -18,7 +18,7 @@ xm3 island2 gate end2 well sky130_fd_pr__pfet_01v8 l=0.15 w={2*fingers} nf={fing
 .subckt ladder_varactor gate vtune vdd vss fingers=40
 xstack gate source source vdd ladder_stack fingers={fingers}
 xisolation vtune source vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kohm, far above the decap's reactance
-xdecap source vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(32.5*fingers)} l={sqrt(32.5*fingers)}  $ 8 times the bank's largest C
+xdecap source vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(24.4*fingers)} l={sqrt(24.4*fingers)}  $ 6 times the bank's largest C
 .ends ladder_varactor
 
 * bank with its gate-poly resistance
@@ -39,29 +39,32 @@ cw1 out vss 4f  $ wire load estimate
 .ends ladder_cell
 
 * 50 to 100 ohm ladder
-* Bank widths put each section's impedance at the geometric mean of the bank's
-* capacitance range, wire load included.
+* Banks are 1.22 times the width that would centre each section's impedance on
+* the geometric mean of its capacitance range. The sections are electrically
+* short (about 50 to 80 degrees each over the codes), so the 50 to 100 ohm step
+* is matched worst at code 0, where they are shortest, and the wider banks
+* balance the whole circuit's worst S11 and S22 between codes 0 and 63.
 .subckt ladder lo hi vtune vdd vss
 xblock lo n0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF, 3 ohm at 2.45 GHz
 cw0 n0 vss 4f  $ wire load estimate
 
 * 57.4 ohm section
-x1 n0 n1 vtune vdd vss ladder_cell fingers=62
-x2 n1 n2 vtune vdd vss ladder_cell fingers=62
-x3 n2 n3 vtune vdd vss ladder_cell fingers=62
-x4 n3 n4 vtune vdd vss ladder_cell fingers=62
+x1 n0 n1 vtune vdd vss ladder_cell fingers=76
+x2 n1 n2 vtune vdd vss ladder_cell fingers=76
+x3 n2 n3 vtune vdd vss ladder_cell fingers=76
+x4 n3 n4 vtune vdd vss ladder_cell fingers=76
 
 * 70.7 ohm section
-x5 n4 n5 vtune vdd vss ladder_cell fingers=41
-x6 n5 n6 vtune vdd vss ladder_cell fingers=41
-x7 n6 n7 vtune vdd vss ladder_cell fingers=41
-x8 n7 n8 vtune vdd vss ladder_cell fingers=41
+x5 n4 n5 vtune vdd vss ladder_cell fingers=50
+x6 n5 n6 vtune vdd vss ladder_cell fingers=50
+x7 n6 n7 vtune vdd vss ladder_cell fingers=50
+x8 n7 n8 vtune vdd vss ladder_cell fingers=50
 
 * 87.1 ohm section
-x9 n8 n9 vtune vdd vss ladder_cell fingers=26
-x10 n9 n10 vtune vdd vss ladder_cell fingers=26
-x11 n10 n11 vtune vdd vss ladder_cell fingers=26
-x12 n11 hi vtune vdd vss ladder_cell fingers=26
+x9 n8 n9 vtune vdd vss ladder_cell fingers=32
+x10 n9 n10 vtune vdd vss ladder_cell fingers=32
+x11 n10 n11 vtune vdd vss ladder_cell fingers=32
+x12 n11 hi vtune vdd vss ladder_cell fingers=32
 
 * line bleed and well decap
 xbleed n6 vss vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kohm holds the gates at 0 V

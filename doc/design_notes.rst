@@ -39,21 +39,15 @@ Operating point at slow_cold
    Every operating point of the whole circuit at slow_cold fell back to
    gmin stepping, so a sweep point took 1.2 s against 0.3 s at tt
    (``calibrate`` at both corners, and the first quarter of ``grid``), and the
-   ``grid`` bench would have run for 40 minutes. Three causes were found
+   ``grid`` bench would have run for 40 minutes. Two causes were found
    by taking the blocks apart. The bias DAC's steering switches and the
    phase DAC's n-channel transmission gates were 0.15 um long, in the
    kit's shortest length bin, and at 0.18 um the direct Newton solution
    converges again, with the stage current unchanged (3.53 mA at tt,
    2.85 mA at slow_cold, ``dnl`` bench) and vtune settled within 4.38 us
-   at slow_cold (``vtune_settle``). The varactor's inner channel nodes were
-   held only by the simulator's gmin to the well once the channel was off
-   at -40 C, so they drifted toward VDD, half-inverted the segments and
-   moved the phase at the low codes by about 1 degree (the bounds sweep of
-   ``calibrate`` at slow_cold, with and without the fix). A 100 Mohm model
-   element from each inner node to its channel end now holds them where
-   the continuous channel would, and carries no RF current of note. The
-   sweeps also visit the codes in Gray order, so that each operating
-   point starts near the last one.
+   at slow_cold (``vtune_settle``). The varactor's part is under
+   "Ladders and phase DAC". The sweeps also visit the codes in Gray
+   order, so that each operating point starts near the last one.
 
 Code buffers from the standard-cell library
    The bias DAC first buffered its code bits with ``sky130_fd_sc_hd__inv_1``
@@ -63,6 +57,123 @@ Code buffers from the standard-cell library
 
 Ladders and phase DAC
 ---------------------
+
+Each varactor finger is drawn as three 0.15 um gates in series over one
+active area, 2 um wide, and the netlist holds exactly those devices
+(``ladder_stack``). The two inner islands are 0.21 um long and carry no
+contact. Their length is the poly spacing of rule poly.2 in Magic's sky130A
+technology file. That file's poly.7 (0.25 um of diffusion beyond a gate)
+applies at the outer ends only. A test stack of bare diffusion and poly
+with 0.21 um islands and 0.29 um ends raises no poly rule in Magic's full
+DRC, while 0.20 um islands fail poly.2 and 0.20 um ends fail poly.7. Each island's area and perimeter
+is split between the two devices that share it, and perimeters include the
+gate edge, as the cards' permod = 1 expects. A bank (``ladder_varactor``)
+holds the stack, its isolation resistor and its decap. The gate-poly
+resistance is a model element in ``ladder_shunt``, one level above the bank.
+
+The banks tune as follows (``varactor`` bench, first-section bank of 76
+fingers with its gate resistance, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C at code 0
+     - 220.7 fF
+     - 217.1 fF
+     - 227.5 fF
+   * - C at code 63
+     - 552.4 fF
+     - 554.2 fF
+     - 550.1 fF
+   * - ratio
+     - 2.50
+     - 2.55
+     - 2.42
+   * - least Q
+     - 5.79
+     - 5.40
+     - 6.08
+   * - Q over the channel estimate at codes 48, 56, 63
+     - 1.46, 1.34, 1.27
+     - 1.58, 1.39, 1.29
+     - 1.40, 1.30, 1.24
+   * - C monotonic in code
+     - 1
+     - 1
+     - 1
+
+One ladder alone between 50 and 100 ohm ports over all 64 codes, 2.40 to
+2.50 GHz, gives the figures below at tt. The stacked rows come from the
+``ladder`` bench. The single-gate rows are one-off runs of the same deck
+with each stack replaced by one 0.45 um device of the same width, which the
+kit's quasi-static cards show without channel loss, so their loss is too
+low. The first-cut banks are 62, 41 and 26 fingers with decaps of 8 times
+the bank's largest capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - varactor and banks
+     - worst S11
+     - worst S22
+     - phase a ladder
+     - loss at codes 0, 32, 63
+   * - stack, 76, 50, 32 fingers
+     - -22.1 dB
+     - -18.2 dB
+     - 75.8 deg
+     - 1.23, 3.47, 2.32 dB
+   * - stack, first-cut banks
+     - -15.0 dB
+     - -17.4 dB
+     - 70.5 deg
+     - 1.18, 3.18, 2.12 dB
+   * - single 0.45 um gate, 76, 50, 32 fingers
+     - -6.7 dB
+     - -7.7 dB
+     - 105.0 deg
+     - 1.84, 1.12, 1.74 dB
+   * - single 0.45 um gate, first-cut banks
+     - -5.5 dB
+     - -6.4 dB
+     - 96.1 deg
+     - 2.16, 1.20, 1.62 dB
+
+The ladder pair loses the following (``ladder`` bench, twice one ladder's
+loss at 2.45 GHz, schematic). The amplifier's gain range must cover the
+spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0
+     - code 32
+     - code 63
+     - worst (code)
+     - spread
+   * - tt
+     - 2.46 dB
+     - 6.94 dB
+     - 4.64 dB
+     - 7.50 dB (34)
+     - 5.05 dB
+   * - slow_cold
+     - 2.44 dB
+     - 2.71 dB
+     - 4.86 dB
+     - 7.95 dB (41)
+     - 5.51 dB
+   * - fast_hot
+     - 2.49 dB
+     - 6.23 dB
+     - 4.48 dB
+     - 7.23 dB (27)
+     - 4.75 dB
 
 Parameters inside a subcircuit
    A ``.param`` line inside the varactor subcircuit gave "Mismatch: 7 formal
@@ -75,24 +186,84 @@ Plot names in control loops
    ``acN.x`` picked the wrong runs in the varactor bench. Each result is
    copied into vectors of the first plot as it is made.
 
-Split channel lowers the tuning ratio (open)
-   Each series device adds its own overlap and fringe capacitance at the
-   inner cuts, and the decap sits in series with the bank. The bare-device
-   ratio falls from 5.6 for one 0.45 um device to 2.84 (one-off runs of the
-   ``varactor`` bench), and the bank ratio to 2.5 to 2.65 (``varactor`` at
-   the three corners), so the calibrated range is about 140 degrees against the
-   169 of the plan. The 0.15 um segments also fall in the bin whose vth0 is
-   -0.86 V, so inversion starts near 0.8 to 0.9 V of vtune at tt. Short
-   segments are kept because Q falls as 1/L^2; the range still clears the
-   90 degree row at every corner, and the 180 degree stretch row is missed.
+Varactor that no layout had
+   The first banks stood three 0.15 um devices with no inner junction area
+   for one 0.45 um channel, and 100 Mohm model elements held the inner
+   nodes at the channel ends' potential, because the simulator's gmin
+   alone let them drift toward VDD at -40 C and move the phase at the low
+   codes by about 1 degree. No layout has that structure,
+   so phase range, S11, S22 and the calibration rested on a C-V that could
+   not be built. One drawn 0.45 um gate was no way out, because the kit's
+   quasi-static cards show no channel loss for it and its 80 to 402 fF
+   range mismatches the first-cut ladder (S11 of -5.5 dB, table above).
+   The stack above replaces it. Its islands carry their junctions and the
+   hold elements are gone. On the same 62 fingers and decap it tunes from
+   180 to 461 fF at tt against 176 to 461 fF for the split channel (one-off
+   sweep of the bank over the 64 codes).
+
+Inner islands at -40 C
+   With the channel off, each island settles where the off channel's
+   current meets its junction's. At slow_cold the islands sit 0.36 V above
+   the channel ends at code 0 and follow them from about code 24 (operating
+   point of one stack alone). The capacitance stays monotonic in code at
+   every corner (``varactor``).
+
+Operating point at slow_cold with the island junctions (open)
+   The whole circuit's operating point falls back to gmin stepping at
+   phase code 47 for every gain code at slow_cold (32 points of ``grid``)
+   and at 8 points of ``calibrate``, where the direct Newton solution needs
+   more than ngspice's default limit of 100 iterations (itl1).
+   The same sweep with zero island junction area converges directly, so
+   the junctions cause it. gmin stepping reaches the same solution: with
+   itl1 = 200 in a scratch copy of the sign-off configuration,
+   ``calibrate`` at slow_cold converges directly at every point and prints
+   the same figures to five digits, and the first 200 points of
+   ``grid``'s sweep of phase codes 32 to 47, which hold all of its failing
+   points, converge directly too. The
+   iteration limit belongs in the sign-off configuration's simulator
+   options, which this block does not own.
+
+Return loss worst at code 0
+   With each section's banks centred on the geometric mean of their
+   capacitance range (62, 41 and 26 fingers), the whole circuit's worst
+   S11 and S22 were -13.2 and -12.5 dB at tt, -13.3 and -13.1 dB at
+   slow_cold and -12.9 and -11.2 dB at fast_hot, always at phase code 0
+   and gain code 31, against -24 to -27 dB at code 63 (one-off sweeps of
+   the whole circuit at gain codes 0 and 31 and ten phase codes). The
+   sections are only 48 to 76 degrees long over the codes, well short of a
+   quarter wave, so they match the 50 to 100 ohm step worst where they are
+   shortest. Banks 1.22 times wider (76, 50 and 32 fingers) balance codes 0
+   and 63, and ``grid`` gives -16.9 and -16.6 dB at tt, -16.2 and
+   -17.0 dB at slow_cold, and -17.2 and -14.9 dB at fast_hot. Wider banks also lengthen
+   the ladders, so the calibrated range rose from about 140 to 151, 153
+   and 146 degrees at tt, slow_cold and fast_hot (``calibrate``) and the
+   pair's worst loss by about 0.6 dB.
+
+Decaps against vtune settling
+   With the wider banks and decaps of 8 times each bank's largest
+   capacitance, vtune took 5.33 us to settle within 10 mV on the 0 to 32
+   step at slow_cold (``vtune_settle``), against the 5.4 us dwell of the
+   transient. Decaps of 6 times bring it to 4.10 us (3.30 us at tt and
+   2.74 us at fast_hot), with a time constant of 0.68 us at slow_cold.
+   The larger series decap share costs 2 % of the bank's ratio. Each
+   ladder now carries 31 pF of decap.
 
 Mid-code loss above the plan (open)
-   Near threshold the varactor Q is 4.6 to 5.3, not 8 (``varactor`` at the
-   three corners), so the worst loss of the ladder pair is 7.3, 7.8 and
-   7.0 dB at tt, slow_cold and fast_hot (one-off sweeps of the ``ladder``
-   bench over all 64 codes), against 5.5 dB in the plan. The amplifier's
-   gain at code 31 covers it, and the calibrated S21 stays above 4 dB
-   (``calibrate`` in the CI run).
+   Near threshold the varactor Q is 5.4 to 6.1, not 8 (``varactor`` at the
+   three corners), so the pair's worst loss is 7.2 to 8.0 dB (table above)
+   against 5.5 dB in the plan. The amplifier's gain at code 31 covers it,
+   and the calibrated S21 stays at or above 4.2 dB (``calibrate``). The
+   loss spread of 4.75 to 5.51 dB is what the amplifier's gain range must
+   cover.
+
+Tuning ratio and the 180 degree stretch row (open)
+   The stack's bank ratio is 2.42 to 2.55, and the calibrated range is 146
+   to 153 degrees, so the 180 degree stretch row is missed. More range at
+   this ratio needs electrically longer ladders (more cells, or wider banks
+   with larger inductors), and the loss grows with the phase. Scaled in
+   proportion from the tt figures, 180 degrees would cost a worst pair
+   loss near 8.9 dB and a spread near 6 dB, which the amplifier does not
+   cover today.
 
 Slow settling at mid-rail
    Standard-Vt transmission gates of 4 um took 14.4 us to settle within
@@ -102,15 +273,18 @@ Slow settling at mid-rail
    ``vtune_settle`` bench now includes the 0 to 32 step.
 
 Varactor Q against the channel estimate
-   The simulated Q is 1.19 to 1.49 times the R_sheet L / (12 W) estimate
-   (``varactor`` at the three corners, codes 48, 56 and 63).
-   The estimate sends all of the capacitance through the channel, overlap
-   and depletion included, and three segments give R/13.5 rather than R/12.
+   The simulated Q is 1.24 to 1.58 times the R_sheet L / (12 W) estimate
+   (``varactor`` at the three corners, codes 48, 56 and 63). The estimate
+   sends all of the capacitance through the channel, overlap, junction and
+   depletion included. The quasi-static cards also treat each 0.15 um
+   segment as lumped, so the three segments give R/13.5 in place of the
+   R/12 of one distributed channel, and the loss inside each segment,
+   about a ninth of the channel's loss, is not simulated.
 
 Body network sets the depletion Q
    The kit's cards use rbodymod = 1 with a fixed body network per
-   instance, which sets the depletion Q near 52 whatever the well
-   (``varactor``, code 0). It is
+   instance, which sets the depletion Q whatever the well, 52 for a bank
+   of 62 fingers and 43 for one of 76 (``varactor``, code 0). It is
    noted, not corrected.
 
 Lookup table and measurement code

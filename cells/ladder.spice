@@ -41,9 +41,9 @@ cw1 out vss 4f  $ wire load estimate
 * 50 to 100 ohm ladder
 * Banks are 1.22 times the width that would centre each section's impedance on
 * the geometric mean of its capacitance range. The sections are electrically
-* short (about 50 to 80 degrees each over the codes), so the 50 to 100 ohm step
-* is matched worst at code 0, where they are shortest, and the wider banks
-* balance the whole circuit's worst S11 and S22 between codes 0 and 63.
+* short (about 30 to 80 degrees a section over the codes), so the 50 to 100
+* ohm step is matched worst at code 0, where they are shortest, and the wider
+* banks balance the whole circuit's worst S11 and S22 between codes 0 and 63.
 .subckt ladder lo hi vtune vdd vss
 xblock lo n0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF, 3 ohm at 2.45 GHz
 cw0 n0 vss 4f  $ wire load estimate

@@ -189,17 +189,17 @@ Plot names in control loops
 Varactor that no layout had
    The first banks stood three 0.15 um devices with no inner junction area
    for one 0.45 um channel, and 100 Mohm model elements held the inner
-   nodes at the channel ends' potential, because the simulator's gmin
-   alone let them drift toward VDD at -40 C and move the phase at the low
-   codes by about 1 degree. No layout has that structure,
-   so phase range, S11, S22 and the calibration rested on a C-V that could
-   not be built. One drawn 0.45 um gate was no way out, because the kit's
-   quasi-static cards show no channel loss for it and its 80 to 402 fF
-   range mismatches the first-cut ladder (S11 of -5.5 dB, table above).
-   The stack above replaces it. Its islands carry their junctions and the
-   hold elements are gone. On the same 62 fingers and decap it tunes from
-   180 to 461 fF at tt against 176 to 461 fF for the split channel (one-off
-   sweep of the bank over the 64 codes).
+   nodes at the channel ends' potential, because the simulator's gmin alone
+   let them drift toward VDD at -40 C and move the phase at the low codes
+   by about 1 degree. No layout has that structure, so phase range, S11,
+   S22 and the calibration rested on a C-V that could not be built. One
+   drawn 0.45 um gate was no way out, because the kit's quasi-static cards
+   show no channel loss for it and its 80 to 402 fF range mismatches the
+   first-cut ladder (S11 of -5.5 dB, table above). The stack above replaces
+   it. Its islands carry their junctions and the hold elements are gone. On
+   the same 62 fingers and decap it tunes from 180 to 461 fF at tt against
+   176 to 461 fF for the split channel (one-off sweep of the bank over the
+   64 codes).
 
 Inner islands at -40 C
    With the channel off, each island settles where the off channel's
@@ -209,35 +209,34 @@ Inner islands at -40 C
    every corner (``varactor``).
 
 Operating point at slow_cold with the island junctions (open)
-   The whole circuit's operating point falls back to gmin stepping at
-   phase code 47 for every gain code at slow_cold (32 points of ``grid``)
-   and at 8 points of ``calibrate``, where the direct Newton solution needs
-   more than ngspice's default limit of 100 iterations (itl1).
-   The same sweep with zero island junction area converges directly, so
-   the junctions cause it. gmin stepping reaches the same solution: with
-   itl1 = 200 in a scratch copy of the sign-off configuration,
-   ``calibrate`` at slow_cold converges directly at every point and prints
-   the same figures to five digits, and the first 200 points of
-   ``grid``'s sweep of phase codes 32 to 47, which hold all of its failing
-   points, converge directly too. The
+   The whole circuit's operating point falls back to gmin stepping at phase
+   code 47 for every gain code at slow_cold (32 points of ``grid``) and at
+   8 points of ``calibrate``, where the direct Newton solution needs more
+   than ngspice's default limit of 100 iterations (itl1). The same sweep
+   with zero island junction area converges directly, so the junctions
+   cause it. gmin stepping reaches the same solution: with itl1 = 200 in a
+   scratch copy of the sign-off configuration, ``calibrate`` at slow_cold
+   converges directly at every point and prints the same figures to five
+   digits, and the first 200 points of ``grid``'s sweep of phase codes 32
+   to 47, which hold all of its failing points, converge directly too. The
    iteration limit belongs in the sign-off configuration's simulator
    options, which this block does not own.
 
 Return loss worst at code 0
    With each section's banks centred on the geometric mean of their
-   capacitance range (62, 41 and 26 fingers), the whole circuit's worst
-   S11 and S22 were -13.2 and -12.5 dB at tt, -13.3 and -13.1 dB at
-   slow_cold and -12.9 and -11.2 dB at fast_hot, always at phase code 0
-   and gain code 31, against -24 to -27 dB at code 63 (one-off sweeps of
-   the whole circuit at gain codes 0 and 31 and ten phase codes). The
-   sections are only 48 to 76 degrees long over the codes, well short of a
-   quarter wave, so they match the 50 to 100 ohm step worst where they are
+   capacitance range (62, 41 and 26 fingers), the whole circuit's worst S11
+   and S22 were -13.2 and -12.5 dB at tt, -13.3 and -13.1 dB at slow_cold
+   and -12.9 and -11.2 dB at fast_hot, always at phase code 0 and gain code
+   31, against -20 to -26 dB at code 63 (one-off sweeps of the whole
+   circuit at gain codes 0 and 31 and ten phase codes). The sections are
+   only about 30 to 76 degrees long over the codes, well short of a quarter
+   wave, so they match the 50 to 100 ohm step worst where they are
    shortest. Banks 1.22 times wider (76, 50 and 32 fingers) balance codes 0
-   and 63, and ``grid`` gives -16.9 and -16.6 dB at tt, -16.2 and
-   -17.0 dB at slow_cold, and -17.2 and -14.9 dB at fast_hot. Wider banks also lengthen
-   the ladders, so the calibrated range rose from about 140 to 151, 153
-   and 146 degrees at tt, slow_cold and fast_hot (``calibrate``) and the
-   pair's worst loss by about 0.6 dB.
+   and 63, and ``grid`` gives -16.9 and -16.6 dB at tt, -16.2 and -17.0 dB
+   at slow_cold, and -17.2 and -14.9 dB at fast_hot. Wider banks also
+   lengthen the ladders, so the calibrated range rose from about 140 to
+   151, 153 and 146 degrees at tt, slow_cold and fast_hot (``calibrate``)
+   and the pair's worst loss by about 0.6 dB.
 
 Decaps against vtune settling
    With the wider banks and decaps of 8 times each bank's largest

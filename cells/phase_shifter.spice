@@ -38,6 +38,9 @@ xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
 xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
 xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
 
+* supply damping
+xsupply vdd vss supply_decap
+
 * output ladder, 100 to 50 ohm
 xlout rfout aout vtune vdd vss ladder
 .ends phase_shifter

@@ -32,27 +32,64 @@ proc spicerun::deck {name title body} {
 
 # ngspice in batch mode; any error line voids the run
 proc spicerun::run {path} {
-    set folder [file dirname $path]
-    set log [file rootname $path].log
+    return [lindex [run_decks [list $path]] 0]
+}
+
+# Several decks at once, one ngspice process each, so that a long sweep can
+# be cut into parts that run side by side. Returns each deck's log text.
+proc spicerun::run_decks {paths} {
     set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $path >& $log} message]
-    cd $here
+    set runs {}
+    foreach path $paths {
+        set log [file rootname $path].log
+        cd [file dirname $path]
+        set status [catch {open |[list ngspice -b $path >& $log] w} channel]
+        cd $here
+        if {$status} {
+            foreach {started other} $runs {
+                catch {close $started}
+            }
+            error "spicerun: ngspice did not start for $path: $channel"
+        }
+        lappend runs $channel $path
+    }
+    set texts {}
+    set failures {}
+    foreach {channel path} $runs {
+        set status [catch {close $channel} message]
+        if {[catch {Check $path $status $message} text]} {
+            lappend failures $text
+        } else {
+            lappend texts $text
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $texts
+}
+
+proc spicerun::Check {path status message} {
+    set log [file rootname $path].log
+    if {![file isfile $log]} {
+        error "spicerun: ngspice left no log for [file tail $path]: $message"
+    }
     set in [open $log]
     set text [read $in]
     close $in
     if {$status && ![string match "*child process exited abnormally*" $message] && [string first "CHILDSTATUS" $::errorCode] < 0} {
-        error "spicerun: ngspice did not start for $path: $message"
+        error "spicerun: ngspice did not run [file tail $path]: $message"
     }
+    # Tcl's regular expressions take \y for a word boundary, \b is a backspace
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b}
-        {(?mi)simulation\(s\) aborted}
-        {(?mi)Timestep too small}
-        {(?m)^Undefined parameter}
-        {(?mi)could not find a valid modelname}
-        {(?mi)no such vector}
-        {(?mi)Transient op}
-        {(?mi)gmin stepping failed}
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
+        {(?mi)simulation\(s\) aborted.*$}
+        {(?mi)Timestep too small.*$}
+        {(?m)^Undefined parameter.*$}
+        {(?mi)could not find a valid modelname.*$}
+        {(?mi)no such vector.*$}
+        {(?mi)Transient op.*$}
+        {(?mi)gmin stepping failed.*$}
     } {
         if {[regexp -- $pattern $text line]} {
             error "spicerun: ngspice failed on [file tail $path] ($line); see $log"
@@ -137,21 +174,40 @@ proc spicerun::run_order {points} {
 
 # S-parameters at each {phase gain} point: a list, per point, of rows {f s11 s21 s12 s22}, each s a {re im} pair
 proc spicerun::sp_sweep {name points frequencies} {
-    set count [llength $frequencies]
-    set low [lindex $frequencies 0]
-    set high [lindex $frequencies end]
-    set data [file join [setting dir] $name.data]
-    file delete $data
-    set order [run_order $points]
-    set control ".control\nset appendwrite\n"
-    foreach index $order {
-        append control [set_codes {*}[lindex $points $index]]
-        append control "sp lin $count $low $high\n"
-        append control "wrdata $data s_1_1 s_2_1 s_1_2 s_2_2\n"
-        append control "destroy all\n"
+    return [lindex [sp_sweeps [list [list $name $points $frequencies]]] 0]
+}
+
+# several sweeps {name points frequencies}, each its own deck, run side by side
+proc spicerun::sp_sweeps {jobs} {
+    set decks {}
+    foreach job $jobs {
+        lassign $job name points frequencies
+        set data [file join [setting dir] $name.data]
+        file delete $data
+        set order [run_order $points]
+        set control ".control\nset appendwrite\n"
+        foreach index $order {
+            append control [set_codes {*}[lindex $points $index]]
+            append control "sp lin [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end]\n"
+            append control "wrdata $data s_1_1 s_2_1 s_1_2 s_2_2\n"
+            append control "destroy all\n"
+        }
+        append control ".endc\n"
+        lappend decks [deck $name "$name sweep" "[fixture]$control"]
     }
-    append control ".endc\n"
-    run [deck $name "$name sweep" "[fixture]$control"]
+    run_decks $decks
+    set results {}
+    foreach job $jobs {
+        lassign $job name points frequencies
+        lappend results [Sweep_result $name $points $frequencies]
+    }
+    return $results
+}
+
+proc spicerun::Sweep_result {name points frequencies} {
+    set count [llength $frequencies]
+    set data [file join [setting dir] $name.data]
+    set order [run_order $points]
     set rows [measure::read_columns $data 12]
     if {[llength $rows] != [llength $points] * $count} {
         error "spicerun: $name.data holds [llength $rows] rows, not [expr {[llength $points] * $count}]"

@@ -14,7 +14,7 @@ set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 
 # A stand-in for ngspice reads the codes that each point's alter lines set
 # and writes S21 = phase + j gain at every frequency, as wrdata would.
-proc spicerun::run {path} {
+proc fake_ngspice {path} {
     set in [open $path]
     set text [read $in]
     close $in
@@ -43,6 +43,10 @@ proc spicerun::run {path} {
     return ""
 }
 
+proc spicerun::run_decks {paths} {
+    lmap path $paths {fake_ngspice $path}
+}
+
 test gray-1 "rank of each code in Gray order" -body {
     lmap code {0 1 2 3 4 5 6 7} {spicerun::gray_rank $code}
 } -result {0 1 3 2 7 6 4 5}
@@ -63,9 +67,14 @@ test sweep-2 "rows are frequency, S11, S21, S12, S22" -body {
     lindex $block 0
 } -result {2.45e9 {0.1 0.0} {7.0 9.0} {0.0 0.0} {0.2 0.0}}
 
+test sweep-4 "sweeps run together keep their own points" -body {
+    set results [spicerun::sp_sweeps {{first {{1 2} {3 4}} {2.45e9}} {second {{5 6}} {2.40e9 2.50e9}}}]
+    list [lmap block [lindex $results 0] {lindex $block 0 2}] [lmap row [lindex $results 1 0] {lindex $row 0}]
+} -result {{{1.0 2.0} {3.0 4.0}} {2.40e9 2.50e9}}
+
 test sweep-3 "a data file cut short fails" -body {
-    proc spicerun::run {path} {
-        regexp {wrdata (\S+)} [read [open $path]] -> data
+    proc spicerun::run_decks {paths} {
+        regexp {wrdata (\S+)} [read [open [lindex $paths 0]]] -> data
         set out [open $data w]
         puts $out "2.45e9 0.1 0 2.45e9 1 1 2.45e9 0 0 2.45e9 0.2 0"
         close $out

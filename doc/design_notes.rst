@@ -130,8 +130,8 @@ Gate resistance inside the drawn core
    phase_shifter between the gate line's midpoint and the stage's gate pin,
    and the dnl, stage and da benches place the same element beside their
    own lines. With the lower stage current the nodes are 293 fF (gate) and
-   157 fF (drain) at code 31, so the line inductors are 1.47 and 0.79 nH
-   (``stage`` at tt).
+   157 fF (drain) at code 31 on the schematic, which set the line inductors
+   to 1.47 and 0.79 nH (``stage`` at tt) until the core was drawn.
 
 Operating point at slow_cold
    Every operating point of the whole circuit at slow_cold fell back to
@@ -306,19 +306,18 @@ Inner islands at -40 C
    point of one stack alone). The capacitance stays monotonic in code at
    every corner (``varactor``).
 
-Operating point at slow_cold with the island junctions (open)
-   The whole circuit's operating point falls back to gmin stepping at phase
+Operating point at slow_cold with the island junctions
+   The whole circuit's operating point fell back to gmin stepping at phase
    code 47 for every gain code at slow_cold (32 points of ``grid``) and at
    8 points of ``calibrate``, where the direct Newton solution needs more
    than ngspice's default limit of 100 iterations (itl1). The same sweep
    with zero island junction area converges directly, so the junctions
-   cause it. gmin stepping reaches the same solution: with itl1 = 200 in a
-   scratch copy of the sign-off configuration, ``calibrate`` at slow_cold
-   converges directly at every point and prints the same figures to five
-   digits, and the first 200 points of ``grid``'s sweep of phase codes 32
-   to 47, which hold all of its failing points, converge directly too. The
-   iteration limit belongs in the sign-off configuration's simulator
-   options, which this block does not own.
+   cause it. gmin stepping reaches the same solution: with itl1 = 200,
+   ``calibrate`` at slow_cold converges directly at every point and prints
+   the same figures to five digits, and the first 200 points of ``grid``'s
+   sweep of phase codes 32 to 47, which hold all of its failing points,
+   converge directly too. The sign-off configuration's simulator options
+   now carry itl1=200.
 
 Return loss worst at code 0
    With each section's banks centred on the geometric mean of their
@@ -418,10 +417,103 @@ Transient step held at tstep
    about 50 steps a carrier cycle.
 
 Shunt resistance as a convergence aid
-   The varactor's inner channel nodes are held only by the channel's
-   sub-threshold conduction when vtune is low. An ``rshunt`` of 1e12 ohm,
-   tried as a convergence aid, pulled them toward ground at slow_cold and
-   moved S21, so no shunt option is used.
+   The varactor's inner nodes (then zero-area channel nodes, now the
+   islands of the stack) are held only by the channel's sub-threshold
+   conduction when vtune is low. An ``rshunt`` of 1e12 ohm, tried as a
+   convergence aid on the first cut, pulled them toward ground at slow_cold
+   and moved S21, so no shunt option is used.
+
+Supply resonance with the bond wire
+   Once the stability bench fed vdd through a 1 nH, 0.1 ohm bond wire, the
+   least mu fell to 0.94 at 708 MHz at tt, with phase code 0 and gain code
+   31 (``stability`` at tt, on the extracted core with the new ladders and
+   bias DAC). The bond wire resonates there with about 45 pF of on-chip
+   decap at a Q near 45, and the drain terminations of all three stages
+   share that node, so the supply closes a loop around stages 2 and 3. A
+   plain 25 pF more only moved the resonance, and mu fell to 0.96 at
+   slow_cold (one-off runs of the same deck). The damped decap block
+   ``supply_decap`` (15 pF in series with 6 ohm of res_generic_po, near
+   sqrt(L/C) of the tank) removes the peak, and the least mu above 100 MHz
+   is then 1.05, 1.06 and 1.04 at tt, slow_cold and fast_hot (one-off runs
+   with the same element in the deck). The row's least mu over the whole
+   sweep stays at 10 MHz, where the DC blocks reflect.
+
+Line inductors on the extracted core
+   The extraction adds 55 fF at the ends of each gate line and 24 fF at
+   the ends of each drain line, and raises the gate and drain pins to 329
+   and 216 fF at gain code 31 (``stage`` at tt, extracted), against 293 and
+   157 fF on the schematic with its wire-load estimates. With the schematic's
+   1.47 and 0.79 nH, the amplifier's worst S11 and S22 at 100 ohm were
+   -15.9 and -14.7 dB (``da`` at tt, extracted). Z^2 C / 2 on the whole
+   line capacitance gives 1.92 and 1.20 nH. The inductors are now 2.0 and
+   1.3 nH, which gave -19.8 and -18.8 dB at tt, -17.3 and -17.5 dB at
+   slow_cold and -22.7 and -17.3 dB at fast_hot (``da``, extracted). Larger
+   values tune out more of the coupling caps' 12 ohm of reactance and match
+   better still (-22.8 and -28.6 dB at 2.6 and 1.9 nH), but peak the gain
+   and move the phase across gain codes from 0.9 to 2.0 degrees, so the
+   values nearest the line impedance were kept.
+
+Whole-circuit mismatch
+   ``make mismatch`` runs ``calibrate`` at tt with five fixed-seed mismatch
+   samples (``signoff sim signoff/phase_shifter.toml calibrate --corner tt
+   --samples 5``, extracted core). Every sample meets the calibrated rows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - phase range
+        - lowest S21
+        - S21 spread
+        - gain overlap
+      * - nominal
+        - 150.52 deg
+        - -0.17 dB
+        - 0.34 dB
+        - 4.33 dB
+      * - sample 1
+        - 150.51 deg
+        - 0.12 dB
+        - 0.42 dB
+        - 4.11 dB
+      * - sample 2
+        - 150.51 deg
+        - -0.22 dB
+        - 0.44 dB
+        - 4.14 dB
+      * - sample 3
+        - 150.53 deg
+        - -0.22 dB
+        - 0.45 dB
+        - 4.26 dB
+      * - sample 4
+        - 150.54 deg
+        - -0.17 dB
+        - 0.40 dB
+        - 4.25 dB
+      * - sample 5
+        - 150.56 deg
+        - 0.52 dB
+        - 0.41 dB
+        - 3.91 dB
+
+   The lowest S21 rises above 0 dB in samples 1 and 5 because the trim
+   target is clamped up to the highest S21 at gain code 0 there (0.30 and
+   0.71 dB), where mismatch lifts one phase code's gain.
+
+Crossings
+   ``make crossings`` runs the varactor, vtune_settle, stage, dnl and
+   calibrate benches at slow_hot, fast_cold, fast_hot at 1.71 V, and ss and
+   ff with the passives at the opposite extreme, and writes every figure to
+   the page ``doc/crossings.rst``. Every row of those benches is met at
+   every crossing. Two cases come close. At fast_cold the drain
+   terminations carry 92.9 uA/um at gain code 31, against the kit's
+   100 uA/um, and the trim target is clamped up to 9.6 dB, because at
+   gain code 0 the cold ff stages already give that much, so the gain
+   overlap falls to 1.86 dB. Also at fast_cold, every operating point of
+   ``calibrate`` falls back to gmin stepping, which reaches a solution but
+   makes the bench about three times slower than at tt. It is noted, and
+   no CI corner is affected.
 
 Layout
 ------

@@ -35,9 +35,10 @@ Plan review
        while the channel near threshold gives Q of 4 to 8, so 3 to 6 dB of
        mid-code loss is hidden.
      - blocks the specification
-     - Each varactor finger is split along its channel into series kit
-       devices with their gates tied, so the loss follows the bias. The gain
-       range covers the real loss spread.
+     - Each varactor finger is drawn as three 0.15 um gates in series over
+       one active area, with their gates tied and the islands' junctions
+       simulated, so the loss follows the bias. The gain range covers the
+       real loss spread.
      - ``varactor`` bench compares the simulated Q with R_sheet L / (12 W)
        from the device's own DC conductance at three biases.
    * - R3
@@ -47,9 +48,9 @@ Plan review
      - The budget counts both Miller terms with their signs and the change
        of C_gs with bias. The gain span is no wider than calibration needs.
      - ``grid`` prints ``phase_shift_deg`` (row ``phase_vs_gain``) at every
-       corner. The ``stage`` bench, run by hand at the three corners while
-       designing, gave gate capacitance of 282 and 298 fF and drain
-       capacitance of 163 and 155 fF at gain codes 0 and 31 at tt.
+       corner. The ``stage`` bench on the extracted core gave gate
+       capacitance of 307 and 335 fF and drain capacitance of 232 and
+       214 fF at gain codes 0 and 31 at tt, run by hand while designing.
    * - R4
      - Three transients that each start from their own operating point never
        show vtune settling after a code change.
@@ -65,8 +66,9 @@ Plan review
      - blocks the specification
      - The mirror ratio is set from the simulated stage current at gain
        code 31 at the stages' real drain voltage.
-     - Row ``power`` at tt (20.0 mW). The ``dnl`` bench prints the stage
-       current at code 31 (3.53 mA at tt) at every corner.
+     - Row ``power`` at tt (18.0 mW, ``power`` bench by hand). The ``dnl``
+       bench prints the stage current at code 31 (3.18 mA at tt) at every
+       corner.
    * - R6
      - Thirty mismatch samples at three corners and the planted faults were
        left out of the CI time.
@@ -82,10 +84,11 @@ Plan review
      - Unit sigma bound 2.2 % (design 1.5 %). The planted slip wires bit 3
        with four units in place of eight. With ideal unit currents, as in
        the test case ``tests/cases/dnl_bit3``, the endpoint DNL is
-       +4.74 LSB (codes 15 to 16) and -4.44 LSB (codes 7 to 8); it is not
-       simulated yet.
-     - Fault on row ``bias_dac_dnl_corners``, not built yet (pending).
-       The DNL measurement is tested on that case in ``tests/cases``.
+       +4.74 LSB (codes 15 to 16) and -4.44 LSB (codes 7 to 8).
+     - Planted fault ``tests/faults/bias_dac_bit3.patch``, made in the
+       schematic and the layout script alike, on row
+       ``bias_dac_dnl_corners``. By hand on the extracted core it gave
+       4.71 LSB at tt and 4.70 LSB at fast_hot.
    * - R8
      - A varactor slip moves both the model's characterisation and the
        transistors, so the model rows stay near zero error.
@@ -127,3 +130,80 @@ Second reading
        by the finger count, and fingers are kept short.
      - ``varactor`` bench prints Q with the gate resistor in place;
        ``ladder`` and ``da`` benches and every whole-circuit row include it.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read once more, with the data of a
+clean CI run and four short decks on the same models, once every row that
+had a bench was met on the schematic. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The varactor was three 0.15 um devices with no inner junction area,
+       held by 100 Mohm elements, a structure that no layout has. One drawn
+       0.45 um gate of the same width tunes from 80 to 402 fF and gives the
+       first-cut ladder S11 of -5.5 dB and S22 of -6.4 dB.
+     - blocks the specification
+     - Each finger is drawn as three 0.15 um gates in series over one active
+       area, with 0.21 um islands (rule poly.2) that carry their junction
+       areas, and is simulated exactly so. The hold elements are gone, the
+       gate-poly resistance stands one level above the bank, and the banks
+       are 1.22 times wider (76, 50, 32 fingers) to balance the return loss
+       between codes 0 and 63.
+     - ``varactor`` (C, Q against R_sheet L / (12 W), row
+       ``varactor_monotonic``) and ``grid`` (rows ``s11``, ``s22``) at every
+       corner. The ladder alone at tt with the stack and with a single gate
+       is recorded in the design notes.
+   * - F2
+     - At fast_hot the highest S21 at gain code 0 lay 0.49 dB above the
+       lowest at code 31, so the trim fell back to a midpoint and the
+       calibrated spread was 0.50 dB.
+     - costs margin
+     - The base segment is 28 units in place of 48, so code 0 runs the
+       stages at 47 % of the current at code 31 and the gain range covers
+       the ladders' loss spread at every corner. A constant-g_m reference was
+       tried and dropped, because it lowered the range at fast_hot.
+     - ``calibrate`` prints ``gain_overlap_db``, held at 0 dB or more by
+       the project row ``gain_overlap`` at every corner.
+   * - F3
+     - Each drain termination carried 4.83 mA at fast_hot over 40.1 um of
+       res_high_po, 120 uA/um against the kit's 100 uA/um.
+     - costs margin
+     - Nine strips of 5.73 um, 14.57 um long, still 100 ohm.
+     - ``dnl`` prints ``termination_ua_per_um`` at gain code 31, held by the
+       project row ``termination_density`` at every corner.
+   * - F4
+     - The amplifier's res_generic_po gate-resistance elements sat inside
+       da_core, which the layout has no device for.
+     - blocks LVS
+     - They are model elements in phase_shifter, beside the line
+       inductors, with their derivation; da_core holds only drawn devices.
+     - LVS of the drawn core (``signoff/da_core.toml``); every
+       whole-circuit row runs with the elements in place.
+   * - F5
+     - The noise figure was taken against a source at the corner
+       temperature, not at 290 K.
+     - costs accuracy
+     - The deck's source resistor is noiseless, and the post-script takes
+       F = 1 + the circuit's input-referred noise over that of 50 ohm at
+       290 K.
+     - ``noise`` at every corner (stretch row ``noise_figure``); its test
+       holds the result at a cold corner equal to that at 27 C.
+   * - F6
+     - Every bench held vdd ideal, so no loop through the stages' shared
+       supply was tested.
+     - costs margin
+     - The stability bench feeds vdd through a 1 nH, 0.1 ohm bond wire.
+       It found mu of 0.94 at 708 MHz at tt, where the bond wire resonates
+       with the on-chip decaps, and a damped decap block (15 pF with 6 ohm
+       in series) now holds the supply.
+     - ``stability`` (row ``stability``) at every corner.

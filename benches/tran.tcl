@@ -11,7 +11,7 @@ set carrier 2.45e9
 set edge 100e-12
 
 # vtune settles through the string and the ladders' decaps with a time
-# constant of 0.74 us at slow_cold (vtune_settle), so each phase code dwells
+# constant of 0.68 us at slow_cold (vtune_settle), so each phase code dwells
 # for six time constants of 0.9 us, which keeps a margin over the measurement
 set tau_slow_cold 0.9e-6
 set dwell [expr {6 * $tau_slow_cold}]

@@ -348,9 +348,9 @@ Mid-code loss above the plan (open)
    Near threshold the varactor Q is 5.4 to 6.1, not 8 (``varactor`` at the
    three corners), so the pair's worst loss is 7.2 to 8.0 dB (table above)
    against 5.5 dB in the plan. The amplifier's gain at code 31 covers it,
-   and the calibrated S21 stays at or above 4.2 dB (``calibrate``). The
-   loss spread of 4.75 to 5.51 dB is what the amplifier's gain range must
-   cover.
+   and the calibrated S21 stays at -0.17 dB or more (``calibrate`` in the
+   CI run, extracted core). The loss spread of 4.75 to 5.51 dB is what the
+   amplifier's gain range must cover.
 
 Tuning ratio and the 180 degree stretch row (open)
    The stack's bank ratio is 2.42 to 2.55, and the calibrated range is 146

@@ -14,78 +14,95 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/phase_shifter.toml` in the CI run of a clean clone, at the corner named. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of the commit that this README describes, at the corner named. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
+| figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 141.7 deg | 143.3 deg | 138.4 deg | calibrate |
-| lowest calibrated S21 | at least -2 dB | 4.31 dB | 5.83 dB | 5.29 dB | calibrate |
-| calibrated S21 spread | at most 1.0 dB | 0.22 dB | 0.24 dB | 0.50 dB | calibrate |
-| phase monotonic in code | 1 | 1 | 1 | 1 | calibrate |
-| phase change across gain codes | at most 6 deg | 0.89 deg | 0.74 deg | 1.01 deg | grid |
-| worst S11, 2.40 to 2.50 GHz | at most -9 dB | -12.9 dB | -13.0 dB | -12.6 dB | grid |
-| worst S22, 2.40 to 2.50 GHz | at most -9 dB | -12.2 dB | -12.7 dB | -10.9 dB | grid |
-| phase span, one transient with the table in the loop | at least 90 deg | 142.4 deg | 143.8 deg | 139.7 deg | tran |
-| output spread over codes 0, 32, 63 in that transient | at most 1.0 dB | 0.21 dB | 0.08 dB | 0.02 dB | tran |
-| bias DAC DNL, nominal | at most 0.5 LSB | 0.059 LSB | 0.054 LSB | 0.094 LSB | dnl |
-| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.142 LSB | | | dnl |
-| supply power at gain code 31 | at most 24 mW | 20.0 mW | | | power |
-| least mu and mu', 10 MHz to 20 GHz | at least 1 | 1.0008 | 1.0009 | 1.0007 | stability |
-| noise figure at 2.45 GHz (estimate from .noise) | stretch, at most 8 dB | 12.8 dB | 11.1 dB | 11.7 dB | noise |
-| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 3.47 us | 4.38 us | 2.84 us | vtune_settle |
+| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 150.5 deg | 152.8 deg | 146.2 deg | calibrate, extracted core |
+| lowest calibrated S21 | at least -2 dB | -0.17 dB | 0.06 dB | 2.50 dB | calibrate, extracted core |
+| calibrated S21 spread | at most 1.0 dB | 0.34 dB | 0.44 dB | 0.32 dB | calibrate, extracted core |
+| gain overlap (lowest S21 at gain code 31 less highest at code 0) | at least 0 dB | 4.33 dB | 4.70 dB | 2.20 dB | calibrate, extracted core |
+| phase monotonic in code | 1 | 1 | 1 | 1 | calibrate, extracted core |
+| phase change across gain codes | at most 6 deg | 0.93 deg | 0.51 deg | 1.74 deg | grid, extracted core |
+| worst S11, 2.40 to 2.50 GHz | at most -9 dB | -17.3 dB | -16.3 dB | -18.6 dB | grid, extracted core |
+| worst S22, 2.40 to 2.50 GHz | at most -9 dB | -16.2 dB | -15.8 dB | -15.4 dB | grid, extracted core |
+| phase span, one transient with the table in the loop | at least 90 deg | 151.3 deg | 153.3 deg | 147.5 deg | tran, extracted core |
+| output spread over codes 0, 32, 63 in that transient | at most 1.0 dB | 0.07 dB | 0.16 dB | 0.16 dB | tran, extracted core |
+| gain codes read back on the pins equal the trim | 1 | 1 | 1 | 1 | tran, extracted core |
+| bias DAC DNL, nominal | at most 0.5 LSB | 0.092 LSB | 0.083 LSB | 0.143 LSB | dnl, extracted core |
+| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.154 LSB | 0.177 LSB | 0.190 LSB | dnl, extracted core (slow_cold and fast_hot from da_core.toml) |
+| drain termination current density at gain code 31 | at most 100 uA/um | 61.7 uA/um | 49.0 uA/um | 86.1 uA/um | dnl, extracted core |
+| supply power at gain code 31 | at most 24 mW | 18.0 mW | | | power, extracted core |
+| least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire | at least 1 | 1.0007 | 1.0008 | 1.0005 | stability, extracted core |
+| noise figure at 2.45 GHz (estimate from .noise, source at 290 K) | stretch, at most 8 dB | 14.6 dB | 12.3 dB | 13.7 dB | noise, extracted core |
+| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 3.30 us | 4.10 us | 2.74 us | vtune_settle, schematic |
+| varactor capacitance monotonic in code | 1 | 1 | 1 | 1 | varactor, schematic |
+| gain codes on the analog pins, gain_lut in d_cosim | 0 errors | 0 | 0 | 0 | cosim_check |
 
-The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. Above 300 MHz mu stays above 1.07 (stability bench at tt, read from its data file). The transient reads the phase span 0.6 degrees longer than the AC sweep, which is the trapezoidal rule's phase error at the step that the bench allows. At fast_hot the stages draw 37 % more current than at tt, so the power there is about 27 mW (dnl bench). The power row holds at tt only, as the specification states.
+The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. Above 100 MHz it stays at 1.037 or more at every corner (the same run's stability data, read by hand). The lowest calibrated S21 sits near 0 dB at tt because the trim target is 0 dB wherever the gain range reaches it. At fast_hot the stages draw 40 % more current than at tt (4.44 against 3.18 mA at gain code 31) and the core takes 25.5 mW (dnl bench). The power row holds at tt only, as the specification states.
 
-The Verilog-A model, the logic's own bench and reset test, the OpenROAD flow of the lookup table, the drawn amplifier core and the planted faults are not built yet, so their rows stand open. `signoff/pending` lists every open row and part with its reason.
+The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 443 x 172.5 um (76,418 um2), of which 41,076 um2 are MIM capacitors, and its extraction carries 8,159 fF of wiring capacitance.
+
+![da_core layout](doc/da_core.png)
+
+`doc/da_core.png` is generated: `make layout && make png` renders it from the GDS with `layout/render.py` through KLayout's Python module.
+
+Both planted faults are caught in the same run. `tests/faults/da_core_contact.patch` drops the via that joins the bias DAC's vdd to the core's vdd bus, and LVS of da_core finds the open. `tests/faults/bias_dac_bit3.patch` wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike, so LVS still matches, and the nominal DNL rises to about 4.7 LSB at every corner (row `bias_dac_dnl_corners`).
+
+The Verilog-A model, the logic's own bench and reset test, and the OpenROAD flow of the lookup table are not built yet, so their rows stand open, as do their two planted faults and the datasheet. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
 
 ## Getting started
 
-On a machine of the project's kind (with ngspice, Icarus Verilog, Yosys, Magic, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path), two commands do everything:
+On a machine of the project's kind (with ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path), two commands do everything:
 
 ```
 bash .ci/setup && make table   # main job: calibrate at tt and print the phase and gain table of the 64 codes
 bash .ci/run                   # every test, as CI runs them (make test)
 ```
 
-`.ci/setup` installs the distribution packages that the project uses and checks that the machine's own tools are present. `make test` builds the lookup table's simulation, runs the Tcl unit tests and then `signoff run` on each configuration in `signoff/`.
+`.ci/setup` installs the distribution packages that the project uses and checks that the machine's own tools are present. `make test` builds the lookup table's simulation and the drawn core's GDS, runs the Tcl unit tests and then `signoff run` on each configuration in `signoff/`.
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's benches. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it while rows stay open.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's benches and the drawn core's DRC, LVS and extraction. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it while rows stay open.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | cells/ind_q10.spice | lumped inductor with a Q of 10 at 2.45 GHz |
-| cells/ladder.spice | three Chebyshev sections of four L-C cells, inversion-mode pfet_01v8 varactor banks with split channels and gate-poly resistors, decaps, bleed and DC block |
+| cells/ladder.spice | three Chebyshev sections of four L-C cells, inversion-mode pfet_01v8 varactor banks drawn as three 0.15 um gates in series over one active area, gate-poly resistance as a model element above each bank, decaps, bleed and DC block |
 | cells/phase_dac.spice | 64-unit res_high_po string and six-level transmission-gate tree |
-| cells/bias_dac.spice | 5-bit binary PMOS current-steering DAC with a 48-unit base into an NMOS diode |
-| cells/da_core.spice | three common-source nfet_01v8 stages, MIM coupling, res_high_po line terminations, bias feed, bias_dac |
-| cells/phase_shifter.spice | top level: two ladders, da_core, the twelve line inductors, phase_dac |
+| cells/bias_dac.spice | 5-bit binary PMOS current-steering DAC with a 28-unit base into an NMOS diode |
+| cells/da_core.spice | three common-source nfet_01v8 stages, MIM coupling, res_high_po line terminations, bias feed, bias_dac; the drawn core |
+| cells/supply_decap.spice | damped supply decoupling, 15 pF with 6 ohm in series |
+| cells/phase_shifter.spice | top level: two ladders, da_core, the twelve line inductors and three gate-resistance model elements, phase_dac, supply_decap |
+| layout/da_core.tcl | Magic script that draws da_core and its bias DAC from the kit's device generators |
+| layout/render.py | renders the GDS to `doc/da_core.png` through KLayout's Python module |
 | rtl/gain_lut.sv | 64 x 5-bit lookup table with write port, readback and trim bypass |
 | lib/ | Tcl: measurements, ngspice runs for the command benches, the trim search |
 | benches/ | ngspice decks and Tcl command benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, kept out of CI, and the generator of `doc/crossings.rst` |
+| tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | design review table, design notes, crossings record, picture of the drawn core |
 
 ## Benches
 
-Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim` run at tt on this project's 8-core machine, with other runs beside it.
+Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run on this project's 8-core machine, with the other benches running beside it, after the CI run.
 
 | bench | form | what runs | CPU at tt |
 |---|---|---|---|
-| calibrate | Tcl command | bounds at gain codes 0 and 31, binary search of the gain code for each phase code, then the 64 calibrated points at 2.40, 2.45 and 2.50 GHz | 2 min 28 s (3 min 40 s at slow_cold) |
-| grid | Tcl command | all 64 x 32 code pairs, S-parameters at five frequencies from 2.40 to 2.50 GHz | 11 min (14 min at slow_cold) |
-| tran | Tcl command | its own trim of codes 0, 32 and 63, then one transient with gain_lut in d_cosim: reset, three writes through the write port, phase code stepped 0, 32, 63 with a dwell of 5.4 us, a gated carrier demodulated at the end of each dwell | 1 min 57 s |
-| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 5 s a run, 116 s for 30 samples |
-| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 48 s |
-| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31 | 8 s |
-| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 6 s |
+| calibrate | Tcl command | bounds at gain codes 0 and 31, binary search of the gain code for each phase code, then the 64 calibrated points at 2.40, 2.45 and 2.50 GHz | 4 min 40 s |
+| grid | Tcl command | all 64 x 32 code pairs, S-parameters at five frequencies from 2.40 to 2.50 GHz, in four ngspice runs side by side | 19 min (5 min 46 s of wall time) |
+| tran | Tcl command | its own trim of codes 0, 32 and 63, then one transient with gain_lut in d_cosim: reset, three writes through the write port, phase code stepped 0, 32, 63 with a dwell of 5.4 us, a gated carrier demodulated at the end of each dwell | 3 min 43 s |
+| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 20 s a run, about 10 min for 30 samples |
+| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 1 min 32 s |
+| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 25 s |
+| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 20 s |
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
-| vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 25 s |
-| cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 4 s |
-| ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 to 8 s |
+| vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
+| cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
+| ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 to 30 s |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 14 min 59 s of wall time and 58 min of CPU on 8 cores, for the commit that these figures come from. The grid bench runs over the plan's 8 minutes at one corner, within twice that. Its operating points dominate, so the sweeps visit the codes in Gray order, and each operating point starts near the last one.
+The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 58 s of wall time and 120 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it and signoff/phase_shifter.toml about 15 min. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
 
-The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.74 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.
+The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.68 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.

@@ -401,6 +401,14 @@ Test runner exit status
    fail. ``tests/all.tcl`` runs each file in its own tclsh, sums the summary
    lines and exits 1 on any failure.
 
+Error lines never matched
+   ``spicerun`` looked for ngspice's error lines with ``\b``, which Tcl's
+   regular expressions read as a backspace, not a word boundary, so a deck
+   that printed "Error:" and exited 0 passed. The test of the parallel runner
+   (``tests/run_decks.test``, a stand-in ngspice that prints an error line)
+   found it. The pattern now uses ``\y``, and each failure message quotes
+   the whole line.
+
 Whole-circuit benches
 ---------------------
 
@@ -452,6 +460,15 @@ Line inductors on the extracted core
    better still (-22.8 and -28.6 dB at 2.6 and 1.9 nH), but peak the gain
    and move the phase across gain codes from 0.9 to 2.0 degrees, so the
    values nearest the line impedance were kept.
+
+Grid over half an hour at slow_cold
+   On the extracted core, with the island junctions and itl1 = 200, one
+   quarter of the grid's 2048 operating points took about 8 minutes at
+   slow_cold, so the bench took over 30 minutes in one process
+   (``grid`` at the three corners side by side). The four quarters of the
+   phase codes now run as four ngspice processes at once, and ``grid`` at
+   tt takes 5 min 46 s of wall time for 19 min of CPU, with the same
+   figures as the single process to five digits.
 
 Whole-circuit mismatch
    ``make mismatch`` runs ``calibrate`` at tt with five fixed-seed mismatch

@@ -101,7 +101,7 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
-| ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 to 30 s |
+| ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 58 s of wall time and 120 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it and signoff/phase_shifter.toml about 15 min. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
 

@@ -59,3 +59,11 @@ mismatch: rtl layout
 
 clean:
 	rm -rf build
+
+# Datasheet curves from a sign-off run folder. The PNGs in doc/ are
+# committed, so remake them after a new run of the benches they draw from.
+RUN ?= build/signoff/phase_shifter
+
+.PHONY: plots
+plots:
+	tclsh plots/datasheet.tcl $(RUN) build/plots doc

@@ -652,3 +652,28 @@ Resistor models of the extraction
    but the extracted stage current is 1.6 % lower at slow_cold (2.53 against
    2.57 mA) and 1.3 % higher at fast_hot (4.45 against 4.39 mA). It is
    noted, not corrected.
+
+Datasheet curves
+----------------
+
+The curves of the datasheet are drawn by ``make plots`` from the run
+folders of the CI sign-off run (extracted core). Reading them side by side
+showed two things that no row covers.
+
+Phase at code 32 in the transient (open)
+   At the end of its second dwell the ``tran`` bench reads the phase at
+   code 32 as 72.8 deg at tt and 24.8 deg at slow_cold, against 77.0 and
+   30.6 deg from ``calibrate`` at the same corners, while the two agree
+   within 0.2 deg at fast_hot and within 1.3 deg at code 63 at every
+   corner. vtune is 1 mV (tt) and 3 mV (slow_cold) short of its settled
+   value there, which accounts for about 0.4 and 1.7 deg. The rest is not
+   explained yet. The transient runs at reltol = 1e-3, and its comment's
+   0.6 deg agreement holds for the span from code 0 to 63 only. The rows of
+   the ``tran`` bench judge that span and the output spread, which are met.
+
+In-band match on the wide sweep
+   The ``stability`` bench sweeps 20 points a decade, so none of its points
+   lies inside 2.40 to 2.50 GHz (the nearest are 2.24 and 2.51 GHz). Its
+   curve of S11 and S22 is therefore shown over frequency only, and the
+   in-band figures stay those of ``grid``. At 2.24 GHz, phase code 0 at
+   gain code 31 reaches -12.9 dB S11 at tt, below the band.

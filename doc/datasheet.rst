@@ -438,8 +438,12 @@ from 1 to 14 (calibrate, tt).
 
 S11 and S22 over 0.1 to 20 GHz at phase codes 0, 32 and 63 and gain codes
 0 and 31 come from the stability bench's sweep of 20 points a decade
-(stability, tt). No point of that sweep lies inside the band, so the
-in-band figures of the table above are those of the grid bench.
+(stability, tt). That bench feeds the supply through a 1 nH bond wire. No
+point of its sweep lies inside the band, and at 2.51 GHz, the point next to
+it, S11 reaches -13.8 dB and S22 -14.7 dB at phase code 0 and gain code 31,
+about 4 dB above the grid bench's figures with an ideal supply. The in-band
+figures of the table above are those of the grid bench, every code pair
+with an ideal supply.
 
 .. image:: vtune_step.png
    :alt: vtune and output phase after phase code steps at three corners

@@ -677,3 +677,17 @@ In-band match on the wide sweep
    curve of S11 and S22 is therefore shown over frequency only, and the
    in-band figures stay those of ``grid``. At 2.24 GHz, phase code 0 at
    gain code 31 reaches -12.9 dB S11 at tt, below the band.
+
+Match with the supply through the bond wire (open)
+   The ``stability`` bench feeds vdd through the 1 nH bond wire, while
+   ``grid`` holds it ideal. At 2.51 GHz, the stability sweep's point next to
+   the band, S11 at tt is -16.7 dB at phase code 0 and gain code 0, -13.8 dB
+   at code 0 and gain code 31 and -16.8 dB at code 63 and gain code 31,
+   against -19.2, -18.0 and -17.3 dB from ``grid`` at 2.50 GHz (both from the
+   CI run's data, read with ``lib/spicerun.tcl`` and ``plots/datasheet.tcl``).
+   S22 is -14.7 dB at code 0 and gain code 31 against -16.7 dB. The supply's
+   return path through the drain terminations therefore costs up to 4 dB of
+   match at code 0. The specification's -9 dB holds with 4.8 dB to spare at
+   these six code pairs, but no bench sweeps every code pair in the band
+   with the bond wire, so the rows ``s11`` and ``s22`` are judged with an
+   ideal supply.

@@ -1,0 +1,11 @@
+set report [file join $::env(REPORTS_DIR) 6_corners.rpt]
+file delete -force $report
+
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set stream [open $report a]
+        puts $stream "corner $corner $check"
+        close $stream
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 >> $report
+    }
+}

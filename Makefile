@@ -59,3 +59,13 @@ mismatch: rtl layout
 
 clean:
 	rm -rf build
+
+# logic bench and stock flow of gain_lut, outside signoff
+.PHONY: logic flow
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/run.tcl

@@ -409,6 +409,163 @@ Error lines never matched
    found it. The pattern now uses ``\y``, and each failure message quotes
    the whole line.
 
+Gain lookup table
+-----------------
+
+``gain_lut`` holds 320 flip-flops (256 ``dfrtp_1`` and 64 ``dfstp_1``,
+because the clear loads code 16) behind two 64-to-1 read multiplexers. It
+has its own testbench and reset test in Icarus (``logic`` bench) and goes
+through the stock OpenROAD flow on sky130hd (``flow`` bench). Both benches
+run once, with no corner.
+
+The testbench ``benches/gain_lut_tb.sv`` keeps a reference table of 64
+codes that its write task updates on the clock edge that stores each
+entry. The clock runs at 50 MHz. Inputs change 4 ns after a rising edge,
+which leaves 16 ns of setup, and outputs are compared 15 ns after the
+edge. Every pass reads all 64 entries through ``lut_rdata`` and all 64
+phase codes through ``gain_code``, once with the trim bypass off, once on
+(``gain_code`` must follow a random ``trim_gain``) and once off again. The
+sequence is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - expected
+   * - clear at power-up, then three passes
+     - code 16 everywhere
+   * - write pattern ``(11 i + 7) mod 32``, then three passes
+     - neighbouring entries differ
+   * - write a random pattern, then three passes
+     - the written codes
+   * - ``rst_n`` asserted 3 ns after an edge with a write pending, two
+       passes with ``lut_we`` held high
+     - code 16 everywhere, the clear wins
+   * - release, three passes, reload the random pattern, three passes
+     - code 16, then the written codes
+   * - 64 cycles of address and data with ``lut_we`` low, three passes
+     - the table unchanged
+
+The random patterns come from ``+seed``. ``benches/logic.tcl`` runs the
+testbench at seeds 1 and 2 (2,560 comparisons each) and prints the sum of
+the mismatches as ``failures``. Each mismatch is printed with its output,
+index, value, expected value and time.
+
+The reset test ``benches/gain_lut_reset_tb.sv`` starts with ``rst_n``
+released and no initial value in the design. It counts the unknown bits of
+``gain_code`` and ``lut_rdata`` over all 64 phase codes and addresses
+(640 bits) before the clear, holds ``rst_n`` low over two clock edges and
+counts them again. The parser fails the bench when the first count is zero,
+because a test that sees no unknown before the clear could not see one
+after it. In ``tests/logic.test`` a copy of the RTL whose clear loads
+nothing gives 640 unknown bits after reset, and 1,616 mismatches in the
+testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+     - run
+   * - ``failures``, seeds 1 and 2
+     - 0
+     - ``signoff sim signoff/phase_shifter.toml logic``, 1.3 s wall, 2.1 s CPU
+   * - ``reset_unknowns``
+     - 0 of 640 bits
+     - same run
+   * - ``failures`` with ``tests/faults/lut_address.patch``
+     - 2,500
+     - the same command on a patched copy of the project under /tmp
+
+The flow is started by ``flow/run.tcl``, which removes ``build/flow``,
+runs ``make finish`` in ``$FLOW_HOME`` with ``flow/gain_lut/config.mk``
+and reads the figures from the flow's own files. Its settings are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - clock
+     - 20 ns on ``clk``, inputs and outputs delayed by 4 ns, 0.02 pF on each output
+   * - derate
+     - 0.95 early, 1.05 late (``set_timing_derate`` in ``flow/gain_lut/constraint.sdc``)
+   * - corners
+     - ``slow``: ``sky130_fd_sc_hd__ss_100C_1v60``, ``fast``: ``sky130_fd_sc_hd__ff_n40C_1v95``
+   * - synthesis
+     - ``SYNTH_ARGS = -noabc``, typical Liberty of the platform
+   * - floorplan and placement
+     - ``CORE_UTILIZATION = 40``, ``PLACE_DENSITY = 0.60``
+   * - repair margins
+     - setup 0.2 ns, hold 0.1 ns
+   * - run
+     - ``OR_SEED = 1``, ``NUM_CORES = 2``, ``TMPDIR = /tmp``
+
+The kit has no Liberty at 1.71 V and 85 C, so the slow view at 1.60 V and
+100 C and the fast view at 1.95 V and -40 C, which enclose the supply and
+temperature ranges, were the only ones timed. ``rst_n`` is timed as an
+input, so its recovery and removal checks count. The script sets TMPDIR to
+/tmp to avoid a hang of yosys's abc under a long TMPDIR where TERM is unset
+or dumb. That hang was not reproduced here.
+
+``violations`` is the router's DRC count (the metric
+``detailedroute__route__drc_errors``, which must equal the number of
+violations listed in ``5_route_drc.rpt``) plus the nets that fail the
+router's last ``check_antennas``. The flow's own slack metrics and
+``6_finish.rpt`` give only the worst over both corners, so the hook
+``flow/gain_lut/corners.tcl`` (``POST_FINAL_REPORT_TCL``) writes the worst
+slack of every path group at each corner after the final extraction into
+``6_corners.rpt``. The bench prints the worse of the two corners and fails
+if it differs from the flow's own ``finish__timing__setup__ws`` or
+``finish__timing__hold__ws`` by more than 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - printed
+   * - setup slack
+     - 5.650 ns
+     - 10.003 ns
+     - 5.6497 ns
+   * - hold slack
+     - 0.987 ns
+     - 0.311 ns
+     - 0.3110 ns
+   * - recovery and removal slack
+     - 13.469 and 2.692 ns
+     - 15.101 and 3.550 ns
+     -
+   * - routing DRC and antenna violations
+     -
+     -
+     - 0
+
+All figures are from ``signoff sim signoff/phase_shifter.toml flow``
+(5 min 45 s wall, 9 min 16 s CPU on two threads, with other benches
+running on the machine). The router needed five iterations (640, 224, 200,
+8 and 0 violations). The worst setup path runs from ``lut_addr[0]`` to
+``lut_rdata[3]`` at the slow corner, and the worst hold path is the
+enable feedback of ``entries[62]`` at the fast corner. The routed block
+holds 1,833 instances in 19,954 um2 at 46 % utilization of a 43,457 um2
+core. Removing the derate from the final SDC in a hand run of OpenSTA on
+the same database raised the slow setup slack to 5.952 ns and the fast
+hold slack to 0.327 ns, so the derate is in effect.
+
+Slack per corner
+   ``report_worst_slack -corner slow`` stopped with STA-0562 in this
+   OpenROAD, which has no corner option on that command (hand run of
+   OpenSTA on the first routed database). ``report_checks -scenes`` with
+   ``-format slack_only`` reports each corner, and the hook uses it.
+
+Slack printed without its last digit
+   The first run of ``tests/flow_reports.test`` printed a hold slack of
+   0.311 where the test expected 0.3110, because ``min()`` returns a
+   number and drops trailing zeros. The figures are now formatted with
+   four decimals.
+
 Whole-circuit benches
 ---------------------
 

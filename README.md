@@ -49,11 +49,23 @@ The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in t
 
 Both planted faults are caught in the same run. `tests/faults/da_core_contact.patch` drops the via that joins the bias DAC's vdd to the core's vdd bus, and LVS of da_core finds the open. `tests/faults/bias_dac_bit3.patch` wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike, so LVS still matches, and the nominal DNL rises to about 4.7 LSB at every corner (row `bias_dac_dnl_corners`).
 
-The Verilog-A model, the logic's own bench and reset test, and the OpenROAD flow of the lookup table are not built yet, so their rows stand open, as do their two planted faults and the datasheet. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
+The lookup table's own benches were run once each with `signoff sim signoff/phase_shifter.toml BENCH`, not in a CI run. Their rows hold at tt alone because neither bench depends on a corner, and the flow times its own slow and fast Liberty corners.
+
+| figure | limit | result | bench |
+|---|---|---|---|
+| mismatches against the testbench's reference table, seeds 1 and 2 | 0 | 0 | logic |
+| output bits unknown after reset, over 64 codes and addresses | 0 | 0 of 640 | logic |
+| routing DRC and antenna violations | 0 | 0 | flow |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | flow |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | flow |
+
+`tests/faults/lut_address.patch` stores each write one address too high, and the logic bench counts 2,500 mismatches on a patched copy (run by hand, not yet through `signoff run`). The flow's settings and per-corner figures are in the design notes, section "Gain lookup table".
+
+The Verilog-A model is not built yet, so its rows stand open, as do its planted fault and the datasheet. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
 
 ## Getting started
 
-On a machine of the project's kind (with ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path), two commands do everything:
+On a machine of the project's kind (with ngspice, Icarus Verilog, Yosys, OpenROAD and its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path), two commands do everything:
 
 ```
 bash .ci/setup && make table   # main job: calibrate at tt and print the phase and gain table of the 64 codes
@@ -78,6 +90,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | layout/da_core.tcl | Magic script that draws da_core and its bias DAC from the kit's device generators |
 | layout/render.py | renders the GDS to `doc/da_core.png` through KLayout's Python module |
 | rtl/gain_lut.sv | 64 x 5-bit lookup table with write port, readback and trim bypass |
+| flow/ | Tcl script that runs the stock OpenROAD flow on gain_lut, its design configuration, constraints and per-corner slack hook, and the parser of its reports |
 | lib/ | Tcl: measurements, ngspice runs for the command benches, the trim search |
 | benches/ | ngspice decks and Tcl command benches |
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
@@ -102,6 +115,8 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
+| logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
+| flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 58 s of wall time and 120 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it and signoff/phase_shifter.toml about 15 min. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
 

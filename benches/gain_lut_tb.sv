@@ -98,7 +98,7 @@ module gain_lut_tb;
         rst_n = 1'b1;
         check_both();
 
-        // neighbouring entries differ in every bit pattern
+        // neighbouring entries always differ
         for (int i = 0; i < 64; i++)
             pattern[i] = 5'((i * 11 + 7) % 32);
         write_table();
@@ -109,8 +109,8 @@ module gain_lut_tb;
         write_table();
         check_both();
 
-        // clear in mid-run, off the clock edge and with a write pending;
-        // lut_we stays high while the table is read, and the clear must win
+        // Clear in mid-run, off the clock edge and with a write pending.
+        // lut_we stays high while the table is read, and the clear must win.
         after_edge();
         lut_we = 1'b1;
         lut_addr = 6'd5;

@@ -24,8 +24,8 @@ file delete -force $work
 file mkdir $work
 set log [file join $work flow.log]
 
-# fixed seed and thread count keep the routed result reproducible; yosys's
-# abc can hang under a long TMPDIR
+# The seed and the thread count are fixed to keep the routed result
+# reproducible. A short TMPDIR avoids a hang of yosys's abc.
 set env(TMPDIR) /tmp
 set settings [list \
     DESIGN_CONFIG=[file join $root flow gain_lut config.mk] \

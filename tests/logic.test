@@ -15,8 +15,9 @@ proc case_text {name} {
 
 # the logic bench on a scratch copy of the RTL and benches, with an optional patch
 proc bench_on_copy {patch} {
-    global root cases
-    set copy [file join [tcltest::temporaryDirectory] logic_copy_[pid]]
+    global root cases env
+    set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set copy [file join $scratch logic_copy_[pid]]
     file delete -force $copy
     file mkdir [file join $copy benches] [file join $copy run]
     file copy [file join $root rtl] [file join $copy rtl]

@@ -511,7 +511,8 @@ or dumb. That hang was not reproduced here.
 ``violations`` is the router's DRC count (the metric
 ``detailedroute__route__drc_errors``, which must equal the number of
 violations listed in ``5_route_drc.rpt``) plus the nets that fail the
-router's last ``check_antennas``. The flow's own slack metrics and
+router's last ``check_antennas``. An unrouted net stops the flow's route
+step, and with it the bench. The flow's own slack metrics and
 ``6_finish.rpt`` give only the worst over both corners, so the hook
 ``flow/gain_lut/corners.tcl`` (``POST_FINAL_REPORT_TCL``) writes the worst
 slack of every path group at each corner after the final extraction into

@@ -506,7 +506,9 @@ The kit has no Liberty at 1.71 V and 85 C, so the slow view at 1.60 V and
 temperature ranges, were the only ones timed. ``rst_n`` is timed as an
 input, so its recovery and removal checks count. The script sets TMPDIR to
 /tmp to avoid a hang of yosys's abc under a long TMPDIR where TERM is unset
-or dumb. That hang was not reproduced here.
+or dumb. That hang was not reproduced here. With TERM unset and an empty
+HOME, as in CI, ``tclsh flow/run.tcl`` gave the same three figures as the
+run below (6 min 51 s wall).
 
 ``violations`` is the router's DRC count (the metric
 ``detailedroute__route__drc_errors``, which must equal the number of

@@ -67,3 +67,13 @@ RUN ?= build/signoff/phase_shifter
 .PHONY: plots
 plots:
 	tclsh plots/datasheet.tcl $(RUN) build/plots doc
+
+# logic bench and stock flow of gain_lut, outside signoff
+.PHONY: logic flow
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/run.tcl

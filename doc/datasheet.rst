@@ -457,3 +457,53 @@ on at the end of each dwell only, so the phase is shown at those instants.
 
 The bias DAC's DNL slopes from positive at gain code 1 to negative at code
 31 and stays within 0.15 LSB at every corner (dnl, extracted core).
+
+Lookup table
+------------
+
+gain_lut holds the 64 gain codes in 320 flip-flops behind two 64-to-1
+read multiplexers, one for gain_code and one for lut_rdata. rst_n clears
+every entry to code 16 asynchronously. A write stores lut_data at lut_addr
+on the rising edge of clk while lut_we is high. gain_code is combinational
+from phase_code, so it follows a code change without a clock.
+
+The table passes its own Icarus testbench (``logic`` bench, seeds 1 and 2,
+2,560 comparisons each) with no mismatch against the testbench's reference
+table, through writes of two patterns, a clear in mid-run with a write
+pending, a reload and the trim bypass. After reset none of the 640 output
+bits over every phase code and address is unknown. The stock OpenROAD flow
+on sky130hd (``flow`` bench) routes it with no DRC or antenna violation and
+meets a 20 ns clock with a 5 % derate at the kit's slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - result
+     - run
+   * - testbench mismatches
+     - 0
+     - 0
+     - logic
+   * - output bits unknown after reset
+     - 0
+     - 0
+     - logic
+   * - routing DRC and antenna violations
+     - 0
+     - 0
+     - flow
+   * - worst setup slack
+     - at least 0 ns
+     - 5.650 ns (slow)
+     - flow
+   * - worst hold slack
+     - at least 0 ns
+     - 0.311 ns (fast)
+     - flow
+   * - cells, flip-flops, area
+     -
+     - 1,833, 320, 19,954 um2 at 46 % utilisation
+     - flow

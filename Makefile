@@ -4,7 +4,7 @@ TABLE := build/signoff/phase_shifter.sim.calibrate/spec/calibrate/tt/table.csv
 
 .PHONY: all rtl layout png unit signoff test table crossings mismatch clean
 
-all: rtl
+all: rtl model
 
 rtl: build/gain_lut.vvp
 
@@ -27,7 +27,7 @@ png: build/layout/da_core.gds
 unit:
 	tclsh tests/all.tcl
 
-signoff: rtl layout
+signoff: rtl layout model
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl unit signoff
@@ -35,6 +35,32 @@ test: rtl unit signoff
 table: rtl layout
 	$(SIGNOFF) sim signoff/phase_shifter.toml calibrate --corner tt
 	cat $(TABLE)
+
+# behavioural model
+VA_MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: model model-records
+
+model: $(VA_MODULES)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Model records, run once outside CI: the model bench and its record bench,
+# then the transistors' calibration, at each corner. A failed run is kept in
+# its log and reported.
+RECORD_CORNERS := tt slow_cold fast_hot
+
+model-records: rtl layout model
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	    for bench in model model_records calibrate; do \
+	        $(SIGNOFF) sim records/model.toml $$bench --corner $$corner > build/records/$$bench.$$corner.txt 2>&1; \
+	        echo "exit $$?" >> build/records/$$bench.$$corner.txt; \
+	    done; \
+	done
+	tclsh records/report.tcl build/signoff build/records > doc/model_records.rst
 
 # Crossings of the supply, temperature and process ranges, run once outside
 # CI. Each bench loops over the corners because its run folder is shared.

@@ -1,3 +1,5 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded spicerun 1.0 [list source [file join $dir spicerun.tcl]]
 package ifneeded trim 1.0 [list source [file join $dir trim.tcl]]
+package ifneeded model 1.0 [list source [file join $dir model.tcl]]
+package ifneeded characterise 1.0 [list source [file join $dir characterise.tcl]]

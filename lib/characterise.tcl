@@ -1,0 +1,407 @@
+package provide characterise 1.0
+package require spicerun
+package require measure
+package require model
+
+namespace eval characterise {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable centre 2.45e9
+}
+
+proc characterise::Read {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# alter lines for one code bus alone
+proc characterise::Code_lines {prefix code} {
+    set lines {}
+    if {$prefix eq "p"} {
+        set all [spicerun::set_codes $code 0]
+    } else {
+        set all [spicerun::set_codes 0 $code]
+    }
+    foreach line [split $all \n] {
+        if {[string match "alter v$prefix\[0-9\]*" $line]} {
+            lappend lines $line
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc characterise::Sources {prefix count} {
+    set lines ""
+    for {set bit 0} {$bit < $count} {incr bit} {
+        append lines "v$prefix$bit d$prefix$bit 0 dc 0\n"
+        append lines "r$prefix$bit d$prefix$bit $prefix$bit 100\n"
+    }
+    return $lines
+}
+
+proc characterise::ladder {} {
+    variable root
+    set text [Read [file join $root cells ladder.spice]]
+    return [dict merge [model::ladder_cells $text] [dict create block [model::ladder_block $text]]]
+}
+
+# Shunt admittance of each ladder section's cell at every phase code, with
+# vtune from the phase DAC, and the two-port Y of the blocking cap.
+# Returns {banks {fingers {{g c} per code}} block {y11 y12 y21 y22}}.
+proc characterise::banks {ladder} {
+    variable centre
+    set sections {}
+    foreach cell [dict get $ladder cells] {
+        set fingers [lindex $cell 2]
+        if {$fingers ni $sections} {
+            lappend sections $fingers
+        }
+    }
+    set folder [spicerun::setting dir]
+    set bank_data [file join $folder banks.data]
+    set block_data [file join $folder block.data]
+    file delete $bank_data $block_data
+
+    set body "xdac p0 p1 p2 p3 p4 p5 vtune vdd 0 phase_dac\n"
+    append body "vdd vdd 0 \{vdd\}\n"
+    append body [Sources p 6]
+
+    # The inductor's far end is left open, so the line pin sees the cell's
+    # shunt and its wire load alone.
+    set probes {}
+    foreach fingers $sections {
+        append body "xcell$fingers open$fingers line$fingers vtune vdd 0 ladder_cell fingers=$fingers\n"
+        append body "vline$fingers line$fingers 0 dc 0 ac 1\n"
+        lappend probes i(vline$fingers)
+    }
+
+    # blocking cap with its wire load, between two driven pins
+    foreach line [dict get $ladder block] {
+        regsub {\s+\$.*$} $line {} line
+        set fields [regexp -all -inline {\S+} $line]
+        set mapped {}
+        foreach field $fields {
+            lappend mapped [string map {lo blocklo n0 blockhi vss 0} $field]
+        }
+        append body "[join $mapped { }]\n"
+    }
+    append body "vblocklo blocklo 0 dc 0 ac 1\n"
+    append body "vblockhi blockhi 0 dc 0 ac 0\n"
+
+    set control ".control\nset appendwrite\n"
+    for {set code 0} {$code < 64} {incr code} {
+        append control [Code_lines p $code]
+        append control "ac lin 1 $centre $centre\n"
+        append control "wrdata $bank_data [join $probes { }]\n"
+        if {$code == 0} {
+            append control "wrdata $block_data i(vblocklo) i(vblockhi)\n"
+            append control "alter vblocklo ac = 0\nalter vblockhi ac = 1\n"
+            append control "ac lin 1 $centre $centre\n"
+            append control "wrdata $block_data i(vblocklo) i(vblockhi)\n"
+            append control "alter vblocklo ac = 1\nalter vblockhi ac = 0\n"
+        }
+        append control "destroy all\n"
+    }
+    append control ".endc\n"
+    spicerun::run [spicerun::deck banks "varactor banks and blocking cap" "$body$control"]
+
+    # pin admittance is minus the source current at 1 V
+    set rows [measure::read_columns $bank_data [expr {3 * [llength $sections]}]]
+    if {[llength $rows] != 64} {
+        error "characterise::banks: banks.data holds [llength $rows] rows, not 64"
+    }
+    set banks [dict create]
+    foreach row $rows {
+        set column 1
+        foreach fingers $sections {
+            set y [list [expr {-[lindex $row $column]}] [expr {-[lindex $row $column+1]}]]
+            dict lappend banks $fingers [model::shunt $y]
+            incr column 3
+        }
+    }
+    set rows [measure::read_columns $block_data 6]
+    if {[llength $rows] != 2} {
+        error "characterise::banks: block.data holds [llength $rows] rows, not 2"
+    }
+    lassign $rows first second
+    set block {}
+    foreach {row column} [list $first 1 $first 4 $second 1 $second 4] {
+        lappend block [list [expr {-[lindex $row $column]}] [expr {-[lindex $row $column+1]}]]
+    }
+    lassign $block y11 y21 y12 y22
+    return [dict create banks $banks block [list $y11 $y12 $y21 $y22]]
+}
+
+# Y-matrix of the core over its RF pins at every gain code, each pin held
+# at its operating point through a bias tee and driven in turn
+proc characterise::core {gains} {
+    variable centre
+    set pins $model::core_pins
+    set count [llength $pins]
+    set folder [spicerun::setting dir]
+    set data [file join $folder core.data]
+    file delete $data
+
+    set body "xcore [join [lrange $pins 0 1] { }] gc0 gc1 gc2 gc3 gc4 [join [lrange $pins 2 end] { }] vdd 0 da_core\n"
+    append body "vdd vdd 0 \{vdd\}\n"
+    append body [Sources gc 5]
+
+    # Every pin's DC path joins those of its own line, as the inductors do.
+    # The drain inductors' 7 mV of DC drop is left out. Ports are plain
+    # sources, because ngspice's sp ports slowed the operating point of
+    # this deck from 0.1 s to minutes.
+    set port 0
+    set probes {}
+    foreach pin $pins {
+        incr port
+        switch -regexp -matchvar match -- $pin {
+            {^s(\d)g} {set dc gate[lindex $match 1]}
+            {^s(\d)d} {set dc drain[lindex $match 1]}
+            default {set dc 0}
+        }
+        append body "vport$port tee$port 0 dc 0 ac 0\n"
+        append body "cport$port tee$port $pin 1u\n"
+        append body "lport$port $pin $dc 1m\n"
+        lappend probes i(vport$port)
+    }
+
+    set control ".control\nset appendwrite\n"
+    foreach gain $gains {
+        append control [Code_lines gc $gain]
+        for {set port 1} {$port <= $count} {incr port} {
+            append control "alter vport$port ac = 1\n"
+            append control "ac lin 1 $centre $centre\n"
+            append control "wrdata $data [join $probes { }]\n"
+            append control "alter vport$port ac = 0\n"
+            append control "destroy all\n"
+        }
+    }
+    append control ".endc\n"
+    spicerun::run [spicerun::deck core "core admittance against gain code" "$body$control"]
+
+    # a row a driven pin; the current into each pin is minus its source's
+    set rows [measure::read_columns $data [expr {3 * $count}]]
+    if {[llength $rows] != $count * [llength $gains]} {
+        error "characterise::core: core.data holds [llength $rows] rows, not [expr {$count * [llength $gains]}]"
+    }
+    set result [dict create]
+    set index 0
+    foreach gain $gains {
+        set y [lrepeat $count [lrepeat $count {0.0 0.0}]]
+        for {set k 0} {$k < $count} {incr k} {
+            set row [lindex $rows $index]
+            incr index
+            for {set j 0} {$j < $count} {incr j} {
+                set column [expr {3 * $j + 1}]
+                lset y $j $k [list [expr {-[lindex $row $column]}] [expr {-[lindex $row $column+1]}]]
+            }
+        }
+        dict set result $gain [model::core_fit $y]
+    }
+    return $result
+}
+
+# characterised tables, written as CSV in the run folder
+proc characterise::write_tables {ladder banks core} {
+    set folder [spicerun::setting dir]
+
+    set rows {}
+    set section 0
+    dict for {fingers values} [dict get $banks banks] {
+        incr section
+        set code 0
+        foreach value $values {
+            lappend rows [list $code $section $fingers [format %.6e [dict get $value c]] [format %.6e [dict get $value g]]]
+            incr code
+        }
+    }
+    model::write_table [file join $folder banks.csv] {phase_code section fingers c_f g_s} $rows
+
+    set rows {}
+    set passives {}
+    dict for {gain fit} $core {
+        set stage 0
+        foreach parameters [dict get $fit stages] {
+            incr stage
+            set row [list $gain $stage]
+            foreach name {gm tau g_in c_in c_gd c_out g_out} {
+                lappend row [format %.6e [dict get $parameters $name]]
+            }
+            lappend rows $row
+        }
+        set index 0
+        foreach pair $model::couplings branch [dict get $fit branches] {
+            lappend passives [list $gain $index 0 [format %.6e [dict get $branch r]] [format %.6e [dict get $branch c]]]
+            incr index
+        }
+        set index 0
+        dict for {pin shunt} [dict get $fit shunts] {
+            lappend passives [list $gain [lsearch $model::core_pins $pin] 1 [format %.6e [dict get $shunt g]] [format %.6e [dict get $shunt c]]]
+        }
+    }
+    model::write_table [file join $folder stages.csv] {gain_code stage gm_s tau_s g_in_s c_in_f c_gd_f c_out_f g_out_s} $rows
+    model::write_table [file join $folder core_passives.csv] {gain_code element shunt r_ohm_or_g_s c_f} $passives
+}
+
+# The model of the whole phase shifter at each {phase gain} point, between
+# 50 ohm ports, and its S21 at each frequency as {re im} pairs.
+proc characterise::model_sweep {name ladder banks core points frequencies} {
+    variable root
+    set folder [spicerun::setting dir]
+
+    set phases {}
+    set gains {}
+    foreach point $points {
+        lassign $point phase gain
+        if {$phase ni $phases} {
+            lappend phases $phase
+        }
+        if {$gain ni $gains} {
+            lappend gains $gain
+        }
+    }
+
+    set body ""
+    foreach phase $phases {
+        append body [Ladder_model $phase $ladder $banks]
+    }
+    set lines [Line_elements [Read [file join $root cells phase_shifter.spice]]]
+    foreach gain $gains {
+        if {![dict exists $core $gain]} {
+            error "characterise::model_sweep: gain code $gain was not characterised"
+        }
+        append body [Core_model $gain [dict get $core $gain] $lines]
+    }
+    set index 0
+    set probes {}
+    foreach point $points {
+        lassign $point phase gain
+        append body "xpoint$index rfin$index ain$index model_ladder_$phase\n"
+        append body "xcore$index ain$index aout$index model_core_$gain\n"
+        append body "xlout$index rfout$index aout$index model_ladder_$phase\n"
+        append body "vsource$index source$index 0 dc 0 ac 1\n"
+        append body "rsource$index source$index rfin$index 50\n"
+        append body "rload$index rfout$index 0 50\n"
+        lappend probes v(rfout$index)
+        incr index
+    }
+    # S21 is twice the load voltage for a 1 V source behind 50 ohm
+    set count [llength $frequencies]
+    set control ".control\n"
+    append control "ac lin $count [lindex $frequencies 0] [lindex $frequencies end]\n"
+    set chunks {}
+    for {set first 0} {$first < [llength $probes]} {incr first 64} {
+        set data [file join $folder $name.[llength $chunks].data]
+        file delete $data
+        set width [llength [lrange $probes $first $first+63]]
+        append control "wrdata $data [join [lrange $probes $first $first+63] { }]\n"
+        lappend chunks $data $width
+    }
+    append control ".endc\n"
+    spicerun::run [spicerun::deck $name "behavioural model sweep" "$body$control"]
+
+    set result {}
+    foreach {data width} $chunks {
+        set rows [measure::read_columns $data [expr {3 * $width}]]
+        if {[llength $rows] != $count} {
+            error "characterise::model_sweep: [file tail $data] holds [llength $rows] rows, not $count"
+        }
+        for {set j 0} {$j < $width} {incr j} {
+            set point {}
+            foreach row $rows frequency $frequencies {
+                if {abs([lindex $row 0] - $frequency) > 1e-6 * $frequency} {
+                    error "characterise::model_sweep: [file tail $data] has a row at [lindex $row 0] Hz, not $frequency"
+                }
+                lappend point [list [expr {2.0 * [lindex $row [expr {3 * $j + 1}]]}] [expr {2.0 * [lindex $row [expr {3 * $j + 2}]]}]]
+            }
+            lappend result $point
+        }
+    }
+    return $result
+}
+
+# the line inductors and gate-poly resistors of the top level, as they are
+proc characterise::Line_elements {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^x(l\d[a-z]|rg\d)\s} $line]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] != 15} {
+        error "characterise::Line_elements: [llength $lines] line elements in phase_shifter, 15 expected"
+    }
+    return $lines
+}
+
+proc characterise::Shunt_lines {name node shunt} {
+    set lines ""
+    set g [dict get $shunt g]
+    if {abs($g) > 1e-12} {
+        append lines "r$name $node 0 [model::spice_number [expr {1.0 / $g}]]\n"
+    }
+    append lines "c$name $node 0 [model::spice_number [dict get $shunt c]]\n"
+    return $lines
+}
+
+proc characterise::Ladder_model {phase ladder banks} {
+    set text ""
+    set sections [dict get $banks banks]
+    dict for {fingers values} $sections {
+        set value [lindex $values $phase]
+        append text ".model model_cell_${phase}_$fingers ladder_cell l=[dict get $ladder inductance] q=10 f0=2.45e9"
+        append text " c=[model::spice_number [dict get $value c]] g=[model::spice_number [dict get $value g]]\n"
+    }
+    append text ".subckt model_ladder_$phase lo hi\n"
+
+    # blocking cap as a series branch with what is left at each side
+    lassign [dict get $banks block] y11 y12 y21 y22
+    set branch [list [expr {-0.5 * ([lindex $y12 0] + [lindex $y21 0])}] [expr {-0.5 * ([lindex $y12 1] + [lindex $y21 1])}]]
+    set series [model::series $branch]
+    append text "rblock lo blockmid [model::spice_number [dict get $series r]]\n"
+    append text "cblock blockmid n0 [model::spice_number [dict get $series c]]\n"
+    append text [Shunt_lines blocklo lo [model::shunt [measure::Csub $y11 $branch]]]
+    append text [Shunt_lines blockhi n0 [model::shunt [measure::Csub $y22 $branch]]]
+
+    set index 0
+    foreach cell [dict get $ladder cells] {
+        lassign $cell in out fingers
+        incr index
+        append text "ncell$index $in $out 0 model_cell_${phase}_$fingers\n"
+    }
+    append text ".ends model_ladder_$phase\n"
+    return $text
+}
+
+proc characterise::Core_model {gain fit lines} {
+    set text ""
+    set stage 0
+    foreach parameters [dict get $fit stages] {
+        incr stage
+        append text ".model model_stage_${gain}_$stage da_stage"
+        foreach name {gm tau g_in c_in c_gd c_out g_out} {
+            append text " $name=[model::spice_number [dict get $parameters $name]]"
+        }
+        append text "\n"
+    }
+    append text ".subckt model_core_$gain in out\n"
+    set stage 0
+    foreach parameters [dict get $fit stages] {
+        incr stage
+        append text "nstage$stage s${stage}g s${stage}d 0 model_stage_${gain}_$stage\n"
+    }
+    set index 0
+    foreach pair $model::couplings branch [dict get $fit branches] {
+        lassign $pair a b
+        incr index
+        append text "rcouple$index $a couple$index [model::spice_number [dict get $branch r]]\n"
+        append text "ccouple$index couple$index $b [model::spice_number [dict get $branch c]]\n"
+    }
+    dict for {pin shunt} [dict get $fit shunts] {
+        append text [Shunt_lines $pin $pin $shunt]
+    }
+    append text "[join $lines \n]\n"
+    append text ".ends model_core_$gain\n"
+    return $text
+}

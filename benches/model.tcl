@@ -17,7 +17,7 @@ for {set gain 0} {$gain < 32} {incr gain} {
 set ladder [characterise::ladder]
 set banks [characterise::banks $ladder]
 set core [characterise::core $gains]
-characterise::write_tables $ladder $banks $core
+characterise::write_tables $banks $core
 
 # trim and compare on the transistors
 set codes [dict get [trim::search $phases] codes]

@@ -130,17 +130,41 @@ proc characterise::banks {ladder} {
         lappend block [list [expr {-[lindex $row $column]}] [expr {-[lindex $row $column+1]}]]
     }
     lassign $block y11 y21 y12 y22
-    return [dict create banks $banks block [list $y11 $y12 $y21 $y22]]
+
+    # a series branch with what is left at each side
+    set branch [list [expr {-0.5 * ([lindex $y12 0] + [lindex $y21 0])}] [expr {-0.5 * ([lindex $y12 1] + [lindex $y21 1])}]]
+    set block [dict create series [model::series $branch] \
+        lo [model::shunt [measure::Csub $y11 $branch]] \
+        hi [model::shunt [measure::Csub $y22 $branch]]]
+    return [dict create banks $banks block $block]
 }
 
 # Y-matrix of the core over its RF pins at every gain code, each pin held
-# at its operating point through a bias tee and driven in turn
-proc characterise::core {gains} {
+# at its operating point through a bias tee and driven in turn. The gain
+# codes are split into parts that run side by side.
+proc characterise::core {gains {parts 2}} {
+    set size [expr {([llength $gains] + $parts - 1) / $parts}]
+    set decks {}
+    set groups {}
+    for {set first 0} {$first < [llength $gains]} {incr first $size} {
+        set group [lrange $gains $first [expr {$first + $size - 1}]]
+        set name core[llength $groups]
+        lappend decks [Core_deck $name $group]
+        lappend groups $name $group
+    }
+    spicerun::run_decks $decks
+    set result [dict create]
+    foreach {name group} $groups {
+        set result [dict merge $result [Core_result $name $group]]
+    }
+    return $result
+}
+
+proc characterise::Core_deck {name gains} {
     variable centre
     set pins $model::core_pins
     set count [llength $pins]
-    set folder [spicerun::setting dir]
-    set data [file join $folder core.data]
+    set data [file join [spicerun::setting dir] $name.data]
     file delete $data
 
     set body "xcore [join [lrange $pins 0 1] { }] gc0 gc1 gc2 gc3 gc4 [join [lrange $pins 2 end] { }] vdd 0 da_core\n"
@@ -178,12 +202,16 @@ proc characterise::core {gains} {
         }
     }
     append control ".endc\n"
-    spicerun::run [spicerun::deck core "core admittance against gain code" "$body$control"]
+    return [spicerun::deck $name "core admittance against gain code" "$body$control"]
+}
 
-    # a row a driven pin; the current into each pin is minus its source's
+# a row a driven pin; the current into each pin is minus its source's
+proc characterise::Core_result {name gains} {
+    set count [llength $model::core_pins]
+    set data [file join [spicerun::setting dir] $name.data]
     set rows [measure::read_columns $data [expr {3 * $count}]]
     if {[llength $rows] != $count * [llength $gains]} {
-        error "characterise::core: core.data holds [llength $rows] rows, not [expr {$count * [llength $gains]}]"
+        error "characterise::core: $name.data holds [llength $rows] rows, not [expr {$count * [llength $gains]}]"
     }
     set result [dict create]
     set index 0
@@ -203,20 +231,25 @@ proc characterise::core {gains} {
 }
 
 # characterised tables, written as CSV in the run folder
-proc characterise::write_tables {ladder banks core} {
+proc characterise::write_tables {banks core} {
     set folder [spicerun::setting dir]
 
     set rows {}
-    set section 0
     dict for {fingers values} [dict get $banks banks] {
-        incr section
         set code 0
         foreach value $values {
-            lappend rows [list $code $section $fingers [format %.6e [dict get $value c]] [format %.6e [dict get $value g]]]
+            lappend rows [list $code $fingers [format %.6e [dict get $value c]] [format %.6e [dict get $value g]]]
             incr code
         }
     }
-    model::write_table [file join $folder banks.csv] {phase_code section fingers c_f g_s} $rows
+    model::write_table [file join $folder banks.csv] {phase_code fingers c_f g_s} $rows
+
+    set block [dict get $banks block]
+    set rows [list [list series [format %.6e [dict get $block series r]] 0 [format %.6e [dict get $block series c]]]]
+    foreach side {lo hi} {
+        lappend rows [list $side 0 [format %.6e [dict get $block $side g]] [format %.6e [dict get $block $side c]]]
+    }
+    model::write_table [file join $folder block.csv] {element r_ohm g_s c_f} $rows
 
     set rows {}
     set passives {}
@@ -230,18 +263,15 @@ proc characterise::write_tables {ladder banks core} {
             }
             lappend rows $row
         }
-        set index 0
         foreach pair $model::couplings branch [dict get $fit branches] {
-            lappend passives [list $gain $index 0 [format %.6e [dict get $branch r]] [format %.6e [dict get $branch c]]]
-            incr index
+            lappend passives [list $gain [join $pair -] [format %.6e [dict get $branch r]] 0 [format %.6e [dict get $branch c]]]
         }
-        set index 0
         dict for {pin shunt} [dict get $fit shunts] {
-            lappend passives [list $gain [lsearch $model::core_pins $pin] 1 [format %.6e [dict get $shunt g]] [format %.6e [dict get $shunt c]]]
+            lappend passives [list $gain $pin 0 [format %.6e [dict get $shunt g]] [format %.6e [dict get $shunt c]]]
         }
     }
     model::write_table [file join $folder stages.csv] {gain_code stage gm_s tau_s g_in_s c_in_f c_gd_f c_out_f g_out_s} $rows
-    model::write_table [file join $folder core_passives.csv] {gain_code element shunt r_ohm_or_g_s c_f} $passives
+    model::write_table [file join $folder core_passives.csv] {gain_code element r_ohm g_s c_f} $passives
 }
 
 # The model of the whole phase shifter at each {phase gain} point, between
@@ -355,14 +385,12 @@ proc characterise::Ladder_model {phase ladder banks} {
     }
     append text ".subckt model_ladder_$phase lo hi\n"
 
-    # blocking cap as a series branch with what is left at each side
-    lassign [dict get $banks block] y11 y12 y21 y22
-    set branch [list [expr {-0.5 * ([lindex $y12 0] + [lindex $y21 0])}] [expr {-0.5 * ([lindex $y12 1] + [lindex $y21 1])}]]
-    set series [model::series $branch]
-    append text "rblock lo blockmid [model::spice_number [dict get $series r]]\n"
-    append text "cblock blockmid n0 [model::spice_number [dict get $series c]]\n"
-    append text [Shunt_lines blocklo lo [model::shunt [measure::Csub $y11 $branch]]]
-    append text [Shunt_lines blockhi n0 [model::shunt [measure::Csub $y22 $branch]]]
+    # blocking cap
+    set block [dict get $banks block]
+    append text "rblock lo blockmid [model::spice_number [dict get $block series r]]\n"
+    append text "cblock blockmid n0 [model::spice_number [dict get $block series c]]\n"
+    append text [Shunt_lines blocklo lo [dict get $block lo]]
+    append text [Shunt_lines blockhi n0 [dict get $block hi]]
 
     set index 0
     foreach cell [dict get $ladder cells] {

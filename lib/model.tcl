@@ -62,7 +62,8 @@ proc model::write_table {path header rows} {
     close $out
 }
 
-# rows as dicts keyed by the header; every field must be a number
+# Rows as dicts keyed by the header. The named columns must hold numbers,
+# and the others are kept as text.
 proc model::read_table {path columns} {
     set caller model::read_table
     if {![file isfile $path]} {
@@ -87,7 +88,10 @@ proc model::read_table {path columns} {
         }
         set row [dict create]
         foreach name $header field $fields {
-            dict set row $name [measure::Number $caller "$path line $number $name" $field]
+            if {$name in $columns} {
+                set field [measure::Number $caller "$path line $number $name" $field]
+            }
+            dict set row $name $field
         }
         lappend rows $row
     }
@@ -95,6 +99,78 @@ proc model::read_table {path columns} {
         error "$caller: $path holds no rows"
     }
     return $rows
+}
+
+# The characterised tables in a folder, back into the dicts that
+# characterise::banks and characterise::core return.
+proc model::read_tables {folder} {
+    set banks [dict create]
+    foreach row [read_table [file join $folder banks.csv] {phase_code fingers c_f g_s}] {
+        set fingers [expr {int([dict get $row fingers])}]
+        set code [expr {int([dict get $row phase_code])}]
+        set known [expr {[dict exists $banks $fingers] ? [llength [dict get $banks $fingers]] : 0}]
+        if {$code != $known} {
+            error "model::read_tables: banks.csv is out of order at phase code $code of $fingers fingers"
+        }
+        dict lappend banks $fingers [dict create g [dict get $row g_s] c [dict get $row c_f]]
+    }
+    set block [dict create]
+    foreach row [read_table [file join $folder block.csv] {r_ohm g_s c_f}] {
+        set element [dict get $row element]
+        if {$element eq "series"} {
+            dict set block series [dict create r [dict get $row r_ohm] c [dict get $row c_f]]
+        } else {
+            dict set block $element [dict create g [dict get $row g_s] c [dict get $row c_f]]
+        }
+    }
+    foreach element {series lo hi} {
+        if {![dict exists $block $element]} {
+            error "model::read_tables: block.csv has no $element row"
+        }
+    }
+
+    variable couplings
+    set core [dict create]
+    foreach row [read_table [file join $folder stages.csv] {gain_code stage gm_s tau_s g_in_s c_in_f c_gd_f c_out_f g_out_s}] {
+        set gain [expr {int([dict get $row gain_code])}]
+        set parameters [dict create]
+        foreach {name column} {gm gm_s tau tau_s g_in g_in_s c_in c_in_f c_gd c_gd_f c_out c_out_f g_out g_out_s} {
+            dict set parameters $name [dict get $row $column]
+        }
+        set stages [expr {[dict exists $core $gain stages] ? [dict get $core $gain stages] : {}}]
+        dict set core $gain stages [concat $stages [list $parameters]]
+    }
+    foreach row [read_table [file join $folder core_passives.csv] {gain_code r_ohm g_s c_f}] {
+        set gain [expr {int([dict get $row gain_code])}]
+        set element [dict get $row element]
+        if {![dict exists $core $gain]} {
+            error "model::read_tables: core_passives.csv has gain code $gain, which stages.csv lacks"
+        }
+        if {[string first - $element] > 0} {
+            if {[split $element -] ni $couplings} {
+                error "model::read_tables: $element is no coupling of the core"
+            }
+            dict set core $gain branch $element [dict create r [dict get $row r_ohm] c [dict get $row c_f]]
+        } else {
+            dict set core $gain shunts $element [dict create g [dict get $row g_s] c [dict get $row c_f]]
+        }
+    }
+    dict for {gain fit} $core {
+        if {[llength [dict get $fit stages]] != 3} {
+            error "model::read_tables: gain code $gain has [llength [dict get $fit stages]] stages, not 3"
+        }
+        set branches {}
+        foreach pair $couplings {
+            set element [join $pair -]
+            if {![dict exists $fit branch $element]} {
+                error "model::read_tables: gain code $gain has no $element coupling"
+            }
+            lappend branches [dict get $fit branch $element]
+        }
+        dict set core $gain branches $branches
+        dict unset core $gain branch
+    }
+    return [dict create banks [dict create banks $banks block $block] core $core]
 }
 
 # complex linear algebra on {re im} pairs

@@ -47,20 +47,30 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Model records, run once outside CI: the model bench and its record bench,
-# then the transistors' calibration, at each corner. A failed run is kept in
-# its log and reported.
+# Model records, run once outside CI. At each corner the model bench writes
+# its tables, the record bench fills the model from them, and the
+# transistors' calibration follows. Every run folder is copied out at once
+# because the next corner's run clears it. A failed run keeps its log and
+# its exit status in build/records.
 RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_RUNS := build/signoff/model.sim
 
 model-records: rtl layout model
-	mkdir -p build/records
 	for corner in $(RECORD_CORNERS); do \
-	    for bench in model model_records calibrate; do \
-	        $(SIGNOFF) sim records/model.toml $$bench --corner $$corner > build/records/$$bench.$$corner.txt 2>&1; \
-	        echo "exit $$?" >> build/records/$$bench.$$corner.txt; \
-	    done; \
-	done
-	tclsh records/report.tcl build/signoff build/records > doc/model_records.rst
+	    out=build/records/$$corner; \
+	    rm -rf $$out; mkdir -p $$out; \
+	    $(SIGNOFF) sim records/model.toml model --corner $$corner > $$out/model.txt 2>&1; \
+	    echo "exit $$?" >> $$out/model.txt; \
+	    cp $(RECORD_RUNS).model/spec/model/$$corner/*.csv $$out/; \
+	    MODEL_TABLES=$(CURDIR)/$$out $(SIGNOFF) sim records/model.toml model_records --corner $$corner > $$out/model_records.txt 2>&1; \
+	    echo "exit $$?" >> $$out/model_records.txt; \
+	    cp $(RECORD_RUNS).model_records/spec/model_records/$$corner/band.csv $$out/model_band.csv; \
+	    cp $(RECORD_RUNS).model_records/spec/model_records/$$corner/table.csv $$out/model_table.csv; \
+	    $(SIGNOFF) sim records/model.toml calibrate --corner $$corner > $$out/calibrate.txt 2>&1; \
+	    echo "exit $$?" >> $$out/calibrate.txt; \
+	    cp $(RECORD_RUNS).calibrate/spec/calibrate/$$corner/table.csv $$out/calibrate_table.csv; \
+	done; true
+	tclsh records/report.tcl build/records > doc/model_records.rst
 
 # Crossings of the supply, temperature and process ranges, run once outside
 # CI. Each bench loops over the corners because its run folder is shared.

@@ -148,7 +148,7 @@ proc characterise::core {gains {parts 2}} {
     set groups {}
     for {set first 0} {$first < [llength $gains]} {incr first $size} {
         set group [lrange $gains $first [expr {$first + $size - 1}]]
-        set name core[llength $groups]
+        set name core[expr {[llength $groups] / 2}]
         lappend decks [Core_deck $name $group]
         lappend groups $name $group
     }

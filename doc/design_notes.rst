@@ -383,6 +383,92 @@ Body network sets the depletion Q
    of 62 fingers and 43 for one of 76 (``varactor``, code 0). It is
    noted, not corrected.
 
+Behavioural model
+-----------------
+
+The Verilog-A model replaces each block of the phase shifter by its
+small-signal equivalent at 2.45 GHz. ``ladder_cell`` is a series inductor L
+with the loss R = 2 pi f0 L / Q of its Q at f0 = 2.45 GHz, as ``ind_q10``
+has, and a shunt C and G at its out node. ``da_stage`` is a common-source
+stage between its gate and drain pins:
+
+.. code-block:: text
+
+   I(g) = (g_in + j w C_in) V(g) + j w C_gd (V(g) - V(d))
+   I(d) = g_m (1 - j w tau) V(g) + (g_out + j w C_out) V(d) + j w C_gd (V(d) - V(g))
+
+where tau is the first-order delay of g_m. Both modules are linear and
+continuous-time, and ``make model`` compiles them with OpenVAF into
+``build/model``.
+
+The ``model`` bench fills them at the corner it runs, from its own
+simulations of the blocks on the same models and netlists as the
+transistor benches:
+
+- Each ladder section's cell (76, 50 and 32 fingers) is driven on its line
+  pin with the far end of its inductor open, and vtune comes from the
+  phase DAC. C and G at 2.45 GHz are taken at all 64 phase codes. The
+  blocking capacitor and its wire load are taken as a two-port.
+- The extracted core is held at its operating point through a bias tee on
+  each of its 20 RF pins, and each pin is driven in turn. This gives the
+  core's admittance matrix at every gain code. The three stages' two-ports
+  fill ``da_stage`` (Re y12 is dropped). The four coupling capacitors become
+  series R and C, and what is left at each pin becomes a shunt G and C.
+  Couplings between other pins go into those shunts.
+
+The model's top level rebuilds the circuit from these parts, with the
+cells in the order of ``ladder`` and the line inductors and gate-poly
+resistors of ``phase_shifter`` as they are. The line bleed (60 kohm), the
+drain inductors' 7 mV of DC drop and vtune's AC path are left out. The
+bench trims phase codes 0, 32 and 63 on the transistors and compares the
+model with them at 2.45 GHz, each at its calibrated gain code. It writes
+its tables (``banks.csv``, ``block.csv``, ``stages.csv`` and
+``core_passives.csv``) in its run folder.
+
+The model agrees with the transistors as follows (``model`` bench,
+extracted core, one run at each corner). The CPU time is user plus system
+time of one ``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase error
+     - S21 error
+     - model phase range
+     - CPU time
+   * - tt
+     - 0.14 deg
+     - 0.085 dB
+     - 150.6 deg
+     - 3 min 7 s
+   * - slow_cold
+     - 0.21 deg
+     - 0.115 dB
+     - 153.0 deg
+     - 3 min 19 s
+   * - fast_hot
+     - 0.09 deg
+     - 0.059 dB
+     - 146.3 deg
+     - 2 min 58 s
+
+The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
+vtune. With it the model still agrees with the transistors (0.15 deg and
+0.11 dB), because both follow the same banks, but the model's range falls
+to 0.11 deg at tt (``model`` bench on a patched copy), so the project row
+``model_phase_range`` catches it.
+
+Sweeps too long for CI use the model (``make model-records``, written to
+the model records document by ``records/report.tcl``).
+
+Ports of ngspice's sp analysis on the core
+   The core's 20-pin admittance was first taken in one ``sp`` run with a
+   50 ohm port on each pin. ngspice spent over two minutes on the first
+   operating point of that deck (``model`` at tt), while the same deck with
+   plain sources solved it in 0.1 s. Each pin now has a plain source, and
+   one AC run a driven pin gives a column of the matrix directly.
+
 Lookup table and measurement code
 ---------------------------------
 

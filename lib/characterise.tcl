@@ -318,11 +318,11 @@ proc characterise::model_sweep {name ladder banks core points frequencies} {
     }
     # S21 is twice the load voltage for a 1 V source behind 50 ohm
     set count [llength $frequencies]
-    set control ".control\n"
+    set control ".control\nsave [join $probes { }]\n"
     append control "ac lin $count [lindex $frequencies 0] [lindex $frequencies end]\n"
     set chunks {}
     for {set first 0} {$first < [llength $probes]} {incr first 64} {
-        set data [file join $folder $name.[llength $chunks].data]
+        set data [file join $folder $name.[expr {[llength $chunks] / 2}].data]
         file delete $data
         set width [llength [lrange $probes $first $first+63]]
         append control "wrdata $data [join [lrange $probes $first $first+63] { }]\n"
@@ -375,6 +375,17 @@ proc characterise::Shunt_lines {name node shunt} {
     return $lines
 }
 
+# The kit's MIM cards carry no series loss, so a resistance of under a
+# micro-ohm is left out rather than set to ngspice's floor of 1e-12 ohm.
+proc characterise::Series_lines {name a b branch} {
+    set r [dict get $branch r]
+    set c [model::spice_number [dict get $branch c]]
+    if {abs($r) < 1e-6} {
+        return "c$name $a $b $c\n"
+    }
+    return "r$name $a ${name}_mid [model::spice_number $r]\nc$name ${name}_mid $b $c\n"
+}
+
 proc characterise::Ladder_model {phase ladder banks} {
     set text ""
     set sections [dict get $banks banks]
@@ -387,8 +398,7 @@ proc characterise::Ladder_model {phase ladder banks} {
 
     # blocking cap
     set block [dict get $banks block]
-    append text "rblock lo blockmid [model::spice_number [dict get $block series r]]\n"
-    append text "cblock blockmid n0 [model::spice_number [dict get $block series c]]\n"
+    append text [Series_lines block lo n0 [dict get $block series]]
     append text [Shunt_lines blocklo lo [dict get $block lo]]
     append text [Shunt_lines blockhi n0 [dict get $block hi]]
 
@@ -423,8 +433,7 @@ proc characterise::Core_model {gain fit lines} {
     foreach pair $model::couplings branch [dict get $fit branches] {
         lassign $pair a b
         incr index
-        append text "rcouple$index $a couple$index [model::spice_number [dict get $branch r]]\n"
-        append text "ccouple$index couple$index $b [model::spice_number [dict get $branch c]]\n"
+        append text [Series_lines couple$index $a $b $branch]
     }
     dict for {pin shunt} [dict get $fit shunts] {
         append text [Shunt_lines $pin $pin $shunt]

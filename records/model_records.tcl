@@ -18,25 +18,28 @@ if {[llength $gains] != 32} {
     error "model_records: the tables hold [llength $gains] gain codes, not 32"
 }
 
-# calibration of all 64 phase codes on the model
-set points {}
-for {set phase 0} {$phase < 64} {incr phase} {
-    foreach gain $gains {
-        lappend points [list $phase $gain]
-    }
-}
+# calibration of all 64 phase codes on the model, eight codes a deck
 set s21_table [dict create]
-foreach point $points sweep [characterise::model_sweep grid $ladder $banks $core $points {2.45e9}] {
-    dict lappend s21_table [lindex $point 0] [measure::db {*}[lindex $sweep 0]]
+for {set first 0} {$first < 64} {incr first 8} {
+    set points {}
+    for {set phase $first} {$phase < $first + 8} {incr phase} {
+        foreach gain $gains {
+            lappend points [list $phase $gain]
+        }
+    }
+    foreach point $points sweep [characterise::model_sweep grid$first $ladder $banks $core $points {2.45e9}] {
+        dict lappend s21_table [lindex $point 0] [measure::db {*}[lindex $sweep 0]]
+    }
 }
 set calibration [measure::calibrate $s21_table]
 set codes [dict get $calibration codes]
 
 # calibrated points from 1 to 5 GHz
 set frequencies {}
-for {set step 0} {$step <= 40} {incr step} {
-    lappend frequencies [expr {1e9 + $step * 1e8}]
+for {set step 0} {$step <= 80} {incr step} {
+    lappend frequencies [expr {1e9 + $step * 5e7}]
 }
+set centre 29
 set points {}
 set phase 0
 foreach code $codes {
@@ -57,7 +60,7 @@ foreach point $points sweep $sweeps {
         lappend phases $degrees
         lappend rows [list {*}$point [format %.4e $frequency] [format %.3f $level] [format %.2f $degrees]]
     }
-    set middle [lindex $sweep [lsearch -real $frequencies 2.45e9]]
+    set middle [lindex $sweep $centre]
     lappend phase_deg [measure::phase_deg {*}$middle]
     lappend s21_db [measure::db {*}$middle]
 }

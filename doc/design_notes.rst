@@ -469,6 +469,15 @@ Ports of ngspice's sp analysis on the core
    plain sources solved it in 0.1 s. Each pin now has a plain source, and
    one AC run a driven pin gives a column of the matrix directly.
 
+Series resistors at the simulator's floor
+   The kit's MIM cards carry no series loss, so the fitted series
+   resistance of the blocking and coupling capacitors came out at 0 or
+   about -1e-12 ohm, and ngspice raised each to +-1e-12 ohm. Those 1e12 S
+   entries in the matrix moved the model's S21 by about 0.12 dB (``model``
+   at tt: 0.085 dB of S21 error, then 0.034 dB with the same transistor
+   points). A series resistance under a micro-ohm is now left out and the
+   capacitor is written alone.
+
 Lookup table and measurement code
 ---------------------------------
 

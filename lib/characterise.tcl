@@ -48,7 +48,7 @@ proc characterise::ladder {} {
 
 # Shunt admittance of each ladder section's cell at every phase code, with
 # vtune from the phase DAC, and the two-port Y of the blocking cap.
-# Returns {banks {fingers {{g c} per code}} block {y11 y12 y21 y22}}.
+# Returns {banks {fingers {{g c} per code}} block {series {r c} lo {g c} hi {g c}}}.
 proc characterise::banks {ladder} {
     variable centre
     set sections {}
@@ -82,7 +82,7 @@ proc characterise::banks {ladder} {
         set fields [regexp -all -inline {\S+} $line]
         set mapped {}
         foreach field $fields {
-            lappend mapped [string map {lo blocklo n0 blockhi vss 0} $field]
+            lappend mapped [dict get [dict create $field $field lo blocklo n0 blockhi vss 0] $field]
         }
         append body "[join $mapped { }]\n"
     }

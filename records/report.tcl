@@ -30,8 +30,8 @@ proc figure {path name} {
     set in [open $path]
     set text [read $in]
     close $in
-    if {[regexp -line "^$name = (\\S+)" $text all value]} {
-        return [format %.2f $value]
+    if {[regexp -line "\\y$name=(\[-+0-9.eE\]+)" $text all value]} {
+        return $value
     }
     return -
 }
@@ -91,6 +91,21 @@ puts "Runs"
 puts "----"
 puts ""
 puts [rst_table {corner model model_records calibrate} $rows]
+puts ""
+
+# the model bench's own comparison at codes 0, 32 and 63
+set rows {}
+foreach corner $corners {
+    set path [file join $folder $corner model.txt]
+    lappend rows [list $corner [figure $path phase_error_deg] [figure $path gain_error_db] [figure $path phase_range_deg]]
+}
+puts "Model bench"
+puts "-----------"
+puts ""
+puts "Phase codes 0, 32 and 63 against the transistors, each at its calibrated"
+puts "gain code (\`\`model\`\`, extracted core)."
+puts ""
+puts [rst_table {corner "phase error (deg)" "S21 error (dB)" "model phase range (deg)"} $rows]
 puts ""
 
 # calibration, model against transistors

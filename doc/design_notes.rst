@@ -478,6 +478,20 @@ Series resistors at the simulator's floor
    points). A series resistance under a micro-ohm is now left out and the
    capacitor is written alone.
 
+Bank capacitance that jumps at one code (open)
+   Over all 64 calibrated codes at tt the model follows the transistors
+   within 0.05 deg except at phase code 33, where it is 4.4 deg off (model
+   records at tt). The banks bench gives the 76-finger bank 391.6 fF at
+   that code, between 378.7 and 432.1 fF at codes 32 and 34, while the same
+   bank fed from an ideal source at the DAC's 0.928125 V gives 405.6 fF. The
+   node voltages of the two runs agree within 2 nV, and only the current
+   through the middle device of the stack differs (7e-13 against 4e-18 A).
+   The bank's capacitance seems to follow the sign of the sub-nanovolt
+   drain-source voltage across the stacked devices, whose ends are one node,
+   so a characterisation and the whole circuit can land on different sides
+   at the same code (one-off decks of one bank at tt, with the DAC and with
+   an ideal source). It was not seen at codes 0, 32 and 63 at any corner.
+
 Lookup table and measurement code
 ---------------------------------
 

@@ -97,7 +97,12 @@ puts ""
 set rows {}
 foreach corner $corners {
     set path [file join $folder $corner model.txt]
-    lappend rows [list $corner [figure $path phase_error_deg] [figure $path gain_error_db] [figure $path phase_range_deg]]
+    set values {}
+    foreach {name digits} {phase_error_deg 2 gain_error_db 3 phase_range_deg 1} {
+        set value [figure $path $name]
+        lappend values [expr {$value eq "-" ? "-" : [format %.${digits}f $value]}]
+    }
+    lappend rows [list $corner {*}$values]
 }
 puts "Model bench"
 puts "-----------"
@@ -150,7 +155,8 @@ puts "----------------------------------"
 puts ""
 puts "The model's lookup table against the transistors' at each corner. Phase is"
 puts "relative to phase code 0 and both are at 2.45 GHz, each at its own"
-puts "calibrated gain code."
+puts "calibrated gain code, so a code that differs by one step adds its own"
+puts "S21 step to the S21 error."
 puts ""
 puts [rst_table {corner "codes that differ" "largest code step" "phase error (deg)" "S21 error (dB)" "transistor range (deg)" "model range (deg)"} $rows]
 puts ""
@@ -168,10 +174,12 @@ foreach corner $corners {
         continue
     }
     set levels [dict create]
+    set phases [dict create]
     foreach row $rows {
         foreach mark $marks {
             if {abs([dict get $row frequency_hz] - $mark) < 1e3} {
                 dict lappend levels $mark [dict get $row s21_db]
+                dict lappend phases $mark [dict get $row phase_deg]
             }
         }
     }
@@ -181,10 +189,15 @@ foreach corner $corners {
             continue
         }
         set values [dict get $levels $mark]
-        lappend table [list [format %.2f [expr {$mark / 1e9}]] [format %.2f [measure::lowest $values]] [format %.2f [measure::highest $values]]]
+        set turned [measure::unwrap [dict get $phases $mark]]
+        lappend table [list [format %.2f [expr {$mark / 1e9}]] [format %.2f [measure::lowest $values]] [format %.2f [measure::highest $values]] \
+            [format %.1f [expr {abs([lindex $turned end] - [lindex $turned 0])}]]]
     }
-    puts "Lowest and highest S21 over the 64 calibrated phase codes (\`\`model_records\`\`, model)."
+    puts "Lowest and highest S21 over the 64 calibrated phase codes, and the phase"
+    puts "range from code 0 to 63 (\`\`model_records\`\`, model)."
+    puts "Each bank's G and each stage's parameters keep their 2.45 GHz values,"
+    puts "so away from the band the figures are estimates."
     puts ""
-    puts [rst_table {"frequency (GHz)" "lowest S21 (dB)" "highest S21 (dB)"} $table]
+    puts [rst_table {"frequency (GHz)" "lowest S21 (dB)" "highest S21 (dB)" "phase range (deg)"} $table]
     puts ""
 }

@@ -87,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | model/ | Verilog-A ladder cell and amplifier stage of the behavioural model, compiled with OpenVAF by `make model` |
 | records/ | configuration of the model records, kept out of CI, with its bench and the generator of `doc/model_records.rst` |
 | tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, crossings record, picture of the drawn core |
+| doc/ | design review table, design notes, crossings record, model records, picture of the drawn core |
 
 ## Benches
 

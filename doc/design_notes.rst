@@ -427,7 +427,8 @@ its tables (``banks.csv``, ``block.csv``, ``stages.csv`` and
 
 The model agrees with the transistors as follows (``model`` bench,
 extracted core, one run at each corner). The CPU time is user plus system
-time of one ``signoff sim`` run.
+time of one ``signoff sim`` run, with two ngspice processes side by side
+for the core.
 
 .. list-table::
    :header-rows: 1
@@ -437,30 +438,47 @@ time of one ``signoff sim`` run.
      - S21 error
      - model phase range
      - CPU time
+     - wall time
    * - tt
-     - 0.14 deg
-     - 0.085 dB
+     - 0.07 deg
+     - 0.034 dB
      - 150.6 deg
-     - 3 min 7 s
+     - 3 min 43 s
+     - 2 min 23 s
    * - slow_cold
-     - 0.21 deg
-     - 0.115 dB
-     - 153.0 deg
-     - 3 min 19 s
+     - 0.08 deg
+     - 0.028 dB
+     - 152.8 deg
+     - 3 min 36 s
+     - 2 min 19 s
    * - fast_hot
-     - 0.09 deg
-     - 0.059 dB
-     - 146.3 deg
-     - 2 min 58 s
+     - 0.05 deg
+     - 0.061 dB
+     - 146.2 deg
+     - 3 min 17 s
+     - 2 min 5 s
+
+About 2 min 30 s of CPU time of each run is the core's characterisation
+(640 AC runs, each with its own operating point), about 45 s is the trim
+on the transistors, and the banks and the model take a few seconds.
 
 The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
-vtune. With it the model still agrees with the transistors (0.15 deg and
-0.11 dB), because both follow the same banks, but the model's range falls
-to 0.11 deg at tt (``model`` bench on a patched copy), so the project row
+vtune. With it the model still agrees with the transistors (0.03 deg and
+0.04 dB), because both follow the same banks, but the model's range falls
+to 0.01 deg at tt (``model`` bench on a patched copy), so the project row
 ``model_phase_range`` catches it.
 
-Sweeps too long for CI use the model (``make model-records``, written to
-the model records document by ``records/report.tcl``).
+Sweeps too long for CI use the model. ``make model-records`` runs the
+model bench, a record bench that fills the model from that bench's tables,
+calibrates all 64 phase codes on it and sweeps them from 1 to 5 GHz, and
+the transistors' ``calibrate`` bench, at tt, slow_cold and fast_hot. Its
+results are in the model records document. Over all 64 codes the model's
+calibration differs from the transistors' by at most 0.08 deg at
+slow_cold and 0.04 deg at fast_hot. At tt it differs by 4.4 deg at code 33
+alone (see below). Where both pick the same gain code, S21 agrees within
+0.035, 0.03 and 0.066 dB at tt, slow_cold and fast_hot. Three codes at tt
+and one at fast_hot calibrate one gain step apart, because S21 sits almost
+halfway between two gain codes there, and differ by up to 0.33 dB.
 
 Ports of ngspice's sp analysis on the core
    The core's 20-pin admittance was first taken in one ``sp`` run with a

@@ -49,7 +49,7 @@ The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in t
 
 Both planted faults are caught in the same run. `tests/faults/da_core_contact.patch` drops the via that joins the bias DAC's vdd to the core's vdd bus, and LVS of da_core finds the open. `tests/faults/bias_dac_bit3.patch` wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike, so LVS still matches, and the nominal DNL rises to about 4.7 LSB at every corner (row `bias_dac_dnl_corners`).
 
-The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. At phase codes 0, 32 and 63, each at its calibrated gain code, it agrees with the transistors within 0.14 deg and 0.085 dB at tt, 0.21 deg and 0.115 dB at slow_cold, and 0.09 deg and 0.059 dB at fast_hot, and its own phase range is 150.6, 153.0 and 146.3 deg (`signoff sim ... model`, one run a corner, extracted core). The planted fault `tests/faults/varactor_vdd.patch` feeds every varactor bank from VDD in place of vtune, and the model's range falls to 0.11 deg at tt (row `model_phase_range`). The design notes give the model's equations and characterisation.
+The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. At phase codes 0, 32 and 63, each at its calibrated gain code, it agrees with the transistors within 0.07 deg and 0.034 dB at tt, 0.08 deg and 0.028 dB at slow_cold, and 0.05 deg and 0.061 dB at fast_hot, and its own phase range is 150.6, 152.8 and 146.2 deg (`signoff sim ... model`, one run a corner, extracted core). `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The planted fault `tests/faults/varactor_vdd.patch` feeds every varactor bank from VDD in place of vtune, and the model's range falls to 0.01 deg at tt (row `model_phase_range`). The design notes give the model's equations and characterisation.
 
 The logic's own bench and reset test and the OpenROAD flow of the lookup table are not built yet, so their rows stand open, as do their planted fault and the datasheet. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
 
@@ -105,7 +105,7 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
-| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance at 32 gain codes in two ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 3 min 7 s (2 min of wall time) |
+| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance at 32 gain codes in two ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 3 min 43 s (2 min 23 s of wall time) |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 58 s of wall time and 120 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it and signoff/phase_shifter.toml about 15 min. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.

@@ -458,9 +458,10 @@ for the core.
      - 3 min 17 s
      - 2 min 5 s
 
-About 2 min 30 s of CPU time of each run is the core's characterisation
-(640 AC runs, each with its own operating point), about 45 s is the trim
-on the transistors, and the banks and the model take a few seconds.
+The core's characterisation (640 AC runs, each with its own operating
+point) takes most of it. In an earlier tt run, with the core in one
+ngspice process, it took 2 min 30 s, the trim on the transistors 45 s, and
+the banks and the model a few seconds (file times of its run folder).
 
 The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
 vtune. With it the model still agrees with the transistors (0.03 deg and

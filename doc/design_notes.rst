@@ -418,8 +418,9 @@ transistor benches:
 
 The model's top level rebuilds the circuit from these parts, with the
 cells in the order of ``ladder`` and the line inductors and gate-poly
-resistors of ``phase_shifter`` as they are. The line bleed (60 kohm), the
-drain inductors' 7 mV of DC drop and vtune's AC path are left out. The
+resistors of ``phase_shifter`` as they are. The line bleed (60 kohm) and
+vtune's AC path are left out, and the core's operating point leaves out
+the drain inductors' 7 mV of DC drop. The
 bench trims phase codes 0, 32 and 63 on the transistors and compares the
 model with them at 2.45 GHz, each at its calibrated gain code. It writes
 its tables (``banks.csv``, ``block.csv``, ``stages.csv`` and

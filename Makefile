@@ -4,7 +4,7 @@ TABLE := build/signoff/phase_shifter.sim.calibrate/spec/calibrate/tt/table.csv
 
 .PHONY: all rtl layout png unit signoff test table crossings mismatch clean
 
-all: rtl
+all: rtl model
 
 rtl: build/gain_lut.vvp
 
@@ -27,7 +27,7 @@ png: build/layout/da_core.gds
 unit:
 	tclsh tests/all.tcl
 
-signoff: rtl layout
+signoff: rtl layout model
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: rtl unit signoff
@@ -35,6 +35,42 @@ test: rtl unit signoff
 table: rtl layout
 	$(SIGNOFF) sim signoff/phase_shifter.toml calibrate --corner tt
 	cat $(TABLE)
+
+# behavioural model
+VA_MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: model model-records
+
+model: $(VA_MODULES)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Model records, run once outside CI. At each corner the model bench writes
+# its tables, the record bench fills the model from them, and the
+# transistors' calibration follows. Every run folder is copied out at once
+# because the next corner's run clears it. A failed run keeps its log and
+# its exit status in build/records.
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_RUNS := build/signoff/model.sim
+
+model-records: rtl layout model
+	for corner in $(RECORD_CORNERS); do \
+	    out=build/records/$$corner; \
+	    rm -rf $$out; mkdir -p $$out; \
+	    $(SIGNOFF) sim records/model.toml model --corner $$corner > $$out/model.txt 2>&1; \
+	    echo "exit $$?" >> $$out/model.txt; \
+	    cp $(RECORD_RUNS).model/spec/model/$$corner/*.csv $$out/; \
+	    MODEL_TABLES=$(CURDIR)/$$out $(SIGNOFF) sim records/model.toml model_records --corner $$corner > $$out/model_records.txt 2>&1; \
+	    echo "exit $$?" >> $$out/model_records.txt; \
+	    cp $(RECORD_RUNS).model_records/spec/model_records/$$corner/band.csv $$out/model_band.csv; \
+	    cp $(RECORD_RUNS).model_records/spec/model_records/$$corner/table.csv $$out/model_table.csv; \
+	    $(SIGNOFF) sim records/model.toml calibrate --corner $$corner > $$out/calibrate.txt 2>&1; \
+	    echo "exit $$?" >> $$out/calibrate.txt; \
+	    cp $(RECORD_RUNS).calibrate/spec/calibrate/$$corner/table.csv $$out/calibrate_table.csv; \
+	done; true
+	tclsh records/report.tcl build/records > doc/model_records.rst
 
 # Crossings of the supply, temperature and process ranges, run once outside
 # CI. Each bench loops over the corners because its run folder is shared.

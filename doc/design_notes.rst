@@ -383,6 +383,135 @@ Body network sets the depletion Q
    of 62 fingers and 43 for one of 76 (``varactor``, code 0). It is
    noted, not corrected.
 
+Behavioural model
+-----------------
+
+The Verilog-A model replaces each block of the phase shifter by its
+small-signal equivalent at 2.45 GHz. ``ladder_cell`` is a series inductor L
+with the loss R = 2 pi f0 L / Q of its Q at f0 = 2.45 GHz, as ``ind_q10``
+has, and a shunt C and G at its out node. ``da_stage`` is a common-source
+stage between its gate and drain pins:
+
+.. code-block:: text
+
+   I(g) = (g_in + j w C_in) V(g) + j w C_gd (V(g) - V(d))
+   I(d) = g_m (1 - j w tau) V(g) + (g_out + j w C_out) V(d) + j w C_gd (V(d) - V(g))
+
+where tau is the first-order delay of g_m. Both modules are linear and
+continuous-time, and ``make model`` compiles them with OpenVAF into
+``build/model``.
+
+The ``model`` bench fills them at the corner it runs, from its own
+simulations of the blocks on the same models and netlists as the
+transistor benches:
+
+- Each ladder section's cell (76, 50 and 32 fingers) is driven on its line
+  pin with the far end of its inductor open, and vtune comes from the
+  phase DAC. C and G at 2.45 GHz are taken at all 64 phase codes. The
+  blocking capacitor and its wire load are taken as a two-port.
+- The extracted core is held at its operating point through a bias tee on
+  each of its 20 RF pins, and each pin is driven in turn. This gives the
+  core's admittance matrix at every gain code. The three stages' two-ports
+  fill ``da_stage`` (Re y12 is dropped). The four coupling capacitors become
+  series R and C, and what is left at each pin becomes a shunt G and C.
+  Couplings between other pins go into those shunts.
+
+The model's top level rebuilds the circuit from these parts, with the
+cells in the order of ``ladder`` and the line inductors and gate-poly
+resistors of ``phase_shifter`` as they are. The line bleed (60 kohm) and
+vtune's AC path are left out, and the core's operating point leaves out
+the drain inductors' 7 mV of DC drop. The
+bench trims phase codes 0, 32 and 63 on the transistors and compares the
+model with them at 2.45 GHz, each at its calibrated gain code. It writes
+its tables (``banks.csv``, ``block.csv``, ``stages.csv`` and
+``core_passives.csv``) in its run folder.
+
+The model agrees with the transistors as follows (``model`` bench,
+extracted core, one run at each corner). The CPU time is user plus system
+time of one ``signoff sim`` run, with two ngspice processes side by side
+for the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase error
+     - S21 error
+     - model phase range
+     - CPU time
+     - wall time
+   * - tt
+     - 0.07 deg
+     - 0.034 dB
+     - 150.6 deg
+     - 3 min 43 s
+     - 2 min 23 s
+   * - slow_cold
+     - 0.08 deg
+     - 0.028 dB
+     - 152.8 deg
+     - 3 min 36 s
+     - 2 min 19 s
+   * - fast_hot
+     - 0.05 deg
+     - 0.061 dB
+     - 146.2 deg
+     - 3 min 17 s
+     - 2 min 5 s
+
+The core's characterisation (640 AC runs, each with its own operating
+point) takes most of it. In an earlier tt run, with the core in one
+ngspice process, it took 2 min 30 s, the trim on the transistors 45 s, and
+the banks and the model a few seconds (file times of its run folder).
+
+The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
+vtune. With it the model still agrees with the transistors (0.03 deg and
+0.04 dB), because both follow the same banks, but the model's range falls
+to 0.01 deg at tt (``model`` bench on a patched copy), so the project row
+``model_phase_range`` catches it.
+
+Sweeps too long for CI use the model. ``make model-records`` runs the
+model bench, a record bench that fills the model from that bench's tables,
+calibrates all 64 phase codes on it and sweeps them from 1 to 5 GHz, and
+the transistors' ``calibrate`` bench, at tt, slow_cold and fast_hot. Its
+results are in the model records document. Over all 64 codes the model's
+calibration differs from the transistors' by at most 0.08 deg at
+slow_cold and 0.04 deg at fast_hot. At tt it differs by 4.4 deg at code 33
+alone (see below). Where both pick the same gain code, S21 agrees within
+0.035, 0.03 and 0.066 dB at tt, slow_cold and fast_hot. Three codes at tt
+and one at fast_hot calibrate one gain step apart, because S21 sits almost
+halfway between two gain codes there, and differ by up to 0.33 dB.
+
+Ports of ngspice's sp analysis on the core
+   The core's 20-pin admittance was first taken in one ``sp`` run with a
+   50 ohm port on each pin. ngspice spent over two minutes on the first
+   operating point of that deck (``model`` at tt), while the same deck with
+   plain sources solved it in 0.1 s. Each pin now has a plain source, and
+   one AC run a driven pin gives a column of the matrix directly.
+
+Series resistors at the simulator's floor
+   The kit's MIM cards carry no series loss, so the fitted series
+   resistance of the blocking and coupling capacitors came out at 0 or
+   about -1e-12 ohm, and ngspice raised each to +-1e-12 ohm. Those 1e12 S
+   entries in the matrix moved the model's S21 by about 0.12 dB (``model``
+   at tt: 0.085 dB of S21 error, then 0.034 dB with the same transistor
+   points). A series resistance under a micro-ohm is now left out and the
+   capacitor is written alone.
+
+Bank capacitance that jumps at one code (open)
+   Over all 64 calibrated codes at tt the model follows the transistors
+   within 0.05 deg except at phase code 33, where it is 4.4 deg off (model
+   records at tt). The banks bench gives the 76-finger bank 391.6 fF at
+   that code, between 378.7 and 432.1 fF at codes 32 and 34, while the same
+   bank fed from an ideal source at the DAC's 0.928125 V gives 405.6 fF. The
+   node voltages of the two runs agree within 2 nV, and only the current
+   through the middle device of the stack differs (7e-13 against 4e-18 A).
+   The bank's capacitance seems to follow the sign of the sub-nanovolt
+   drain-source voltage across the stacked devices, whose ends are one node,
+   so a characterisation and the whole circuit can land on different sides
+   at the same code (one-off decks of one bank at tt, with the DAC and with
+   an ideal source). It was not seen at codes 0, 32 and 63 at any corner.
+
 Lookup table and measurement code
 ---------------------------------
 

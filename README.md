@@ -61,7 +61,9 @@ The lookup table's own benches were run once each with `signoff sim signoff/phas
 
 `tests/faults/lut_address.patch` stores each write one address too high, and the logic bench counts 2,500 mismatches on a patched copy (run by hand, not yet through `signoff run`). The flow's settings and per-corner figures are in the design notes, section "Gain lookup table".
 
-The Verilog-A model is not built yet, so its rows stand open, as do its planted fault and the datasheet. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
+The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. At phase codes 0, 32 and 63, each at its calibrated gain code, it agrees with the transistors within 0.07 deg and 0.034 dB at tt, 0.08 deg and 0.028 dB at slow_cold, and 0.05 deg and 0.061 dB at fast_hot, and its own phase range is 150.6, 152.8 and 146.2 deg (`signoff sim ... model`, one run a corner, extracted core). `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The planted fault `tests/faults/varactor_vdd.patch` feeds every varactor bank from VDD in place of vtune, and the model's range falls to 0.01 deg at tt (row `model_phase_range`). The design notes give the model's equations and characterisation.
+
+The datasheet is `doc/datasheet.rst`. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
 
 ## Getting started
 
@@ -95,8 +97,10 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | benches/ | ngspice decks and Tcl command benches |
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of CI, and the generator of `doc/crossings.rst` |
+| model/ | Verilog-A ladder cell and amplifier stage of the behavioural model, compiled with OpenVAF by `make model` |
+| records/ | configuration of the model records, kept out of CI, with its bench and the generator of `doc/model_records.rst` |
 | tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, crossings record, picture of the drawn core |
+| doc/ | design review table, design notes, crossings record, model records, picture of the drawn core |
 
 ## Benches
 
@@ -114,6 +118,7 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
+| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance at 32 gain codes in two ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 3 min 43 s (2 min 23 s of wall time) |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |

@@ -96,16 +96,21 @@ Plan review
      - The model bench prints the model's own phase range, held by a
        project row of 90 degrees; the planted slip ties every bank's source
        and drain to VDD.
-     - Model bench and fault, not built yet (pending).
+     - ``model`` bench, row ``model_phase_range`` at every corner, and the
+       fault ``tests/faults/varactor_vdd.patch``, which feeds every bank's
+       isolation resistor from vdd. The model's range falls to 0.01 deg at
+       tt while its error against the transistors stays at 0.03 deg.
    * - R9
      - Every reset clears the table to code 16, so the gain is flat only
        after the table is reloaded.
      - blocks the specification in use
      - No circuit change. The port table and the datasheet state that the
        trim loader rewrites the 64 entries after every power-up or reset.
-     - Logic bench (clear in mid-run, check code 16, reload), not built yet
-       (pending). The ``tran`` bench resets the table and loads it through
-       the write port.
+     - ``logic`` bench (row ``logic_bench``): a clear in mid-run with a
+       write pending, code 16 checked on every entry, a reload and a check of
+       the written codes. The ``tran`` bench resets the table and loads it
+       through the write port. The datasheet states the trim loader's
+       contract.
 
 Second reading
 --------------

@@ -507,3 +507,87 @@ meets a 20 ns clock with a 5 % derate at the kit's slow
      -
      - 1,833, 320, 19,954 um2 at 46 % utilisation
      - flow
+
+Behavioural model
+-----------------
+
+The Verilog-A model in ``model/`` stands for the circuit in system
+simulation and in sweeps too long for transistor runs. ``ladder_cell`` is a
+series inductor with the loss of its Q of 10 at 2.45 GHz and a shunt C and G
+that depend on the phase code. ``da_stage`` is a common-source stage with
+g_m, its first-order delay, C_in, C_gd, C_out, g_in and g_out that depend
+on the gain code. ``make model`` compiles both with OpenVAF for ngspice.
+The ``model`` bench fills them at each corner from its own simulations of
+the varactor banks (driven through the phase DAC) and of the extracted core
+(its admittance matrix at every gain code), and compares the model with the
+transistors at phase codes 0, 32 and 63, each at its calibrated gain code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - run
+   * - largest phase difference, model against transistors
+     - at most 8 deg
+     - 0.07 deg
+     - 0.08 deg
+     - 0.05 deg
+     - model, extracted core and model
+   * - largest S21 difference, model against transistors
+     - at most 0.5 dB
+     - 0.034 dB
+     - 0.028 dB
+     - 0.061 dB
+     - model, extracted core and model
+   * - phase range of the model alone, codes 0 to 63
+     - at least 90 deg
+     - 150.6 deg
+     - 152.8 deg
+     - 146.2 deg
+     - model, model
+
+The model holds each bank's G and each stage's parameters at their
+2.45 GHz values, so it is exact in the band and an estimate away from it.
+It leaves out the line bleed resistor, vtune's AC path and Re(y12) of the
+stages. The full 64-code calibration on the model and its S21 and phase
+from 1 to 5 GHz are recorded in ``doc/model_records.rst`` (``make
+model-records``, run outside CI). There the model's calibration agrees with
+the transistors' within 0.08 deg at slow_cold and fast_hot. At tt it differs
+by 4.4 deg at phase code 33, where the varactor bank's simulated capacitance
+changes by 14 fF between a bank driven by the phase DAC and one driven by
+an ideal source at the same voltage (design notes, "Behavioural model").
+
+Unmet rows
+----------
+
+Every binding row of the specification is met at tt, slow_cold and
+fast_hot. Two stretch rows are not, and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - target
+     - best
+     - worst
+     - run
+   * - calibrated phase range
+     - at least 180 deg
+     - 152.8 deg (slow_cold)
+     - 146.2 deg (fast_hot)
+     - calibrate, extracted core
+   * - noise figure at 2.45 GHz
+     - at most 8 dB
+     - 12.3 dB (slow_cold)
+     - 14.6 dB (tt)
+     - noise, extracted core
+
+The phase range is set by the varactor banks' capacitance ratio of 2.4 to
+2.55. A range of 180 deg needs electrically longer ladders, whose loss
+would exceed the amplifier's gain range. The noise figure follows the input
+ladder's loss of up to 4 dB ahead of the amplifier, whose stages run at
+55 % of their full current at gain code 0.

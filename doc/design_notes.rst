@@ -468,7 +468,8 @@ The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
 vtune. With it the model still agrees with the transistors (0.03 deg and
 0.04 dB), because both follow the same banks, but the model's range falls
 to 0.01 deg at tt (``model`` bench on a patched copy), so the project row
-``model_phase_range`` catches it.
+``model_phase_range`` catches it. In the CI run of commit 0ea1bcb the fault
+gave 0 to 0.010 deg over the three corners.
 
 Sweeps too long for CI use the model. ``make model-records`` runs the
 model bench, a record bench that fills the model from that bench's tables,
@@ -604,7 +605,8 @@ testbench.
      - same run
    * - ``failures`` with ``tests/faults/lut_address.patch``
      - 2,500
-     - the same command on a patched copy of the project under /tmp
+     - the same command on a patched copy of the project under /tmp, and
+       the fault run of ``signoff run`` in CI (commit 0ea1bcb)
 
 The flow is started by ``flow/run.tcl``, which removes ``build/flow``,
 runs ``make finish`` in ``$FLOW_HOME`` with ``flow/gain_lut/config.mk``

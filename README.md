@@ -14,7 +14,7 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of the commit that this README describes, at the corner named. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 0ea1bcb, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
@@ -47,23 +47,31 @@ The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in t
 
 `doc/da_core.png` is generated: `make layout && make png` renders it from the GDS with `layout/render.py` through KLayout's Python module.
 
-Both planted faults are caught in the same run. `tests/faults/da_core_contact.patch` drops the via that joins the bias DAC's vdd to the core's vdd bus, and LVS of da_core finds the open. `tests/faults/bias_dac_bit3.patch` wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike, so LVS still matches, and the nominal DNL rises to about 4.7 LSB at every corner (row `bias_dac_dnl_corners`).
+The model, logic and flow rows come from the same CI run. The model's rows hold at every corner. The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself.
 
-The lookup table's own benches were run once each with `signoff sim signoff/phase_shifter.toml BENCH`, not in a CI run. Their rows hold at tt alone because neither bench depends on a corner, and the flow times its own slow and fast Liberty corners.
+| figure | limit | tt | slow_cold | fast_hot | bench, view |
+|---|---|---|---|---|---|
+| largest phase difference, Verilog-A model against transistors, phase codes 0, 32, 63 | at most 8 deg | 0.068 deg | 0.082 deg | 0.053 deg | model, extracted core and model |
+| largest S21 difference, model against transistors, same codes | at most 0.5 dB | 0.034 dB | 0.028 dB | 0.061 dB | model, extracted core and model |
+| phase range of the model alone | at least 90 deg | 150.6 deg | 152.8 deg | 146.2 deg | model, model |
+| gain_lut mismatches against the testbench's reference table, seeds 1 and 2 | 0 | 0 | | | logic, RTL in Icarus |
+| gain_lut output bits unknown after reset, over 64 codes and addresses | 0 | 0 of 640 | | | logic, RTL in Icarus |
+| routing DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | | | flow, sky130hd |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | | | flow, sky130hd |
 
-| figure | limit | result | bench |
-|---|---|---|---|
-| mismatches against the testbench's reference table, seeds 1 and 2 | 0 | 0 | logic |
-| output bits unknown after reset, over 64 codes and addresses | 0 | 0 of 640 | logic |
-| routing DRC and antenna violations | 0 | 0 | flow |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | flow |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | flow |
+The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
 
-`tests/faults/lut_address.patch` stores each write one address too high, and the logic bench counts 2,500 mismatches on a patched copy (run by hand, not yet through `signoff run`). The flow's settings and per-corner figures are in the design notes, section "Gain lookup table".
+All four planted faults are caught in the same run:
 
-The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. At phase codes 0, 32 and 63, each at its calibrated gain code, it agrees with the transistors within 0.07 deg and 0.034 dB at tt, 0.08 deg and 0.028 dB at slow_cold, and 0.05 deg and 0.061 dB at fast_hot, and its own phase range is 150.6, 152.8 and 146.2 deg (`signoff sim ... model`, one run a corner, extracted core). `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The planted fault `tests/faults/varactor_vdd.patch` feeds every varactor bank from VDD in place of vtune, and the model's range falls to 0.01 deg at tt (row `model_phase_range`). The design notes give the model's equations and characterisation.
+| fault | what it breaks | caught by |
+|---|---|---|
+| `tests/faults/da_core_contact.patch` | drops the via that joins the bias DAC's vdd to the core's vdd bus | LVS of da_core |
+| `tests/faults/bias_dac_bit3.patch` | wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike | row `bias_dac_dnl_corners`, 4.70 to 4.72 LSB |
+| `tests/faults/varactor_vdd.patch` | feeds every varactor bank's source and drain from vdd in place of vtune | row `model_phase_range`, 0 to 0.01 deg |
+| `tests/faults/lut_address.patch` | stores each write of gain_lut one address too high | row `logic_bench`, 2,500 mismatches |
 
-The datasheet is `doc/datasheet.rst`. `signoff/pending` lists every open row and part with its reason. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
+The datasheet, `doc/datasheet.rst`, is the reference manual for integration, with the main curves drawn from this run's data by `make plots`. `signoff/pending` lists the two stretch rows that are missed, with their best figures. Every binding row of the specification is met. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
 
 ## Getting started
 
@@ -100,7 +108,8 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | model/ | Verilog-A ladder cell and amplifier stage of the behavioural model, compiled with OpenVAF by `make model` |
 | records/ | configuration of the model records, kept out of CI, with its bench and the generator of `doc/model_records.rst` |
 | tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, crossings record, model records, picture of the drawn core |
+| plots/ | generator of the datasheet's curves (`make plots RUN=<sign-off run folder>`): a Tcl reduction of the run data and a gnuplot script |
+| doc/ | datasheet and its curves, design review table, design notes, crossings record, model records, picture of the drawn core |
 
 ## Benches
 
@@ -123,6 +132,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 16 min 58 s of wall time and 120 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it and signoff/phase_shifter.toml about 15 min. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
+The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 24 min 24 s of wall time and 138 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it. In signoff/phase_shifter.toml the benches took 17 min 42 s and the three planted faults 4 min 44 s, most of it the model bench rerun at three corners under the varactor fault. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
 
 The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.68 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.

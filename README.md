@@ -38,19 +38,6 @@ The figures below come from the CI run of a clean clone (`bash .ci/run`, which c
 | vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 3.30 us | 4.10 us | 2.74 us | vtune_settle, schematic |
 | varactor capacitance monotonic in code | 1 | 1 | 1 | 1 | varactor, schematic |
 | gain codes on the analog pins, gain_lut in d_cosim | 0 errors | 0 | 0 | 0 | cosim_check |
-
-The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. Above 100 MHz it stays at 1.037 or more at every corner (the same run's stability data, read by hand). The lowest calibrated S21 sits near 0 dB at tt because the trim target is 0 dB wherever the gain range reaches it. At fast_hot the stages draw 40 % more current than at tt (4.44 against 3.18 mA at gain code 31) and the core takes 25.5 mW (dnl bench). The power row holds at tt only, as the specification states.
-
-The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 443 x 172.5 um (76,418 um2), of which 41,076 um2 are MIM capacitors, and its extraction carries 8,159 fF of wiring capacitance.
-
-![da_core layout](doc/da_core.png)
-
-`doc/da_core.png` is generated: `make layout && make png` renders it from the GDS with `layout/render.py` through KLayout's Python module.
-
-The model, logic and flow rows come from the same CI run. The model's rows hold at every corner. The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself.
-
-| figure | limit | tt | slow_cold | fast_hot | bench, view |
-|---|---|---|---|---|---|
 | largest phase difference, Verilog-A model against transistors, phase codes 0, 32, 63 | at most 8 deg | 0.068 deg | 0.082 deg | 0.053 deg | model, extracted core and model |
 | largest S21 difference, model against transistors, same codes | at most 0.5 dB | 0.034 dB | 0.028 dB | 0.061 dB | model, extracted core and model |
 | phase range of the model alone | at least 90 deg | 150.6 deg | 152.8 deg | 146.2 deg | model, model |
@@ -59,6 +46,14 @@ The model, logic and flow rows come from the same CI run. The model's rows hold 
 | routing DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | | | flow, sky130hd |
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | | | flow, sky130hd |
+
+The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. Above 100 MHz it stays at 1.037 or more at every corner (the same run's stability data, read by hand). The lowest calibrated S21 sits near 0 dB at tt because the trim target is 0 dB wherever the gain range reaches it. At fast_hot the stages draw 40 % more current than at tt (4.44 against 3.18 mA at gain code 31) and the core takes 25.5 mW (dnl bench). The power row holds at tt only, as the specification states.
+
+The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 443 x 172.5 um (76,418 um2), of which 41,076 um2 are MIM capacitors, and its extraction carries 8,159 fF of wiring capacitance.
+
+![da_core layout](doc/da_core.png)
+
+`doc/da_core.png` is generated: `make layout && make png` renders it from the GDS with `layout/render.py` through KLayout's Python module.
 
 The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
 

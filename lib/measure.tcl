@@ -262,6 +262,26 @@ proc measure::dnl {currents} {
     return [dict create dnl $dnl dnl_max $largest monotonic $monotonic]
 }
 
+# Stage currents of gain codes 0 to count - 1 from rows {code current}
+# in code order, as the dnl bench writes them.
+proc measure::code_currents {file count} {
+    set rows [read_columns $file 2]
+    if {[llength $rows] != $count} {
+        error "$file holds [llength $rows] gain codes, $count expected"
+    }
+    set currents {}
+    set code 0
+    foreach row $rows {
+        lassign $row given current
+        if {abs($given - $code) > 1e-6} {
+            error "$file row [expr {$code + 1}] is for gain code $given, $code expected"
+        }
+        lappend currents $current
+        incr code
+    }
+    return $currents
+}
+
 proc measure::mu {s11 s12 s21 s22} {
     set caller measure::mu
     set s11 [Complex $caller s11 $s11]

@@ -129,18 +129,8 @@ proc plotdata::sweep_codes {deck} {
 
 # dnl's stage_current.txt: rows {gain_code dnl_lsb} for codes 1 to 31
 proc plotdata::dnl {file} {
-    set rows [measure::read_columns $file 2]
-    if {[llength $rows] != 32} {
-        error "plotdata: $file holds [llength $rows] gain codes, 32 expected"
-    }
-    set currents {}
-    set code 0
-    foreach row $rows {
-        if {abs([lindex $row 0] - $code) > 1e-6} {
-            error "plotdata: $file row [expr {$code + 1}] is for gain code [lindex $row 0], $code expected"
-        }
-        lappend currents [lindex $row 1]
-        incr code
+    if {[catch {measure::code_currents $file 32} currents]} {
+        error "plotdata: $currents"
     }
     set result {}
     set code 1

@@ -184,6 +184,22 @@ test demod-9 "times out of order" -body {
 
 # dnl
 
+test code_currents-1 "currents in code order" -body {
+    measure::code_currents [file join $cases currents_good.txt] 3
+} -match near -result {1.0e-3 2.5e-3 3.0e-3}
+
+test code_currents-2 "codes out of order" -body {
+    measure::code_currents [file join $cases currents_swapped.txt] 3
+} -returnCodes error -match glob -result {*row 2 is for gain code 2*, 1 expected}
+
+test code_currents-3 "fewer codes than asked" -body {
+    measure::code_currents [file join $cases currents_good.txt] 32
+} -returnCodes error -match glob -result {*holds 3 gain codes, 32 expected}
+
+test code_currents-4 "missing file" -body {
+    measure::code_currents [file join $cases no_such_file.txt] 3
+} -returnCodes error -match glob -result {*no_such_file.txt*}
+
 test dnl-1 "ideal ramp" -body {
     set result [measure::dnl {0 1 2 3 4}]
     list {*}[dict get $result dnl] [dict get $result dnl_max] [dict get $result monotonic]

@@ -4,32 +4,42 @@ proc logic_results::finish_line {line} {
     return [regexp {^\S+:\d+: \$finish called at \d+ \(\d*[munpf]?s\)$} $line]
 }
 
-# mismatch count of the self-checking bench, from its whole output
-proc logic_results::bench {text} {
-    set summary ""
+# Detail lines that start with prefix, one summary line that matches
+# pattern, then $finish. Returns the count of detail lines followed by the
+# numbers that the summary's pattern captures.
+proc logic_results::Scan {what text prefix pattern} {
+    set summary {}
     set listed 0
     set number 0
+    set finished 0
     foreach line [split [string trimright $text \n] \n] {
         incr number
-        if {[string match "MISMATCH *" $line]} {
+        set fields [regexp -inline $pattern $line]
+        if {[string match "$prefix *" $line]} {
             incr listed
-        } elseif {[regexp {^gain_lut_tb checks (\d+) failures (\d+)$} $line -> checks failures]} {
-            if {$summary ne ""} {
-                error "bench output line $number repeats the summary"
+        } elseif {[llength $fields]} {
+            if {[llength $summary]} {
+                error "$what output line $number repeats the summary"
             }
-            set summary $line
-        } elseif {[finish_line $line] && $summary ne ""} {
+            set summary [lrange $fields 1 end]
+        } elseif {[finish_line $line] && [llength $summary]} {
             set finished 1
         } else {
-            error "bench output line $number not understood: $line"
+            error "$what output line $number not understood: $line"
         }
     }
-    if {$summary eq ""} {
-        error "the bench ended before its summary"
+    if {![llength $summary]} {
+        error "the $what ended before its summary"
     }
-    if {![info exists finished]} {
-        error "the bench did not reach \$finish"
+    if {!$finished} {
+        error "the $what did not reach \$finish"
     }
+    return [list $listed {*}$summary]
+}
+
+# mismatch count of the self-checking bench, from its whole output
+proc logic_results::bench {text} {
+    lassign [Scan bench $text MISMATCH {^gain_lut_tb checks (\d+) failures (\d+)$}] listed checks failures
     if {$checks == 0} {
         error "the bench made no check"
     }
@@ -41,33 +51,11 @@ proc logic_results::bench {text} {
 
 # unknown output bits after reset, from the reset test's whole output
 proc logic_results::reset {text} {
-    set summary ""
-    set listed 0
-    set number 0
-    foreach line [split [string trimright $text \n] \n] {
-        incr number
-        if {[string match "UNKNOWN *" $line]} {
-            incr listed
-        } elseif {[regexp {^gain_lut_reset_tb bits (\d+) before_reset (\d+) unknowns (\d+)$} $line -> bits before unknowns]} {
-            if {$summary ne ""} {
-                error "reset test output line $number repeats the summary"
-            }
-            set summary $line
-        } elseif {[finish_line $line] && $summary ne ""} {
-            set finished 1
-        } else {
-            error "reset test output line $number not understood: $line"
-        }
-    }
-    if {$summary eq ""} {
-        error "the reset test ended before its summary"
-    }
-    if {![info exists finished]} {
-        error "the reset test did not reach \$finish"
-    }
+    lassign [Scan "reset test" $text UNKNOWN {^gain_lut_reset_tb bits (\d+) before_reset (\d+) unknowns (\d+)$}] listed bits before unknowns
     if {$bits == 0} {
         error "the reset test looked at no output bit"
     }
+
     # a bench that reads the table as known before any clear is blind to x
     if {$before == 0} {
         error "the reset test saw no unknown bit before the clear"

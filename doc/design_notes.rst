@@ -411,7 +411,10 @@ transistor benches:
   blocking capacitor and its wire load are taken as a two-port.
 - The extracted core is held at its operating point through a bias tee on
   each of its 20 RF pins, and each pin is driven in turn. This gives the
-  core's admittance matrix at every gain code. The three stages' two-ports
+  core's admittance matrix at every gain code. Only the six gate and drain
+  pins of the stages are driven at every gain code. The fourteen other
+  pins (terminations, coupling caps, line ends) carry no bias current, and
+  their columns are taken at gain code 16 alone. The three stages' two-ports
   fill ``da_stage`` (Re y12 is dropped). The four coupling capacitors become
   series R and C, and what is left at each pin becomes a shunt G and C.
   Couplings between other pins go into those shunts.
@@ -459,10 +462,23 @@ for the core.
      - 3 min 17 s
      - 2 min 5 s
 
-The core's characterisation (640 AC runs, each with its own operating
-point) takes most of it. In an earlier tt run, with the core in one
-ngspice process, it took 2 min 30 s, the trim on the transistors 45 s, and
-the banks and the model a few seconds (file times of its run folder).
+The core's characterisation took most of it when all 20 pins were driven
+at every gain code (640 AC runs, each with its own operating point). In an
+earlier tt run, with the core in one ngspice process, it took 2 min 30 s,
+the trim on the transistors 45 s, and the banks and the model a few
+seconds (file times of its run folder).
+
+Model bench too long for CI's time
+   The second CI run with the model (commit 84c24ae) took 30 min 58 s of
+   wall time, against the 30 minutes that CI aims at, and 166 CPU-min,
+   where the first (0ea1bcb) had taken 24 min 24 s and 138 CPU-min for the
+   same work. The planted varactor fault reruns the model bench at three
+   corners after the rows, so the bench's own wall time adds to CI's. The
+   core's characterisation now drives the fourteen pins that carry no bias
+   current at one gain code only (206 AC runs in place of 640). At tt the
+   bench then gave the same figures to the fifth digit (0.0677 deg,
+   0.0342 dB, 150.556 deg) in 1 min 47 s of wall time and 2 min 21 s of
+   CPU, against 2 min 23 s and 3 min 43 s (``signoff sim`` at tt).
 
 The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
 vtune. With it the model still agrees with the transistors (0.03 deg and

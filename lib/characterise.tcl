@@ -143,27 +143,64 @@ proc characterise::banks {ladder} {
 # at its operating point through a bias tee and driven in turn. The gain
 # codes are split into parts that run side by side.
 proc characterise::core {gains {parts 2}} {
-    set size [expr {([llength $gains] + $parts - 1) / $parts}]
-    set decks {}
+    set stage_pins {}
+    set passive_pins {}
+    foreach pin $model::core_pins {
+        if {[regexp {^s\d[gd]$} $pin]} {
+            lappend stage_pins $pin
+        } else {
+            lappend passive_pins $pin
+        }
+    }
+
+    # The terminations, coupling caps and line-end pins carry no bias
+    # current, so their columns are taken at the middle gain code alone,
+    # and only the stages' gate and drain pins at every code.
+    set middle [lindex $gains [expr {[llength $gains] / 2}]]
+    set decks [list [Core_deck core_passive [list $middle] $passive_pins]]
     set groups {}
+    set size [expr {([llength $gains] + $parts - 1) / $parts}]
     for {set first 0} {$first < [llength $gains]} {incr first $size} {
         set group [lrange $gains $first [expr {$first + $size - 1}]]
-        set name core[expr {[llength $groups] / 2}]
-        lappend decks [Core_deck $name $group]
-        lappend groups $name $group
+        set name core[llength $groups]
+        lappend decks [Core_deck $name $group $stage_pins]
+        lappend groups [list $name $group]
     }
     spicerun::run_decks $decks
+
+    set columns [dict create stage {} passive [Core_result core_passive [list $middle] $passive_pins]]
+    foreach entry $groups {
+        lassign $entry name group
+        dict set columns stage [dict merge [dict get $columns stage] [Core_result $name $group $stage_pins]]
+    }
+
+    # a row of y for each pin, a column for each driven pin
+    set count [llength $model::core_pins]
     set result [dict create]
-    foreach {name group} $groups {
-        set result [dict merge $result [Core_result $name $group]]
+    foreach gain $gains {
+        set y [lrepeat $count [lrepeat $count {0.0 0.0}]]
+        set k 0
+        foreach pin $model::core_pins {
+            if {$pin in $stage_pins} {
+                set column [dict get $columns stage $gain $pin]
+            } else {
+                set column [dict get $columns passive $middle $pin]
+            }
+            set j 0
+            foreach value $column {
+                lset y $j $k $value
+                incr j
+            }
+            incr k
+        }
+        dict set result $gain [model::core_fit $y]
     }
     return $result
 }
 
-proc characterise::Core_deck {name gains} {
+proc characterise::Core_deck {name gains driven} {
     variable centre
     set pins $model::core_pins
-    set count [llength $pins]
     set data [file join [spicerun::setting dir] $name.data]
     file delete $data
 
@@ -193,7 +230,8 @@ proc characterise::Core_deck {name gains} {
     set control ".control\nset appendwrite\n"
     foreach gain $gains {
         append control [Code_lines gc $gain]
-        for {set port 1} {$port <= $count} {incr port} {
+        foreach pin $driven {
+            set port [expr {[lsearch -exact $pins $pin] + 1}]
             append control "alter vport$port ac = 1\n"
             append control "ac lin 1 $centre $centre\n"
             append control "wrdata $data [join $probes { }]\n"
@@ -205,27 +243,29 @@ proc characterise::Core_deck {name gains} {
     return [spicerun::deck $name "core admittance against gain code" "$body$control"]
 }
 
-# a row a driven pin; the current into each pin is minus its source's
-proc characterise::Core_result {name gains} {
+# Columns of the core's Y, as gain -> driven pin -> {y of each pin}. The
+# current into each pin is minus its source's.
+proc characterise::Core_result {name gains driven} {
     set count [llength $model::core_pins]
     set data [file join [spicerun::setting dir] $name.data]
     set rows [measure::read_columns $data [expr {3 * $count}]]
-    if {[llength $rows] != $count * [llength $gains]} {
-        error "characterise::core: $name.data holds [llength $rows] rows, not [expr {$count * [llength $gains]}]"
+    set expected [expr {[llength $driven] * [llength $gains]}]
+    if {[llength $rows] != $expected} {
+        error "characterise::core: $name.data holds [llength $rows] rows, not $expected"
     }
     set result [dict create]
     set index 0
     foreach gain $gains {
-        set y [lrepeat $count [lrepeat $count {0.0 0.0}]]
-        for {set k 0} {$k < $count} {incr k} {
+        foreach pin $driven {
             set row [lindex $rows $index]
             incr index
+            set column {}
             for {set j 0} {$j < $count} {incr j} {
-                set column [expr {3 * $j + 1}]
-                lset y $j $k [list [expr {-[lindex $row $column]}] [expr {-[lindex $row $column+1]}]]
+                set at [expr {3 * $j + 1}]
+                lappend column [list [expr {-[lindex $row $at]}] [expr {-[lindex $row $at+1]}]]
             }
+            dict set result $gain $pin $column
         }
-        dict set result $gain [model::core_fit $y]
     }
     return $result
 }

@@ -122,7 +122,7 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
 | vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
-| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance at 32 gain codes in two ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 3 min 43 s (2 min 23 s of wall time) |
+| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 2 min 21 s (1 min 47 s of wall time) |
 | ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |

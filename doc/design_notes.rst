@@ -478,14 +478,18 @@ Model bench too long for CI's time
    current at one gain code only (206 AC runs in place of 640). At tt the
    bench then gave the same figures to the fifth digit (0.0677 deg,
    0.0342 dB, 150.556 deg) in 1 min 47 s of wall time and 2 min 21 s of
-   CPU, against 2 min 23 s and 3 min 43 s (``signoff sim`` at tt).
+   CPU, against 2 min 23 s and 3 min 43 s (``signoff sim`` at tt). The CI
+   run of 3620618 then took 28 min 55 s and 163 CPU-min, with the model's
+   figures unchanged at every corner and the planted faults' part down from
+   4 min 27 s to 2 min 57 s. The machine ran that CI as slowly as the one
+   before, so the margin under 30 minutes stays small.
 
 The planted fault ``varactor_vdd`` feeds every bank from VDD in place of
 vtune. With it the model still agrees with the transistors (0.03 deg and
 0.04 dB), because both follow the same banks, but the model's range falls
 to 0.01 deg at tt (``model`` bench on a patched copy), so the project row
-``model_phase_range`` catches it. In the CI run of commit 0ea1bcb the fault
-gave 0 to 0.010 deg over the three corners.
+``model_phase_range`` catches it. In the CI runs of commits 0ea1bcb and
+3620618 the fault gave 0 to 0.010 deg over the three corners.
 
 Sweeps too long for CI use the model. ``make model-records`` runs the
 model bench, a record bench that fills the model from that bench's tables,
@@ -622,7 +626,7 @@ testbench.
    * - ``failures`` with ``tests/faults/lut_address.patch``
      - 2,500
      - the same command on a patched copy of the project under /tmp, and
-       the fault run of ``signoff run`` in CI (commit 0ea1bcb)
+       the fault run of ``signoff run`` in CI (commits 0ea1bcb and 3620618)
 
 The flow is started by ``flow/run.tcl``, which removes ``build/flow``,
 runs ``make finish`` in ``$FLOW_HOME`` with ``flow/gain_lut/config.mk``

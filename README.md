@@ -14,7 +14,7 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 0ea1bcb, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 3620618, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
@@ -127,6 +127,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 24 min 24 s of wall time and 138 min of CPU on 8 cores. signoff/da_core.toml took about 3 min of it. In signoff/phase_shifter.toml the benches took 17 min 42 s and the three planted faults 4 min 44 s, most of it the model bench rerun at three corners under the varactor fault. The grid bench cuts its sweep into four quarters of the phase codes that run side by side, because one process takes over 20 minutes at slow_cold on the extracted core.
+The whole CI run (`bash .ci/run` in a clean clone of 3620618 with an empty HOME) took 28 min 55 s of wall time and 163 min of CPU on 8 cores, under the 30 minutes that CI aims at with little to spare. signoff/da_core.toml took about 3.5 min of it. In signoff/phase_shifter.toml the benches took 23 min 33 s and the three planted faults 2 min 57 s, most of it the model bench rerun at three corners under the varactor fault. The machine's speed varies: the same benches took 138 CPU-min and 24 min 24 s of wall time in the CI run of 0ea1bcb, and 166 CPU-min and 30 min 58 s in that of 84c24ae, before the model bench's characterisation of the core was cut to the pins that carry bias current (design notes, "Model bench too long for CI's time").
 
 The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.68 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.

@@ -39,7 +39,7 @@ table: rtl layout
 # behavioural model
 VA_MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: model model-records
+.PHONY: model model-records replay-temperature
 
 model: $(VA_MODULES)
 
@@ -71,6 +71,14 @@ model-records: rtl layout model
 	    cp $(RECORD_RUNS).calibrate/spec/calibrate/$$corner/table.csv $$out/calibrate_table.csv; \
 	done; true
 	tclsh records/report.tcl build/records > doc/model_records.rst
+
+# The tt table replayed at -40 and 85 C, run once outside CI. Its figures
+# go into the design notes by hand.
+replay-temperature: rtl layout model
+	mkdir -p build/records
+	$(SIGNOFF) sim records/model.toml temperature --corner tt > build/records/temperature.txt 2>&1; \
+	    echo "exit $$?" >> build/records/temperature.txt
+	cat build/records/temperature.txt
 
 # Crossings of the supply, temperature and process ranges, run once outside
 # CI. Each bench loops over the corners because its run folder is shared.

@@ -63,15 +63,19 @@ proc characterise::banks {ladder} {
     set block_data [file join $folder block.data]
     file delete $bank_data $block_data
 
-    set body "xdac p0 p1 p2 p3 p4 p5 vtune vdd 0 phase_dac\n"
+    set body "xdac p0 p1 p2 p3 p4 p5 vtune vwell vdd 0 phase_dac\n"
     append body "vdd vdd 0 \{vdd\}\n"
     append body [Sources p 6]
+
+    # the ladder's own well resistor and decap
+    append body "xisolation vwell bank_well 0 sky130_fd_pr__res_high_po w=0.35 l=20\n"
+    append body "xwell bank_well 0 sky130_fd_pr__cap_mim_m3_1 w=280 l=280\n"
 
     # The inductor's far end is left open, so the line pin sees the cell's
     # shunt and its wire load alone.
     set probes {}
     foreach fingers $sections {
-        append body "xcell$fingers open$fingers line$fingers vtune vdd 0 ladder_cell fingers=$fingers\n"
+        append body "xcell$fingers open$fingers line$fingers vtune bank_well 0 ladder_cell fingers=$fingers\n"
         append body "vline$fingers line$fingers 0 dc 0 ac 1\n"
         lappend probes i(vline$fingers)
     }

@@ -48,6 +48,16 @@ proc measure::Cmul {a b} {
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
+proc measure::Cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0.0} {
+        error "measure::Cdiv: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
 proc measure::Csub {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
 }
@@ -430,4 +440,57 @@ proc measure::monotonic {values sign} {
         set previous $value
     }
     return 1
+}
+
+# Largest and mean step between adjacent codes of a phase list. The mean is
+# the range over the number of steps, so a step taken back counts against
+# the largest and never raises the mean.
+proc measure::steps {phases_deg} {
+    set phases [Numbers measure::steps phases $phases_deg 2]
+    set largest 0.0
+    set previous [lindex $phases 0]
+    foreach phase [lrange $phases 1 end] {
+        set largest [expr {max($largest, abs($phase - $previous))}]
+        set previous $phase
+    }
+    set mean [expr {abs([lindex $phases end] - [lindex $phases 0]) / ([llength $phases] - 1.0)}]
+    if {$mean == 0.0} {
+        error "measure::steps: the phases span no range"
+    }
+    return [dict create largest $largest mean $mean ratio [expr {$largest / $mean}]]
+}
+
+# RMS and peak error of a phase list against evenly spaced phases from its
+# first to its last value
+proc measure::evenness {phases_deg} {
+    set phases [Numbers measure::evenness phases $phases_deg 2]
+    set first [lindex $phases 0]
+    set step [expr {([lindex $phases end] - $first) / ([llength $phases] - 1.0)}]
+    set sum 0.0
+    set peak 0.0
+    set code 0
+    foreach phase $phases {
+        set error [expr {$phase - ($first + $code * $step)}]
+        set sum [expr {$sum + $error * $error}]
+        set peak [expr {max($peak, abs($error))}]
+        incr code
+    }
+    return [dict create rms [expr {sqrt($sum / [llength $phases])}] peak $peak]
+}
+
+# largest phase difference, wrapped into -180 to +180 degrees, between two
+# lists taken code by code
+proc measure::phase_change {reference other} {
+    set reference [Numbers measure::phase_change reference $reference]
+    set other [Numbers measure::phase_change other $other]
+    if {[llength $reference] != [llength $other]} {
+        error "measure::phase_change: [llength $reference] reference phases against [llength $other]"
+    }
+    set largest 0.0
+    foreach a $reference b $other {
+        set difference [expr {$b - $a}]
+        set difference [expr {$difference - 360.0 * floor(($difference + 180.0) / 360.0)}]
+        set largest [expr {max($largest, abs($difference))}]
+    }
+    return $largest
 }

@@ -173,18 +173,6 @@ proc model::read_tables {folder} {
     return [dict create banks [dict create banks $banks block $block] core $core]
 }
 
-# complex linear algebra on {re im} pairs
-
-proc model::Cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0.0} {
-        error "model::Cdiv: division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
 # element values at the band centre
 
 # parallel G and C of a shunt admittance
@@ -199,7 +187,7 @@ proc model::shunt {y} {
 proc model::series {y} {
     variable pi
     variable centre
-    lassign [Cdiv {1.0 0.0} $y] r x
+    lassign [measure::Cdiv {1.0 0.0} $y] r x
     if {$x >= 0} {
         error "model::series: branch admittance {$y} is not capacitive"
     }
@@ -284,7 +272,7 @@ proc model::ladder_cells {text} {
         error "model::ladder_cells: no ladder subcircuit"
     }
     set cells {}
-    foreach {all in out fingers} [regexp -all -inline -line {^x\S+\s+(\S+)\s+(\S+)\s+vtune\s+vdd\s+vss\s+ladder_cell\s+fingers=(\d+)} $body] {
+    foreach {all in out fingers} [regexp -all -inline -line {^x\S+\s+(\S+)\s+(\S+)\s+vtune\s+\S+\s+vss\s+ladder_cell\s+fingers=(\d+)} $body] {
         lappend cells [list $in $out $fingers]
     }
     if {![llength $cells]} {

@@ -14,20 +14,21 @@ proc plotdata::Read {file} {
     return $text
 }
 
-# calibrate's table.csv: rows {phase_code gain_code phase_deg s21_db}
-proc plotdata::calibration {file} {
+# A table of calibrate's, one row a phase code from 0 up, every field a
+# number: rows of numbers with the phase code as an integer
+proc plotdata::Table {file header} {
     set lines [split [string trim [Read $file]] \n]
-    set header "phase_code,gain_code,phase_deg,s21_db"
     if {[string trim [lindex $lines 0]] ne $header} {
         error "plotdata: $file does not begin with the line $header"
     }
+    set width [llength [split $header ,]]
     set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split [string trim $line] ,]
-        if {[llength $fields] != 4} {
-            error "plotdata: $file line $number has [llength $fields] fields, 4 expected"
+        if {[llength $fields] != $width} {
+            error "plotdata: $file line $number has [llength $fields] fields, $width expected"
         }
         set row {}
         foreach field $fields {
@@ -38,7 +39,6 @@ proc plotdata::calibration {file} {
             error "plotdata: $file line $number is for phase code [format %g [lindex $row 0]], $expected expected"
         }
         lset row 0 [expr {int([lindex $row 0])}]
-        lset row 1 [expr {int([lindex $row 1])}]
         lappend rows $row
     }
     if {[llength $rows] < 2} {
@@ -47,29 +47,15 @@ proc plotdata::calibration {file} {
     return $rows
 }
 
-# S21 in dB at gain codes 0 and 31 for each phase code, from calibrate's
-# bounds sweep, whose points run in spicerun's order
-proc plotdata::bounds {file phases frequency} {
-    set points {}
-    foreach phase $phases {
-        lappend points [list $phase 0] [list $phase 31]
-    }
-    set rows [measure::read_columns $file 12]
-    if {[llength $rows] != [llength $points]} {
-        error "plotdata: $file holds [llength $rows] rows, [llength $points] expected"
-    }
-    set found [dict create]
-    foreach index [spicerun::run_order $points] row $rows {
-        if {abs([lindex $row 0] - $frequency) > 1e-6 * $frequency} {
-            error "plotdata: $file has a row at [lindex $row 0] Hz, not $frequency"
-        }
-        dict set found [lindex $points $index] [measure::db {*}[lrange $row 4 5]]
-    }
-    set result {}
-    foreach phase $phases {
-        lappend result [list $phase [dict get $found [list $phase 0]] [dict get $found [list $phase 31]]]
-    }
-    return $result
+# calibrate's table.csv: rows {phase_code gain_code phase_deg s21_db}
+proc plotdata::calibration {file} {
+    set rows [Table $file "phase_code,gain_code,phase_deg,s21_db"]
+    return [lmap row $rows {lset row 1 [expr {int([lindex $row 1])}]}]
+}
+
+# calibrate's bounds.csv: rows {phase_code s21_db at gain code 0, at 31}
+proc plotdata::bounds {file} {
+    return [Table $file "phase_code,s21_gain0_db,s21_gain31_db"]
 }
 
 # equal sweeps of wrdata s_1_1 s_2_1 s_1_2 s_2_2: per sweep, rows {f s11_db s21_db s22_db}

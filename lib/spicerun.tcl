@@ -80,7 +80,10 @@ proc spicerun::Check {path status message} {
     if {$status && ![string match "*child process exited abnormally*" $message] && [string first "CHILDSTATUS" $::errorCode] < 0} {
         error "spicerun: ngspice did not run [file tail $path]: $message"
     }
-    # Tcl's regular expressions take \y for a word boundary, \b is a backspace
+    # Tcl's regular expressions take \y for a word boundary, \b is a backspace.
+    # A dynamic gmin stepping that fails hands over to true gmin stepping and
+    # then source stepping, each of which ends in a converged operating point
+    # or in the transient operating point that voids the run.
     foreach pattern {
         {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y.*$}
         {(?mi)simulation\(s\) aborted.*$}
@@ -89,7 +92,7 @@ proc spicerun::Check {path status message} {
         {(?mi)could not find a valid modelname.*$}
         {(?mi)no such vector.*$}
         {(?mi)Transient op.*$}
-        {(?mi)gmin stepping failed.*$}
+        {(?mi)source stepping failed.*$}
     } {
         if {[regexp -- $pattern $text line]} {
             error "spicerun: ngspice failed on [file tail $path] ($line); see $log"
@@ -109,12 +112,16 @@ proc spicerun::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# the whole circuit between two 50 ohm ports, codes on driven pins
-proc spicerun::fixture {} {
-    set lines "xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter\n"
+# The whole circuit between two 50 ohm ports, codes on driven pins, or the
+# instance lines given between ports of the impedances given
+proc spicerun::fixture {{instance {}} {z1 50} {z2 50}} {
+    if {$instance eq ""} {
+        set instance "xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter"
+    }
+    set lines "$instance\n"
     append lines "vdd vdd 0 \{vdd\}\n"
-    append lines "vrf1 rfin 0 dc 0 ac 1 portnum 1 z0 50\n"
-    append lines "vrf2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    append lines "vrf1 rfin 0 dc 0 ac 1 portnum 1 z0 $z1\n"
+    append lines "vrf2 rfout 0 dc 0 ac 0 portnum 2 z0 $z2\n"
     foreach {prefix count} {p 6 gc 5} {
         for {set bit 0} {$bit < $count} {incr bit} {
             append lines "v$prefix$bit d$prefix$bit 0 dc 0\n"
@@ -124,9 +131,14 @@ proc spicerun::fixture {} {
     return $lines
 }
 
-# control lines that set both codes on the fixture's pins
-proc spicerun::set_codes {phase gain} {
-    set vdd [setting vdd]
+# control lines that set both codes on the fixture's pins, at logic levels
+# of the corner's supply or of the one given
+proc spicerun::set_codes {phase gain {supply {}}} {
+    if {$supply eq ""} {
+        set vdd [setting vdd]
+    } else {
+        set vdd [measure::Number spicerun::set_codes supply $supply]
+    }
     set lines ""
     foreach {prefix count code} [list p 6 $phase gc 5 $gain] {
         if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $count)} {
@@ -177,23 +189,47 @@ proc spicerun::sp_sweep {name points frequencies} {
     return [lindex [sp_sweeps [list [list $name $points $frequencies]]] 0]
 }
 
-# several sweeps {name points frequencies}, each its own deck, run side by side
+# Several sweeps {name points frequencies ?conditions? ?fixture?}, each its
+# own deck, run side by side. Conditions may give a supply, which then feeds
+# the circuit and its code pins in place of the corner's, and a temperature.
+# A fixture in place of the whole circuit's keeps its code sources and ports.
 proc spicerun::sp_sweeps {jobs} {
     set decks {}
     foreach job $jobs {
-        lassign $job name points frequencies
+        lassign $job name points frequencies conditions lines
+        if {$lines eq ""} {
+            set lines [fixture]
+        }
+        if {[catch {dict size $conditions}]} {
+            error "spicerun::sp_sweeps: conditions of $name must be a dict, got {$conditions}"
+        }
+        set supply ""
+        set control ".control\nset appendwrite\n"
+        dict for {key value} $conditions {
+            switch -- $key {
+                supply {
+                    set supply [measure::Number spicerun::sp_sweeps supply $value]
+                    append control "alter vdd dc = $supply\n"
+                }
+                temp {
+                    append control "option temp = [measure::Number spicerun::sp_sweeps temperature $value]\n"
+                }
+                default {
+                    error "spicerun::sp_sweeps: unknown condition $key"
+                }
+            }
+        }
         set data [file join [setting dir] $name.data]
         file delete $data
         set order [run_order $points]
-        set control ".control\nset appendwrite\n"
         foreach index $order {
-            append control [set_codes {*}[lindex $points $index]]
+            append control [set_codes {*}[lindex $points $index] $supply]
             append control "sp lin [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end]\n"
             append control "wrdata $data s_1_1 s_2_1 s_1_2 s_2_2\n"
             append control "destroy all\n"
         }
         append control ".endc\n"
-        lappend decks [deck $name "$name sweep" "[fixture]$control"]
+        lappend decks [deck $name "$name sweep" "$lines$control"]
     }
     run_decks $decks
     set results {}

@@ -30,8 +30,7 @@ proc reduce {} {
         if {[llength $table] != 64} {
             error "plotdata: calibrate at $corner holds [llength $table] phase codes, 64 expected"
         }
-        set phases [lmap row $table {lindex $row 0}]
-        set bounds [plotdata::bounds [file join [folder calibrate $corner] bounds.data] $phases 2.45e9]
+        set bounds [plotdata::bounds [file join [folder calibrate $corner] bounds.csv]]
         plotdata::write [file join $out phase_$corner.dat] [lmap row $table {list [lindex $row 0] [lindex $row 2]}]
         set rows {}
         foreach row $table bound $bounds {
@@ -72,7 +71,7 @@ proc reduce {} {
 
     set channel [open [file join $out sources.gp] w]
     puts $channel "source_phase = \"[source_line calibrate $corners]\""
-    puts $channel "source_s21 = \"[source_line calibrate $corners] (table.csv, bounds.data)\""
+    puts $channel "source_s21 = \"[source_line calibrate $corners] (table.csv, bounds.csv)\""
     puts $channel "source_match = \"[source_line stability tt]\""
     puts $channel "source_vtune = \"[source_line tran $corners]\""
     puts $channel "source_dnl = \"[source_line dnl $corners]\""

@@ -410,4 +410,74 @@ test monotonic-4 "bad sign" -body {
     measure::monotonic {1 2} 0
 } -returnCodes error -match glob -result "*sign must be 1 or -1*"
 
+# steps, evenness and phase change
+
+test steps-1 "largest step in mid-range, falling phases" -body {
+    set result [measure::steps {0 -1 -2 -6 -7 -8}]
+    list [dict get $result largest] [dict get $result mean] [dict get $result ratio]
+} -match near -result {4 1.6 2.5}
+
+test steps-2 "largest step first and last" -body {
+    set first [measure::steps {0 4 5 6 7 8}]
+    set last [measure::steps {0 1 2 3 4 8}]
+    list [dict get $first largest] [dict get $last largest] [dict get $first mean] [dict get $last mean]
+} -match near -result {4 4 1.6 1.6}
+
+test steps-3 "a step back counts against the largest only" -body {
+    set result [measure::steps {0 2 1 3}]
+    list [dict get $result largest] [dict get $result mean]
+} -match near -result {2 1}
+
+test steps-4 "no range" -body {
+    measure::steps {1 1 1}
+} -returnCodes error -match glob -result "*no range*"
+
+test steps-5 "one code" -body {
+    measure::steps {1}
+} -returnCodes error -match glob -result "*at least 2 needed*"
+
+test steps-6 "garbled" -body {
+    measure::steps {0 1 x 3}
+} -returnCodes error -match glob -result "*not a number*"
+
+test evenness-1 "even steps" -body {
+    set result [measure::evenness {0 -1 -2 -3}]
+    list [dict get $result rms] [dict get $result peak]
+} -match near -result {0 0}
+
+test evenness-2 "one code half a step out, either sign" -body {
+    set ahead [measure::evenness {0 1.5 2 3}]
+    set behind [measure::evenness {0 0.5 2 3}]
+    list [dict get $ahead rms] [dict get $ahead peak] [dict get $behind rms] [dict get $behind peak]
+} -match near -result {0.25 0.5 0.25 0.5}
+
+test evenness-3 "falling phases" -body {
+    set result [measure::evenness {10 8 7 4}]
+    list [dict get $result rms] [dict get $result peak]
+} -match near -result {0.5 1}
+
+test evenness-4 "NaN" -body {
+    measure::evenness {0 NaN 2}
+} -returnCodes error -match glob -result "*not a number*"
+
+test phase_change-1 "largest change first and last" -body {
+    list [measure::phase_change {10 20 30} {13 21 30}] [measure::phase_change {10 20 30} {10 21 27}]
+} -match near -result {3 3}
+
+test phase_change-2 "either sign, either order" -body {
+    list [measure::phase_change {10 20} {11 16}] [measure::phase_change {11 16} {10 20}]
+} -match near -result {4 4}
+
+test phase_change-3 "wrapped across 180 degrees" -body {
+    list [measure::phase_change {179 -179} {-179 179}] [measure::phase_change {0} {350}]
+} -match near -result {2 10}
+
+test phase_change-4 "unequal lists" -body {
+    measure::phase_change {1 2} {1}
+} -returnCodes error -match glob -result "*2 reference phases against 1*"
+
+test phase_change-5 "garbled" -body {
+    measure::phase_change {1 2} {1 y}
+} -returnCodes error -match glob -result "*not a number*"
+
 cleanupTests

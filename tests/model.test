@@ -233,7 +233,7 @@ test ladder-1 "cells of the ladder in order, with their inductance" -body {
         lappend fingers [lindex $cell 2]
     }
     list [lindex [dict get $ladder cells] 0 0] [lindex [dict get $ladder cells] end 1] $fingers [dict get $ladder inductance]
-} -result {n0 hi {76 76 76 76 50 50 50 50 32 32 32 32} 1n}
+} -result {n0 hi {300 300 300 300 200 200 200 200 130 130 130 130} 1.85n}
 
 test ladder-2 "a netlist with no ladder fails" -body {
     model::ladder_cells "* nothing here\n"

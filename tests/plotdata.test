@@ -72,17 +72,21 @@ test calibration-5 "not a table" -body {
 
 # S21 before calibration
 
-test bounds-1 "gain codes 0 and 31 per phase code, read back in run order" -body {
-    plotdata::bounds [file join $cases plot_good bounds.data] {0 1 2 3} 2.45e9
+test bounds-1 "S21 at gain codes 0 and 31 per phase code" -body {
+    plotdata::bounds [file join $cases plot_good bounds.csv]
 } -match near -result {{0 -20 0} {1 -13.979400 6.020600} {2 -10.457575 9.542425} {3 -7.958800 12.041200}}
 
-test bounds-2 "row at another frequency" -body {
-    plotdata::bounds [file join $cases plot_garbled bounds.data] {0 1 2 3} 2.45e9
-} -returnCodes error -match glob -result "*not 2.45e9*"
+test bounds-2 "garbled number" -body {
+    plotdata::bounds [file join $cases plot_garbled bounds.csv]
+} -returnCodes error -match glob -result "*line 4 is not a number*"
 
-test bounds-3 "short file" -body {
-    plotdata::bounds [file join $cases plot_gap bounds.data] {0 1 2 3} 2.45e9
-} -returnCodes error -match glob -result "*holds 2 rows, 8 expected*"
+test bounds-3 "phase code left out" -body {
+    plotdata::bounds [file join $cases plot_gap bounds.csv]
+} -returnCodes error -match glob -result "*line 3 is for phase code 2, 1 expected*"
+
+test bounds-4 "a table of another kind" -body {
+    plotdata::bounds [file join $cases plot_good table.csv]
+} -returnCodes error -match glob -result "*does not begin with the line*"
 
 # sweeps over frequency
 

@@ -48,5 +48,19 @@ test decks-6 "one deck through run gives its log" -body {
     string trim [spicerun::run [deck single {}]]
 } -match glob -result "done */single.sp"
 
+test decks-7 "an operating point that true gmin stepping completes passes" -body {
+    string trim [spicerun::run [deck stepped [list "say Warning: Dynamic gmin stepping failed" \
+        "say Note: Starting true gmin stepping" "say Note: True gmin stepping completed"]]]
+} -match glob -result "*True gmin stepping completed*done */stepped.sp"
+
+test decks-8 "an operating point whose source stepping fails voids the run" -body {
+    spicerun::run [deck stuck [list "say Warning: Dynamic gmin stepping failed" \
+        "say Warning: True gmin stepping failed" "say Warning: source stepping failed"]]
+} -returnCodes error -match glob -result "*failed on stuck.sp (source stepping failed)*"
+
+test decks-9 "a transient operating point voids the run" -body {
+    spicerun::run [deck fallback [list "say Note: Transient op started"]]
+} -returnCodes error -match glob -result "*failed on fallback.sp (Transient op started)*"
+
 removeDirectory run_decks
 cleanupTests

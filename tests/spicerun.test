@@ -72,6 +72,43 @@ test sweep-4 "sweeps run together keep their own points" -body {
     list [lmap block [lindex $results 0] {lindex $block 0 2}] [lmap row [lindex $results 1 0] {lindex $row 0}]
 } -result {{{1.0 2.0} {3.0 4.0}} {2.40e9 2.50e9}}
 
+test supply-1 "a sweep at another supply sets vdd and the code levels from it" -body {
+    spicerun::sp_sweeps {{low {{1 0}} {2.45e9} {supply 1.71}}}
+    set in [open [file join $folder low.sp]]
+    set text [read $in]
+    close $in
+    list [regexp {alter vdd dc = 1.71\n} $text] [regexp {alter vp0 dc = 1.71\n} $text] \
+        [regexp {alter vp1 dc = 0(\.0)?\n} $text] [regexp {1\.8} $text]
+} -result {1 1 1 0}
+
+test supply-2 "without a supply the corner's holds" -body {
+    spicerun::sp_sweeps {{nominal {{1 0}} {2.45e9}}}
+    set in [open [file join $folder nominal.sp]]
+    set text [read $in]
+    close $in
+    list [regexp {alter vdd } $text] [regexp {alter vp0 dc = 1.8\n} $text]
+} -result {0 1}
+
+test temperature-1 "a sweep at another temperature sets it before the first point" -body {
+    spicerun::sp_sweeps {{cold {{1 0}} {2.45e9} {temp -40}}}
+    set in [open [file join $folder cold.sp]]
+    set text [read $in]
+    close $in
+    list [regexp {option temp = -40(\.0)?\nalter vp0 dc = 1.8\n} $text] [regexp {alter vdd } $text]
+} -result {1 0}
+
+test conditions-1 "an unknown condition fails" -body {
+    spicerun::sp_sweeps {{odd {{1 0}} {2.45e9} {vdd 1.71}}}
+} -returnCodes error -match glob -result "*unknown condition vdd*"
+
+test conditions-2 "conditions that are no dict fail" -body {
+    spicerun::sp_sweeps {{odd {{1 0}} {2.45e9} {supply}}}
+} -returnCodes error -match glob -result "*must be a dict*"
+
+test supply-3 "a garbled supply fails" -body {
+    spicerun::set_codes 1 0 1,71
+} -returnCodes error -match glob -result "*supply is not a number*"
+
 test sweep-3 "a data file cut short fails" -body {
     proc spicerun::run_decks {paths} {
         regexp {wrdata (\S+)} [read [open [lindex $paths 0]]] -> data

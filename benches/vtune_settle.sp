@@ -15,20 +15,19 @@ rbit3 low p3 100
 rbit4 low p4 100
 rbit5 top p5 100
 
-xdac p0 p1 p2 p3 p4 p5 vtune vdd 0 phase_dac
+xdac p0 p1 p2 p3 p4 p5 vtune vwell vdd 0 phase_dac
 
 * input and output ladders with their ports terminated
-xinput lo1 hi1 vtune vdd 0 ladder
+xinput lo1 hi1 vtune vwell 0 ladder
 rlo1 lo1 0 50
 rhi1 hi1 0 100
-xoutput lo2 hi2 vtune vdd 0 ladder
+xoutput lo2 hi2 vtune vwell 0 ladder
 rlo2 lo2 0 50
 rhi2 hi2 0 100
 
 .control
-save v(vtune) v(vdd)
+save v(vtune)
 tran 10n 61u 0 20n
-let vsup = v(vdd)[0]
 meas tran vtune_start find v(vtune) at=0.9u
 meas tran vtune_code63 find v(vtune) at=20.9u
 meas tran vtune_code0 find v(vtune) at=40.9u
@@ -78,9 +77,10 @@ end
 if settle_code32_us > settle_us
   let settle_us = settle_code32_us
 end
-let vtune63_over_vdd = vtune_code63/vsup
-let vtune32_over_vdd = vtune_code32/vsup
-print vtune63_over_vdd vtune32_over_vdd
+let window_bottom = vtune_code0
+let window_top = vtune_code63
+let window_code32 = vtune_code32
+print window_bottom window_code32 window_top
 print tau_us settle_1pct_us settle_code63_us settle_code0_us settle_code32_us settle_us
 .endc
 .end

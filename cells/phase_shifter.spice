@@ -1,13 +1,5 @@
-* phase shifter of one 2.4 GHz array element
-.subckt phase_shifter rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd vss
-
-* phase control
-xdac p0 p1 p2 p3 p4 p5 vtune vdd vss phase_dac
-
-* input ladder, 50 to 100 ohm
-xlin rfin ain vtune vdd vss ladder
-
 * amplifier core and its line inductors
+.subckt da_amplifier ain aout gc0 gc1 gc2 gc3 gc4 vdd vss
 * Z^2 C / 2 each for 100 ohm lines on the extracted core at gain code 31 (stage
 * bench, tt) is 1.92 nH on the gate line (329 fF at the gate pin, 55 fF at its
 * end pins) and 1.20 nH on the drain line (216 fF and 24 fF). They are rounded
@@ -37,10 +29,23 @@ xl3d s3d s3do ind_q10 l=1.3n
 xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
 xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
 xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
+.ends da_amplifier
+
+* phase shifter of one 2.4 GHz array element
+.subckt phase_shifter rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd vss
+
+* phase control
+xdac p0 p1 p2 p3 p4 p5 vtune vwell vdd vss phase_dac
+
+* input ladder, 50 to 100 ohm
+xlin rfin ain vtune vwell vss ladder
+
+* amplifier core with its lines
+xamp ain aout gc0 gc1 gc2 gc3 gc4 vdd vss da_amplifier
 
 * supply damping
 xsupply vdd vss supply_decap
 
 * output ladder, 100 to 50 ohm
-xlout rfout aout vtune vdd vss ladder
+xlout rfout aout vtune vwell vss ladder
 .ends phase_shifter

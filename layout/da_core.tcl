@@ -331,11 +331,11 @@ set columns 13
 set rows 9
 
 # each row carries these met2 tracks over its units, from the bottom up,
-# with vss between vbias and the code lines. Each track reaches its own met3
+# with vss between rd and the code lines. Each track reaches its own met3
 # bus left of the array, vss on the far left, and the row's vbp rail
 # reaches the vbp bus on the right.
-set tracks {vbias vss b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n}
-set buses {vss vbias b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n vbp}
+set tracks {rd vss b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n}
+set buses {vss rd b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n vbp}
 proc track_y {row index} {
     global array_y unit_h tracks
     if {![string is integer $index]} {
@@ -384,12 +384,12 @@ for {set row 0} {$row < $rows} {incr row} {
                 rect m1 [expr {[riser $x $y off] - 0.13}] [expr {$y + 0.45}] [expr {[riser $x $y off] + 0.13}] [expr {$y + 0.7}]
             }
             B {
-                tap $x $y out vbias
+                tap $x $y out rd
                 tap $x $y on vss
                 rect m1 [expr {[riser $x $y off] - 0.13}] [expr {$y + 0.45}] [expr {[riser $x $y off] + 0.13}] [expr {$y + 0.7}]
             }
             default {
-                tap $x $y out vbias
+                tap $x $y out rd
                 tap $x $y on b${group}_n
                 tap $x $y off b$group
             }
@@ -491,94 +491,231 @@ for {set bit 0} {$bit < 5} {incr bit} {
     }
 }
 
-# output diode, drains tied to the gate straps on met2 and to the vbias
-# track of the top row, sources to the tap ring and on to the vss bus
-set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 4 viagb 100]
-set vbias_y [track_y 8 vbias]
-set dx 321.0
-set dy [expr {$vbias_y - 1.8}]
-place $diode xdiode $dx $dy
-rect m1 [expr {$dx - 1.0}] [expr {$dy + 1.14}] [expr {$dx + 1.525}] [expr {$dy + 1.42}]
-rect m1 [expr {$dx - 0.865}] [expr {$dy - 1.42}] [expr {$dx + 1.525}] [expr {$dy - 1.14}]
-rect m1 [expr {$dx + 1.235}] [expr {$dy - 1.42}] [expr {$dx + 1.525}] [expr {$dy + 1.42}]
-for {set i 0} {$i <= 4} {incr i} {
-    set sx [expr {$dx - 0.96 + 0.48 * $i}]
-    rect m1 [expr {$sx - 0.13}] [expr {$dy - 0.96}] [expr {$sx + 0.13}] [expr {$dy + 0.96}]
-    rect via1 [expr {$sx - 0.13}] [expr {$dy - 0.9}] [expr {$sx + 0.13}] [expr {$dy + 0.9}]
-    if {$i % 2} {
-        rect m2 [expr {$sx - 0.13}] [expr {$dy - 0.96}] [expr {$sx + 0.13}] [expr {$dy + 1.93}]
-        rect via1 [expr {$sx - 0.13}] [expr {$dy + 1.15}] [expr {$sx + 0.13}] [expr {$dy + 1.41}]
-    } else {
-        rect m2 [expr {$sx - 0.13}] [expr {$dy - 1.975}] [expr {$sx + 0.13}] [expr {$dy + 0.96}]
-        rect m1 [expr {$sx - 0.19}] [expr {$dy - 1.93}] [expr {$sx + 0.19}] [expr {$dy - 1.64}]
-        rect via1 [expr {$sx - 0.13}] [expr {$dy - 1.915}] [expr {$sx + 0.13}] [expr {$dy - 1.655}]
-    }
-}
-rect m2 [expr {$dx - 0.61}] [expr {$vbias_y - 0.13}] [bus_x vbias] [expr {$vbias_y + 0.13}]
-set bx [bus_x vss]
-rect m1 [expr {$dx + 1.3}] [expr {$dy - 1.955}] [expr {$bx + 0.4}] [expr {$dy - 1.615}]
-rect via1 [expr {$bx + 0.07}] [expr {$dy - 1.915}] [expr {$bx + 0.33}] [expr {$dy - 1.655}]
-rect m2 $bx [expr {$dy - 1.925}] [expr {$bx + 0.4}] [expr {$dy - 1.645}]
-rect via2 [expr {$bx + 0.06}] [expr {$dy - 1.925}] [expr {$bx + 0.34}] [expr {$dy - 1.645}]
-
-# reference: res_high_po from vdd into the nref diode, mirrored into the
-# reference units on vbp. The resistor is the kit's meander of eight legs.
-# Magic extracts it 0.27 um short of 8 x l, so legs of 13.03 um give the
-# schematic's 104 um within 0.03 um.
-set rref [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 13.03 nx 8 snake 1]
-set nref [device sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 viagb 100 botc 0]
-set rx 296.0
-set ry 52.0
-place $rref xrref $rx $ry
-foreach x [list [expr {$rx - 4.095}] [expr {$rx + 4.095}]] {
-    via mcon [expr {$x - 0.2}] [expr {$ry - 7.7}] [expr {$x + 0.2}] [expr {$ry - 5.82}]
-}
-set rail [expr {$array_y + 1.7 + ($unit_h + 0.435) * 4 + 4.94}]
-rect m1 [expr {$rx - 4.355}] $rail [expr {$buffer_x - 0.7}] [expr {$rail + 0.23}]
-rect m1 [expr {$rx - 4.355}] $rail [expr {$rx - 3.835}] [expr {$ry - 5.82}]
-
-set nx 305.0
-set bx [bus_x vss]
-set ny 45.7
-foreach {name y} [list nref $ny nmirror 51.5] {
-    place $nref x$name $nx $y
-    rect m1 [expr {$nx - 1.26}] [expr {$y - 1.6}] [expr {$nx - 1.03}] [expr {$y - 1.1}]
-    rect m1 [expr {$nx - 0.5}] [expr {$y + 1.005}] [expr {$nx + 0.5}] [expr {$y + 1.8}]
-    via via1 [expr {$nx - 0.13}] [expr {$y + 1.4}] [expr {$nx + 0.13}] [expr {$y + 1.66}]
-    rect m1 [expr {$nx + 1.5}] [expr {$y - 1.8}] [expr {$bx + 0.4}] [expr {$y - 1.46}]
-    rect via1 [expr {$bx + 0.07}] [expr {$y - 1.76}] [expr {$bx + 0.33}] [expr {$y - 1.5}]
-    rect m2 $bx [expr {$y - 1.77}] [expr {$bx + 0.4}] [expr {$y - 1.49}]
-    rect via2 [expr {$bx + 0.06}] [expr {$y - 1.77}] [expr {$bx + 0.34}] [expr {$y - 1.49}]
-}
-rect m1 [expr {$nx + 1.03}] [expr {$ny + 0.6}] [expr {$nx + 1.26}] [expr {$ny + 1.235}]
-rect m1 [expr {$nx + 0.9}] [expr {$ny + 1.005}] [expr {$nx + 1.26}] [expr {$ny + 1.235}]
-via via1 [expr {$rx + 3.965}] 45.1 [expr {$rx + 4.225}] 45.36
-rect m2 [expr {$rx + 3.905}] 45.04 [expr {$nx + 0.19}] 45.42
-rect m2 [expr {$nx - 0.19}] 45.04 [expr {$nx + 0.19}] 53.22
-
-# nmirror drain up to the vbp rail of row 7, carried left of the buses
-set vbp_y [expr {$array_y + 7 * $unit_h + 6.05}]
-rect m1 [expr {$nx + 1.0}] 50.6 [expr {$nx + 1.29}] 52.1
-rect via1 [expr {$nx + 1.015}] 51.2 [expr {$nx + 1.275}] 51.46
-set jog [expr {[bus_x vss] - 1.1}]
-rect m2 [expr {$nx + 0.955}] 51.14 [expr {$jog + 0.4}] 51.52
-rect m2 $jog 51.14 [expr {$jog + 0.4}] [expr {$vbp_y + 0.4}]
-rect m1 [expr {$jog - 0.06}] $vbp_y [bus_x vbp] [expr {$vbp_y + 0.4}]
-rect via1 [expr {$jog + 0.07}] [expr {$vbp_y + 0.07}] [expr {$jog + 0.33}] [expr {$vbp_y + 0.33}]
-
-# buses up to the channel: vss into the met3 plane, vbias down to met1
+# buses up to the channel: vss into the met3 plane
 set bx [bus_x vss]
 rect m3 $bx $upper [expr {$bx + 0.4}] [expr {$channel_bottom + 0.1}]
-set bx [bus_x vbias]
-rect m3 $bx $upper [expr {$bx + 0.4}] [expr {$upper + 0.4}]
-rect m2 $bx $upper [expr {$bx + 0.4}] [expr {$upper + 0.4}]
-rect via2 [expr {$bx + 0.06}] [expr {$upper + 0.06}] [expr {$bx + 0.34}] [expr {$upper + 0.34}]
-rect via1 [expr {$bx + 0.07}] [expr {$upper + 0.07}] [expr {$bx + 0.33}] [expr {$upper + 0.33}]
-rect m1 $bx $upper [expr {$bx + 0.4}] [expr {$top - 98.9}]
 
 # vdd from the channel down to the ring
 via via1 400 [expr {$upper + 0.6}] 404 [expr {$upper + 0.86}]
 rect m2 400 [expr {$upper + 0.54}] 404 [expr {$top - 104.0}]
+
+# bias reference and output mirror, in a column right of the DAC array.
+# Each device brings its gate out on met1 and its source and drain on met2
+# bars to one met3 track a net in the channel on its left.
+
+set track_x 447.6
+set nets {vdd vss rd vbp vbias x y z s vcg}
+set reach {}
+proc net_x {net} {
+    global track_x nets
+    expr {$track_x + 0.8 * [lsearch $nets $net]}
+}
+
+# a met1 or met2 line from x1 at height y to the track of net
+proc to_net {net layer x1 y} {
+    global reach
+    set tx [net_x $net]
+    set half [expr {$layer eq "m1" ? 0.145 : 0.15}]
+    rect $layer $tx [expr {$y - $half}] $x1 [expr {$y + $half}]
+    if {$layer eq "m1"} {
+        stack [expr {$tx + 0.06}] [expr {$y - 0.14}] [expr {$tx + 0.34}] [expr {$y + 0.14}] 1 3
+    } else {
+        via via2 [expr {$tx + 0.06}] [expr {$y - 0.14}] [expr {$tx + 0.34}] [expr {$y + 0.14}]
+    }
+    dict lappend reach $net $y
+}
+
+# a generated transistor at (cx, cy): w a finger, fingers of pitch l + 0.29
+# from left to right, source strips even and drain strips odd
+proc mos {name type w l nf cx cy args} {
+    global mos_geometry
+    set cell [device $type w $w l $l nf $nf {*}$args]
+    place $cell $name $cx $cy
+    set p [string match *pfet* $type]
+
+    # without top contacts the generator centres the cell, not the channel
+    if {[dict exists $args topc] && ![dict get $args topc]} {
+        set cy [expr {$cy + ($p ? 0.18 : 0.155)}]
+    }
+    set mos_geometry($name) [list $w $l $nf $cx $cy $p]
+}
+
+proc strip_x {name k} {
+    global mos_geometry
+    lassign $mos_geometry($name) w l nf cx cy
+    expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}
+}
+
+# source or drain strips to a net on a met2 bar at offset dy from the centre
+proc mos_strips {name parity net dy} {
+    global mos_geometry
+    lassign $mos_geometry($name) w l nf cx cy
+    set y [expr {$cy + $dy}]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set sx [strip_x $name $k]
+        rect m1 [expr {$sx - 0.13}] [expr {$y - 0.19}] [expr {$sx + 0.13}] [expr {$y + 0.19}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+        rect m2 [expr {$sx - 0.19}] [expr {$y - 0.19}] [expr {$sx + 0.19}] [expr {$y + 0.19}]
+    }
+    set last [expr {$nf - (($nf - $parity) % 2)}]
+    to_net $net m2 [expr {[strip_x $name $last] + 0.15}] $y
+}
+
+# gate contacts along the top (side 1) or bottom (side -1) to a net on a
+# met1 bar, which clears the strip ends by overlapping only the outer part
+# of the contacts
+proc mos_gate {name net {side 1}} {
+    global mos_geometry
+    lassign $mos_geometry($name) w l nf cx cy p
+    set near [expr {$p ? 0.395 : 0.35}]
+    set y1 [expr {$cy + $side * ($w / 2.0 + $near)}]
+    set y2 [expr {$cy + $side * ($w / 2.0 + $near + 0.23)}]
+    set x2 [expr {[strip_x $name $nf] - 0.165}]
+    rect m1 [expr {[strip_x $name 0] + 0.165}] [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+    to_net $net m1 $x2 [expr {($y1 + $y2) / 2.0}]
+}
+
+# tap ring to the source strip, or out to a net at offset dy, through a
+# contact on the ring's left edge
+proc mos_ring {name net {dy ""}} {
+    global mos_geometry
+    lassign $mos_geometry($name) w l nf cx cy p
+    set sx [strip_x $name 0]
+    set y [expr {$dy eq "" ? $cy : $cy + $dy}]
+    via mcon [expr {$sx - 0.655}] [expr {$y - 0.085}] [expr {$sx - 0.485}] [expr {$y + 0.085}]
+    if {$dy eq ""} {
+        rect m1 [expr {$sx - 0.715}] [expr {$y - 0.145}] $sx [expr {$y + 0.145}]
+    } else {
+        to_net $net m1 [expr {$sx - 0.425}] $y
+    }
+}
+
+# a narrow device drawn with its gate contact at the bottom only: its
+# source strip rises on met1 to a contact on the ring's top edge
+proc mos_source_ring {name net} {
+    global mos_geometry
+    lassign $mos_geometry($name) w l nf cx cy p
+    set sx [strip_x $name 0]
+    set y1 [expr {$cy + $w / 2.0 + 0.39}]
+    rect m1 [expr {$sx - 0.115}] [expr {$cy}] [expr {$sx + 0.115}] [expr {$y1 + 0.1}]
+    via mcon [expr {$sx - 0.085}] $y1 [expr {$sx + 0.085}] [expr {$y1 + 0.17}]
+    to_net $net m1 [expr {$sx + 0.145}] [expr {$y1 + 0.085}]
+}
+
+set column 457.0
+
+# reference resistor, 8 legs of 16.03 um, both ends at the bottom
+set leg 16.03
+set rref [device sky130_fd_pr__res_high_po_0p69 w 0.69 l $leg nx 8 snake 1]
+set rx [expr {$column + 5.0}]
+set ry 21.7
+place $rref xrref $rx $ry
+set pad_y1 [expr {$ry - $leg / 2.0 - 1.185}]
+set pad_y2 [expr {$ry - $leg / 2.0 + 0.695}]
+foreach x [list [expr {$rx - 4.095}] [expr {$rx + 4.095}]] {
+    via mcon [expr {$x - 0.2}] $pad_y1 [expr {$x + 0.2}] $pad_y2
+}
+to_net x m1 [expr {$rx - 4.095}] [expr {$pad_y1 + 0.5}]
+set x [expr {$rx + 4.095}]
+via via1 [expr {$x - 0.13}] [expr {$pad_y2 - 0.6}] [expr {$x + 0.13}] [expr {$pad_y2 - 0.34}]
+to_net vss m2 [expr {$x + 0.15}] [expr {$pad_y2 - 0.47}]
+
+# loop: xnref across xrref, xnloop, the low-threshold pfet mirror
+mos xnref sky130_fd_pr__nfet_01v8 8 8 4 [expr {$column + 17.2}] 37.3
+mos_gate xnref x
+mos_strips xnref 0 vss 2.0
+mos_strips xnref 1 y -2.0
+mos_ring xnref vss
+
+mos xngen sky130_fd_pr__nfet_01v8 8 8 1 [expr {$column + 5.0}] 48.4
+mos_gate xngen x
+mos_strips xngen 0 vss 2.0
+mos_strips xngen 1 vcg -2.0
+mos_ring xngen vss
+
+mos xnloop sky130_fd_pr__nfet_01v8_lvt 8 1 4 [expr {$column + 3.5}] 59.5
+mos_gate xnloop y
+mos_strips xnloop 0 x 2.0
+mos_strips xnloop 1 z -2.0
+mos_ring xnloop vss 3.6
+
+# start-up
+mos xnsense sky130_fd_pr__nfet_01v8 4 1 1 [expr {$column + 1.5}] 68.6
+mos_gate xnsense x
+mos_strips xnsense 0 vss 1.0
+mos_strips xnsense 1 s -1.0
+mos_ring xnsense vss
+
+mos xnstart sky130_fd_pr__nfet_01v8 2 1 1 [expr {$column + 1.5}] 74.2
+mos_gate xnstart s -1
+mos_strips xnstart 0 x 0.5
+mos_strips xnstart 1 z -0.5
+mos_ring xnstart vss 1.3
+
+# output mirror
+mos xnload sky130_fd_pr__nfet_01v8 0.5 0.18 1 [expr {$column + 1.5}] 78.1 topc 0
+mos_gate xnload vbias -1
+mos_strips xnload 1 vbias 0
+mos_source_ring xnload vss
+
+mos xrep sky130_fd_pr__nfet_01v8 2 0.18 4 [expr {$column + 2.0}] 82.5
+mos_gate xrep vbias
+mos_gate xrep vbias -1
+mos_strips xrep 0 vss 0.5
+mos_strips xrep 1 rd -0.5
+mos_ring xrep vss
+
+mos xpcascode sky130_fd_pr__pfet_01v8_lvt 8 0.5 1 [expr {$column + 1.5}] 91.4
+mos_gate xpcascode vcg
+mos_strips xpcascode 0 vbias 2.0
+mos_strips xpcascode 1 rd -2.0
+mos_ring xpcascode vdd 3.6
+
+mos xpgen sky130_fd_pr__pfet_01v8_lvt 0.42 4 1 [expr {$column + 3.5}] 99.3 topc 0
+mos_gate xpgen vcg -1
+mos_strips xpgen 1 vcg 0
+mos_source_ring xpgen vdd
+
+mos xpstart sky130_fd_pr__pfet_01v8 0.42 20 1 [expr {$column + 11.5}] 103.5 topc 0
+mos_gate xpstart vss -1
+mos_strips xpstart 1 s 0
+mos_source_ring xpstart vdd
+
+mos xpdiode sky130_fd_pr__pfet_01v8_lvt 16 8 4 [expr {$column + 17.5}] 115.5
+mos_gate xpdiode z
+mos_strips xpdiode 0 vdd 4.0
+mos_strips xpdiode 1 z -4.0
+mos_ring xpdiode vdd
+
+mos xpcopy sky130_fd_pr__pfet_01v8_lvt 16 8 4 [expr {$column + 17.5}] 135.3
+mos_gate xpcopy z
+mos_strips xpcopy 0 vdd 4.0
+mos_strips xpcopy 1 y -4.0
+mos_ring xpcopy vdd
+
+mos xnmirror sky130_fd_pr__nfet_01v8 16 8 4 [expr {$column + 17.2}] 154.7
+mos_gate xnmirror x
+mos_strips xnmirror 0 vss 4.0
+mos_strips xnmirror 1 vbp -4.0
+mos_ring xnmirror vss
+
+# the array's own lines out to the tracks: vdd and vbp rails on met1 from
+# rows 0 and 1, rd and vss tracks on met2 from rows 0 and 1
+set edge [expr {$array_x + $columns * $unit_w}]
+to_net vdd m1 $edge [expr {$array_y + 0.3}]
+to_net vbp m1 $edge [expr {$array_y + $unit_h + 6.25}]
+to_net rd m2 [expr {$edge - 0.2}] [track_y 0 rd]
+to_net vss m2 [expr {$edge - 0.2}] [track_y 1 vss]
+
+# vbias on to the channel's met1 line
+set y [expr {$top - 99.4}]
+rect m1 [expr {$width - 3}] [expr {$y - 0.5}] [net_x vbias] [expr {$y + 0.5}]
+to_net vbias m1 [net_x vbias] $y
+
+dict for {net heights} $reach {
+    set tx [net_x $net]
+    rect m3 $tx [expr {[tcl::mathfunc::min {*}$heights] - 0.2}] [expr {$tx + 0.4}] [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+}
 
 load da_core
 select top cell

@@ -111,7 +111,9 @@ Stage current follows the corner
    current at code 31 is 19 % lower at slow_cold and 38 % higher at
    fast_hot than at tt (``dnl``). The core draws 25.3 mW at code 31 at
    fast_hot (``dnl``). The specification states power at tt only, where the
-   whole circuit draws 18.0 mW (``power`` at tt).
+   whole circuit draws 18.0 mW (``power`` at tt). The reference was later
+   replaced by the self-biased V_GS/R loop below, which also removed the
+   supply dependence.
 
 Drain termination over the kit's current density
    Seven 5.73 um strips carried 4.83 mA at fast_hot, 120 uA/um against the
@@ -153,8 +155,697 @@ Code buffers from the standard-cell library
    above was traced, and were not its cause. The block now holds the kit's
    primitive devices only, as its layout will.
 
+Supply-independent reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's bias current was (VDD - V_GS)/R, so it followed the supply
+by about 20 % over 1.71 to 1.89 V. The reference is now the V_GS of an nfet
+(xnref, 32/8 um) across a res_high_po (xrref, 0.69 by 128 um), held by a
+self-biased loop through xnloop and the pfet mirror xpdiode and xpcopy.
+xnmirror copies xnref into the eight reference units on vbp, so the DAC
+array, its base segment and its code bits are unchanged. The current falls
+where the nfet threshold and the poly resistance fall together, so a stage
+draws 17 % more at fast_hot than at tt in place of 40 %.
+
+The DAC output no longer goes into a diode. It goes into xrep, 4 of a
+stage's 80 fingers, whose drain xpcascode holds a fixed drop below vdd, so
+that it moves with the stage drains. xpcascode passes about one part in 16
+of the DAC current into xnload, which sets vbias for the three stages.
+
+A start-up branch (xpstart, xnsense, xnstart) pulls the loop's pfet gate
+down while x is low. Its always-on pfet draws about 1 uA and is where a
+later standby switch can cut the branch.
+
+The new devices are drawn in a column right of the DAC array, each brought
+out on met1 and met2 to one met3 track a net. The old reference, its diode
+and the riser from the DAC's output bus to the channel are gone, and the
+channel's vbias line is fed from the new column.
+
+.. list-table:: Devices of the reference and the output mirror
+   :header-rows: 1
+
+   * - device
+     - type
+     - W/L (um)
+     - role
+   * - xrref
+     - res_high_po
+     - 0.69/128
+     - sets the current with V_GS of xnref
+   * - xnref, xnmirror
+     - nfet_01v8
+     - 32/8, 64/8
+     - reference and its copy into the units
+   * - xnloop
+     - nfet_01v8_lvt
+     - 32/1
+     - closes the loop
+   * - xpdiode, xpcopy
+     - pfet_01v8_lvt
+     - 64/8 each
+     - loop mirror
+   * - xpstart, xnsense, xnstart
+     - pfet_01v8, nfet_01v8
+     - 0.42/20, 4/1, 2/1
+     - start-up
+   * - xrep
+     - nfet_01v8
+     - 8/0.18, 4 fingers
+     - replica of the stages
+   * - xpcascode, xpgen, xngen
+     - pfet_01v8_lvt, nfet_01v8
+     - 8/0.5, 0.42/4, 8/8
+     - hold the replica drain below vdd
+   * - xnload
+     - nfet_01v8
+     - 0.5/0.18
+     - sets vbias
+
+Supply-independent reference alone was not enough
+   With an ideal constant DAC current the stage current still rose by 6.5
+   to 7.8 % from 1.71 to 1.89 V (a one-off deck with a current source into
+   the old diode at tt, slow_cold and fast_hot). Each stage drain sits at
+   vdd less its termination drop, and the output conductance of a 0.18 um
+   channel is high, while the diode that set vbias sat at 0.84 V whatever
+   the supply. The replica xrep and its cascode fix this. The finger ratio
+   is now 20, and the current ratio about 22 because the replica drain sits
+   near 1.0 to 1.2 V against 1.5 V at the stages.
+
+First loop had no headroom
+   With regular pfets in the loop (V_SG of 1.26 V at tt and 1.35 V at
+   slow_cold for 8/2 um at 8 uA) and xnref at 0.72 V, xnloop had no drain
+   voltage left at slow_cold and 1.71 V, and the stage current fell by
+   30 % at 1.71 V. The loop pfets and xnloop are low-threshold devices,
+   which leaves xnloop about 0.2 V at slow_cold and 1.71 V.
+
+Start-up held on
+   A start-up pull-up of 0.42/8 um against a 1/1 um sense device held the
+   start-up switch on at tt, and the loop sat at the wrong point with x at
+   0.54 V. The pull-up is now 0.42/20 um and the sense device 4/1 um, and
+   the start-up node sits below 10 mV at every corner.
+
+Channel-length modulation of the copies
+   With 2 um channels in the loop mirror and in xnmirror the stage current
+   still moved by 3 to 6 % over the supply. The drains of xpcopy and
+   xnmirror move with vdd while those of xpdiode and xnref do not. Channels
+   of 8 um bring this to the figures below. What is left, 0.8 to 1.9 %, is
+   about equal parts xpcopy (its drain has only 0.33 V at slow_cold and
+   1.71 V) and xnmirror (whose drain, vbp, sits 1.3 V below vdd), with up
+   to 0.5 % from the replica. This is open. A cascode on either copy needs
+   more headroom than 1.71 V leaves at slow_cold with the units' V_SG of
+   1.3 V. A small pfet from z into x, which subtracts a supply-dependent
+   part of the loop current, cancelled it at tt but left +1.1 % at
+   slow_cold and -2.0 % at fast_hot.
+
+.. list-table:: Stage current at 1.71, 1.80 and 1.89 V, extracted core, ``dnl`` with ``--at vdd``
+   :header-rows: 1
+
+   * - corner
+     - gain code
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+     - change
+     - before, 1.71 and 1.89 V
+   * - tt
+     - 0
+     - 1.797 mA
+     - 1.805 mA
+     - 1.811 mA
+     - 0.8 %
+     - 1.550, 1.921 mA
+   * - tt
+     - 31
+     - 3.381 mA
+     - 3.407 mA
+     - 3.426 mA
+     - 1.3 %
+     - 2.863, 3.501 mA
+   * - slow_cold
+     - 0
+     - 1.694 mA
+     - 1.713 mA
+     - 1.726 mA
+     - 1.8 %
+     - 1.372, 1.722 mA
+   * - slow_cold
+     - 31
+     - 3.185 mA
+     - 3.220 mA
+     - 3.246 mA
+     - 1.9 %
+     - 2.528, 3.124 mA
+   * - fast_hot
+     - 0
+     - 2.201 mA
+     - 2.201 mA
+     - 2.195 mA
+     - -0.3 %
+     - 2.054, 2.548 mA
+   * - fast_hot
+     - 31
+     - 3.969 mA
+     - 3.996 mA
+     - 4.011 mA
+     - 1.1 %
+     - 3.635, 4.440 mA
+
+The change is taken against the current at 1.80 V.
+
+.. list-table:: Amplifier core at the corner's own supply, extracted
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - bench
+   * - S21 at gain codes 0 and 31
+     - 2.87, 12.33 dB
+     - 6.46, 16.03 dB
+     - 2.97, 10.89 dB
+     - ``da``
+   * - gain range, codes 0 to 31
+     - 9.45 dB
+     - 9.58 dB
+     - 7.92 dB
+     - ``da``
+   * - gain range with the old reference
+     - 9.22 dB
+     - 10.05 dB
+     - 6.76 dB
+     - ``da``
+   * - largest gain step
+     - 0.50 dB
+     - 0.51 dB
+     - 0.44 dB
+     - ``da``
+   * - DNL, nominal
+     - 0.075 LSB
+     - 0.070 LSB
+     - 0.112 LSB
+     - ``dnl``
+   * - DNL, worst of 30 mismatch samples at each corner
+     - 0.153 LSB (slow_cold)
+     -
+     -
+     - ``dnl``
+   * - termination density at gain code 31
+     - 66.1 uA/um
+     - 61.8 uA/um
+     - 77.8 uA/um
+     - ``dnl``
+   * - core power at gain code 31
+     - 18.8 mW
+     - 16.7 mW
+     - 23.2 mW
+     - ``dnl``
+
+The whole circuit draws 19.4 mW at gain code 31 at tt (``power``, with the
+other blocks as they stood in the working tree), against 18.0 mW before.
+
+The higher current at slow_cold raises S21 there by 3.2 dB at gain code 31.
+At fast_hot S21 at gain code 31 is 1.0 dB lower than before, so the
+calibrated level that every phase code reaches there is lower too.
+
+Start-up
+   ``bias_startup`` ramps the supply of the extracted core from 0 V in
+   10 us with every node at 0 V and gain code 0. The reference starts at
+   both ends of the temperature range at every corner. The stage current
+   overshoots its final value by up to 14 % near the end of the ramp and
+   is within 1 % of it 0.7 to 1.6 us after the ramp ends. A step of gain
+   code 0 to 16 at a steady supply (a one-off deck) shows no overshoot at
+   any corner, so the replica loop is well damped.
+
+.. list-table:: Start-up, extracted core, ``bias_startup``
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 85 C
+   * - tt
+     - 10.7 us
+     - 10.9 us
+   * - slow_cold
+     - 11.6 us
+     - 11.1 us
+   * - fast_hot
+     - 10.7 us
+     - 10.7 us
+
 Ladders and phase DAC
 ---------------------
+
+Each varactor finger is one pfet_01v8 gate, 0.15 um long and 2 um wide,
+between two contacted diffusions that both sit on the bank's control node.
+No node floats, and every device is at V_DS = 0 exactly. A bank is drawn as
+rows of ten fingers, each row in its own active area between n-well taps,
+and the schematic has one instance a row (``m`` of fingers/10). The gate-poly
+and channel resistances are model elements in ``ladder_shunt``, one level
+above the drawn bank. Each ladder has twelve cells of 1.85 nH, four in each
+Chebyshev section.
+
+.. list-table:: Ladder cells
+   :header-rows: 1
+
+   * - section
+     - cells
+     - inductor
+     - fingers a bank
+     - decap a bank
+   * - 57.4 ohm
+     - x1 to x4
+     - 1.85 nH
+     - 300
+     - 2160 um2
+   * - 70.7 ohm
+     - x5 to x8
+     - 1.85 nH
+     - 200
+     - 1440 um2
+   * - 87.1 ohm
+     - x9 to x12
+     - 1.85 nH
+     - 130
+     - 936 um2
+
+The decaps are 7.2 um2 a finger, about six times the bank's largest
+capacitance, or 18,100 um2 (36 pF) of MIM a ladder. At the geometric mean
+of the window's capacitance each section sits about 9 % above its nominal
+impedance.
+
+Channel-loss element
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's cards run quasi-static, so the inversion charge of a finger sees
+no channel resistance in ``.ac``. A finger contacted at both ends is a
+distributed RC line whose inversion charge sees R_sheet L/(12 W), which is
+1/(12 g) for a bank of end-to-end conductance g. A probe copy of the bank
+(``xprobe``) sits at the bank's DC bias with 1 mV between its source and
+drain, and its current sets a behavioural conductance (``bchannel``) in the
+return of the bank's decap. Only the charge that reaches the source-drain
+node passes through that return. The depletion charge returns through the
+well and is not loaded.
+
+The overlap charge (about 0.3 fF a finger) does pass through the return.
+A plain 1/(12 g) therefore blocks it when the channel is off, and a
+conductance floor of 0.2 mS a finger, tried first, still gave a Q of 58 to
+70 at 0 V on a ten-finger bank and cut the element by a quarter near
+threshold (one-off run at tt). The element is now 1/(12 g) times the squared
+inversion share of the return, taken as (g/(g + g_k))^2. Below threshold the
+inversion charge of a finger is g L^2/(mu n V_T), and g_k = 1e-7 S um^2 / L^2
+a finger is the conductance at which it equals the overlap (holes at
+100 cm2/Vs, n V_T of 34 mV). The element falls to zero with the channel
+and tends to 1/(12 g) in strong inversion, where it still loads the overlap
+and overstates the channel loss by up to (1 + C_ov/C_inv)^2, about 1.2.
+
+The probe sees vtune, which equals the bank's source-drain level while the
+isolation resistor carries no DC current.
+
+The ``varactor`` bench compares the simulated Q of the first-section bank
+(300 fingers) with q_channel = 12 g/(omega C), the Q that R_sheet L/(12 W)
+alone would give if the whole capacitance were inversion charge.
+
+.. list-table:: Simulated Q against the channel formula, 300 fingers, ``varactor`` bench, window as below
+   :header-rows: 1
+
+   * - code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 32, simulated and q_channel
+     - 19.1, 2.63
+     - 19.2, 1.45
+     - 20.5, 3.55
+   * - 48, simulated and q_channel
+     - 43.3, 35.9
+     - 42.4, 39.9
+     - 44.2, 32.6
+   * - 63, simulated and q_channel
+     - 63.3, 88.7
+     - 61.6, 98.7
+     - 65.4, 81.1
+
+At code 48 the two agree within 36 %. At code 63 the gate poly (Q of about
+125) and the overlap bring the simulated Q below the formula. At code 32,
+near threshold, most of the capacitance is depletion and overlap charge,
+which the formula wrongly puts behind the channel.
+
+Fixed body network of the card
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a whole 270-finger bank as one instance (``nf`` = 270) its Q at
+code 0 was 17.6 at tt (``varactor`` bench). The card has rbodymod = 1 with
+rbpb, rbpd, rbps, rbdb and rbsb of 50 ohm for each instance whatever its
+size, so all the bank's depletion charge flowed through 50 ohm. One
+instance a row of ten fingers, with ``m`` counting the rows, gives each ten
+fingers their own 50 ohm, about the lateral well resistance under a row with
+taps on both sides. The Q at code 0 rose to 180, and the junction areas
+are those of rows of eleven strips. Bank sizes are multiples of ten fingers.
+
+Subcircuit parameter
+~~~~~~~~~~~~~~~~~~~~
+
+A ``.param`` line inside ``ladder_shunt`` failed under signoff's
+``ngbehavior=hsa`` when the subcircuit was called from ``ladder_cell``
+("3 formal but 2 actual params"), and the element came out undefined. The
+expression is now written out in ``bchannel``.
+
+Gate length
+~~~~~~~~~~~
+
+Contacted fingers of 0.15, 0.25 and 0.35 um were compared with both
+model elements in place (``varactor_lengths`` bench). Each length has a
+ten-finger test bank and a trial ladder of twelve 1 nH cells whose banks
+centre each section on the geometric mean of that length's tt window
+(185, 121 and 79 fingers at 0.15 um, 149, 98 and 64 at 0.25 um, 123, 80 and
+53 at 0.35 um, so the row count need not be whole), with decaps of six
+times the largest capacitance. Each length has its own window, set from its
+own C-V midpoint as below.
+
+.. list-table:: Gate length comparison, ``varactor_lengths`` bench
+   :header-rows: 1
+
+   * - figure
+     - length
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C-V midpoint
+     - 0.15, 0.25, 0.35 um
+     - 0.81, 0.98, 1.06 V
+     - 0.97, 1.08, 1.15 V
+     - 0.65, 0.88, 0.97 V
+   * - bank ratio over the window
+     - 0.15, 0.25, 0.35 um
+     - 2.26, 3.32, 3.95
+     - 2.38, 3.49, 4.09
+     - 2.12, 3.13, 3.75
+   * - Q at 2.45 GHz, worst code
+     - 0.15, 0.25, 0.35 um
+     - 18.3, 5.3, 3.1
+     - 15.7, 4.5, 2.8
+     - 20.2, 5.8, 3.2
+   * - ladder worst S11
+     - 0.15, 0.25, 0.35 um
+     - -16.5, -12.3, -11.1 dB
+     - -15.6, -11.9, -11.1 dB
+     - -17.6, -12.9, -11.4 dB
+   * - ladder worst S22
+     - 0.15, 0.25, 0.35 um
+     - -19.6, -14.3, -12.9 dB
+     - -18.4, -13.8, -12.8 dB
+     - -21.3, -15.1, -13.3 dB
+   * - ladder pair phase range
+     - 0.15, 0.25, 0.35 um
+     - 122, 185, 215 deg
+     - 130, 193, 222 deg
+     - 113, 175, 207 deg
+   * - ladder pair worst loss
+     - 0.15, 0.25, 0.35 um
+     - 3.9, 7.1, 10.0 dB
+     - 4.2, 8.0, 10.9 dB
+     - 3.7, 6.5, 9.4 dB
+   * - ladder pair loss spread
+     - 0.15, 0.25, 0.35 um
+     - 1.7, 4.9, 7.7 dB
+     - 2.0, 5.8, 8.7 dB
+     - 1.5, 4.4, 7.1 dB
+
+The worst Q falls about as 1/L^2, as the channel resistance near threshold
+predicts. At 0.25 um the ratio is near 3.5, but a ladder long enough for
+185 degrees at fast_hot would lose about 8.5 dB with a spread of about
+6 dB at slow_cold, at the limit of the gain trim, and its S11 is -11.9 dB
+at 1 nH. At 0.35 um the ratio of about 4 leaves too little match margin and
+the loss is out of reach. The 0.15 um finger has the lowest ratio, so its
+ladder must be about 1.65 times longer electrically for the same phase
+range. Its loss per degree is still the lowest, because the inductors' Q of
+10 sets most of the loss near threshold and the varactor adds little, and
+its match is 4 dB better. The gate length is 0.15 um.
+
+Window
+~~~~~~
+
+Until the phase DAC sets vtune from its replica finger, the block benches
+use an ideal window. Each bench finds the C-V midpoint of a bank at its
+corner (the vtune at which C lies half way between its values at 0 V and
+at vdd, from 91 points) and steps codes 0 to 63 in 64 equal steps from the
+midpoint less 0.50 V to the midpoint plus 0.45 V. The ``varactor``,
+``varactor_branch`` and ``ladder`` benches print their window with their
+figures.
+
+.. list-table:: Window of the 0.15 um bank, ``varactor`` bench
+   :header-rows: 1
+
+   * - corner
+     - midpoint
+     - bottom
+     - top
+   * - tt
+     - 0.815 V
+     - 0.315 V
+     - 1.265 V
+   * - slow_cold
+     - 0.969 V
+     - 0.469 V
+     - 1.419 V
+   * - fast_hot
+     - 0.652 V
+     - 0.152 V
+     - 1.102 V
+
+Bank figures
+~~~~~~~~~~~~
+
+.. list-table:: First-section bank, 300 fingers, ``varactor`` bench, window above
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C at codes 0 and 63
+     - 312.7, 704.5 fF
+     - 301.8, 716.6 fF
+     - 326.6, 692.1 fF
+   * - ratio
+     - 2.25
+     - 2.37
+     - 2.12
+   * - Q at codes 0, 16, 32, 48, 63
+     - 180, 149, 19.1, 43.3, 63.3
+     - 175, 168, 19.2, 42.4, 61.6
+     - 183, 114, 20.5, 44.2, 65.4
+   * - lowest Q, at code
+     - 18.6, 34
+     - 16.0, 35
+     - 20.5, 32
+   * - capacitance rising with every code
+     - 1
+     - 1
+     - 1
+
+No floating node
+~~~~~~~~~~~~~~~~
+
+The ``varactor_branch`` bench builds the 300-finger bank with its drain and
+source apart, and at each of the 64 codes sets the drain 1 uV above, then
+1 uV below, the source. The largest change of capacitance is 0.011 fF at
+tt, 0.015 fF at slow_cold and 0.011 fF at fast_hot, against 0.1 fF
+allowed and the 14.3 fF that the stacked fingers gave at tt.
+
+Ladder sizing
+~~~~~~~~~~~~~
+
+Every ladder below was run in the ``ladder`` bench with the window above,
+at 50 and 100 ohm, S11 and S22 over 2.40 to 2.50 GHz and 64 codes.
+
+.. list-table:: Ladders tried, ``ladder`` bench
+   :header-rows: 1
+
+   * - ladder
+     - corner
+     - pair phase range
+     - worst S11, S22
+     - pair worst loss, spread
+   * - 1.6 nH, 297, 195, 128 fingers, one instance a bank, 8 times decaps
+     - tt
+     - 204.4 deg
+     - -14.4, -12.2 dB
+     - 7.0, 2.3 dB
+   * -
+     - slow_cold
+     - 216.0 deg
+     - -14.2, -12.1 dB
+     - 7.5, 2.8 dB
+   * -
+     - fast_hot
+     - 191.0 deg
+     - -14.7, -12.4 dB
+     - 6.8, 2.0 dB
+   * - 1.75 nH, 270, 177, 116 fingers, one instance a bank, 8 times decaps
+     - tt
+     - 203.1 deg
+     - -14.7, -13.8 dB
+     - 6.9, 2.2 dB
+   * -
+     - slow_cold
+     - 214.7 deg
+     - -14.6, -13.6 dB
+     - 7.4, 2.7 dB
+   * -
+     - fast_hot
+     - 189.7 deg
+     - -14.8, -14.0 dB
+     - 6.7, 1.9 dB
+   * - 1.75 nH, 270, 180, 120 fingers, one instance a row, 8 times decaps
+     - tt
+     - 203.9 deg
+     - -15.0, -13.4 dB
+     - 6.5, 2.9 dB
+   * -
+     - slow_cold
+     - 215.5 deg
+     - -14.9, -13.3 dB
+     - 7.0, 3.4 dB
+   * -
+     - fast_hot
+     - 190.4 deg
+     - -15.1, -13.6 dB
+     - 6.2, 2.5 dB
+   * - 1.75 nH, 270, 180, 120 fingers, one instance a row, 6 times decaps
+     - tt
+     - 196.8 deg
+     - -15.0, -13.6 dB
+     - 6.3, 2.7 dB
+   * -
+     - slow_cold
+     - 208.8 deg
+     - -14.9, -13.4 dB
+     - 6.8, 3.3 dB
+   * -
+     - fast_hot
+     - 183.1 deg
+     - -15.1, -13.8 dB
+     - 6.1, 2.4 dB
+   * - 1.8 nH, 280, 190, 120 fingers, one instance a row, 6 times decaps
+     - tt
+     - 202.6 deg
+     - -13.7, -14.6 dB
+     - 6.5, 2.7 dB
+   * -
+     - slow_cold
+     - 214.8 deg
+     - -13.6, -14.4 dB
+     - 7.0, 3.2 dB
+   * -
+     - fast_hot
+     - 188.5 deg
+     - -13.8, -14.8 dB
+     - 6.3, 2.4 dB
+   * - 1.9 nH, 300, 200, 130 fingers, one instance a row, 6 times decaps
+     - tt
+     - 215.6 deg
+     - -12.9, -14.4 dB
+     - 7.0, 2.8 dB
+   * -
+     - slow_cold
+     - 228.5 deg
+     - -12.8, -14.3 dB
+     - 7.6, 3.4 dB
+   * -
+     - fast_hot
+     - 200.7 deg
+     - -13.0, -14.5 dB
+     - 6.7, 2.5 dB
+   * - 1.85 nH, 300, 200, 130 fingers, one instance a row, 6 times decaps (chosen)
+     - tt
+     - 212.7 deg
+     - -13.5, -14.2 dB
+     - 6.9, 2.9 dB
+   * -
+     - slow_cold
+     - 225.5 deg
+     - -13.4, -14.2 dB
+     - 7.4, 3.4 dB
+   * -
+     - fast_hot
+     - 198.0 deg
+     - -13.6, -14.3 dB
+     - 6.6, 2.5 dB
+
+The first ladder centred each section's impedance on the geometric mean of
+its bank's window. Its S22 was worst at the top codes (-12.1 dB at
+slow_cold), where the sections are electrically longest and lowest in
+impedance. Raising the inductors to 1.75 nH and cutting the banks by 9 %
+kept the phase and centred each section about 10 % higher in impedance,
+which balances the match between codes 0 and 63.
+
+Decaps of eight times the largest capacitance came to 21,900 um2 a ladder
+against 15,400 um2 before, and vtune charges them through the phase DAC,
+so its settling time would grow by the same 42 %. At six times the series
+decap takes a little more of the ratio, and the phase range at fast_hot
+fell to 183 degrees. The 1.8 nH ladder restored 188.5 degrees for the
+ladder pair, but the whole chain then gave only 185 degrees at fast_hot.
+At 1.9 nH the S11 at the lowest codes rose to -12.8 dB, because the
+sections there sit too high in impedance. The chosen 1.85 nH ladder keeps
+13 degrees of margin at fast_hot and -13.4 dB of S11. The pair's worst
+loss is at codes 35 and 36, near threshold, and stays within the
+amplifier's 11 dB at gain code 31 and its gain range of about 7 dB at
+fast_hot.
+
+Ladders with the amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both ladders and ``da_amplifier`` were run together with an ideal window
+(a one-off deck, ``build/varactor/chain.sp``, every third code, 2.40 to
+2.50 GHz). The ``calibrate`` bench was not run, because every operating
+point of the whole circuit took about 10 s with the phase DAC of the day.
+
+.. list-table:: Ladders with the amplifier, window as above, gain codes 0 and 31
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - worst S11 at gain codes 0 and 31
+     - -14.5, -14.1 dB
+     - -13.6, -13.4 dB
+     - -14.2, -14.2 dB
+   * - worst S22 at gain codes 0 and 31
+     - -13.8, -13.1 dB
+     - -13.6, -13.1 dB
+     - -12.7, -12.1 dB
+   * - S21 at 2.45 GHz, gain code 0, lowest and highest
+     - -4.2, -1.1 dB
+     - -1.3, 2.7 dB
+     - -3.7, -1.2 dB
+   * - S21 at 2.45 GHz, gain code 31, lowest and highest
+     - 5.2, 8.3 dB
+     - 8.3, 12.2 dB
+     - 4.2, 6.7 dB
+   * - overlap of the two gain codes
+     - 6.3 dB
+     - 5.7 dB
+     - 5.4 dB
+   * - phase range at gain codes 0 and 31
+     - 209.4, 208.6 deg
+     - 221.3, 220.4 deg
+     - 195.5, 194.8 deg
+
+With these ladders and the phase DAC then in the tree, the ``vtune_settle``
+bench gave a settling time of 4.15 us at slow_cold (time constant 1.26 us).
+
+Stacked-gate varactor, replaced
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design before the rework drew each finger as three 0.15 um gates in
+series over two uncontacted islands, with both ends of the stack on the
+bank's control node. Its islands floated at V_DS = 0, so its capacitance
+had two branches picked by a microvolt (finding G1 of the design review),
+and it was replaced by the contacted fingers above. Its notes follow as
+they were written.
 
 Each varactor finger is drawn as three 0.15 um gates in series over one
 active area, 2 um wide, and the netlist holds exactly those devices
@@ -344,7 +1035,7 @@ Decaps against vtune settling
    The larger series decap share costs 2 % of the bank's ratio. Each
    ladder now carries 31 pF of decap.
 
-Mid-code loss above the plan (open)
+Mid-code loss above the plan (closed by the contacted fingers)
    Near threshold the varactor Q is 5.4 to 6.1, not 8 (``varactor`` at the
    three corners), so the pair's worst loss is 7.2 to 8.0 dB (table above)
    against 5.5 dB in the plan. The amplifier's gain at code 31 covers it,
@@ -352,7 +1043,7 @@ Mid-code loss above the plan (open)
    CI run, extracted core). The loss spread of 4.75 to 5.51 dB is what the
    amplifier's gain range must cover.
 
-Tuning ratio and the 180 degree stretch row (open)
+Tuning ratio and the 180 degree stretch row (closed by the contacted fingers)
    The stack's bank ratio is 2.42 to 2.55, and the calibrated range is 146
    to 153 degrees, so the 180 degree stretch row is missed. More range at
    this ratio needs electrically longer ladders (more cells, or wider banks
@@ -519,7 +1210,7 @@ Series resistors at the simulator's floor
    points). A series resistance under a micro-ohm is now left out and the
    capacitor is written alone.
 
-Bank capacitance that jumps at one code (open)
+Bank capacitance that jumps at one code (closed)
    Over all 64 calibrated codes at tt the model follows the transistors
    within 0.05 deg except at phase code 33, where it is 4.4 deg off (model
    records at tt). The banks bench gives the 76-finger bank 391.6 fF at
@@ -532,6 +1223,10 @@ Bank capacitance that jumps at one code (open)
    so a characterisation and the whole circuit can land on different sides
    at the same code (one-off decks of one bank at tt, with the DAC and with
    an ideal source). It was not seen at codes 0, 32 and 63 at any corner.
+   The cause was the floating islands of the stacked fingers (finding G1
+   of the design review), and the contacted fingers that replaced them
+   move by at most 0.015 fF with 1 uV on either diffusion (``varactor_branch``).
+   The model records have not been made again on the contacted fingers.
 
 Lookup table and measurement code
 ---------------------------------

@@ -212,3 +212,133 @@ had a bench was met on the schematic. Its findings are below.
        with the on-chip decaps, and a damped decap block (15 pF with 6 ohm
        in series) now holds the supply.
      - ``stability`` (row ``stability``) at every corner.
+
+Review of the built design
+--------------------------
+
+The design with every binding row met, its amplifier core drawn and
+extracted, was read again with its cells, benches, layout script, model
+and design notes, and with block and whole-circuit decks of the reader's
+own on the calibrate run's netlist. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - Each varactor finger was three 0.15 um gates in series over two
+       uncontacted islands, with both ends of the stack on one node, so
+       every device sat within a microvolt of V_DS = 0. BSIM4 partitions
+       the channel charge by which terminal it takes as the source, so
+       1 uV on one island moved a 76-finger bank by 14.3 fF at tt, and
+       1 uV in every stack moved the whole circuit's phase at code 25 by
+       6.65 degrees. It caused the three open oddities of the design notes
+       (the bank that jumped at code 33, the transient's 4 to 6 degree
+       error at code 32 and the model's 4.4 degree error at code 33).
+     - costs accuracy of every mid-code figure
+     - Each finger is one pfet_01v8 gate with both diffusions contacted to
+       the bank's control node, so no node floats. The channel's loss,
+       which the quasi-static cards leave out, is a model element one
+       level above the bank, derived from the device's own channel
+       conductance. The gate length was chosen from contacted fingers of
+       three lengths with that element in place.
+     - ``varactor_branch`` deck, run once at each corner and recorded in
+       the design notes (1 uV on each diffusion node); the gate-length
+       comparison in the design notes; ``model`` rows ``model_phase`` and
+       ``model_band_phase`` at every corner.
+   * - G2
+     - vtune was a fixed fraction of vdd and the bias reference was
+       (VDD - V_GS)/R, so the phase moved about 175 degrees per volt of
+       supply. The tt table trimmed at 1.80 V gave a lowest S21 of
+       -2.28 dB and a spread of 1.71 dB at 1.71 V, and a spread of 1.66 dB
+       at 1.89 V.
+     - breaks binding rows in the field
+     - The phase DAC's string runs between two levels taken from a replica
+       of a varactor finger, so the window follows the varactor's
+       threshold and not vdd, and the bias DAC's reference current no
+       longer follows vdd.
+     - ``calibrate`` replays its own table at 1.71 and 1.89 V, held by the
+       project rows ``replay_s21_min``, ``replay_s21_spread`` and
+       ``replay_phase_change`` at every corner; the tt table replayed at
+       -40 and 85 C is recorded in the design notes.
+   * - G3
+     - The calibrated steps of the tt table ran from 0.04 to 11.75 degrees
+       (mean 2.39), and at slow_cold the largest was 14.41 degrees, 5.9
+       times the mean, about 4.5 effective bits.
+     - costs resolution
+     - The string's taps are spaced by the varactor's C-V, dense where it
+       crosses threshold, inside the threshold-tracking window of G2.
+     - ``calibrate`` prints the largest and the mean step, held by the
+       project row ``phase_step_ratio`` (largest at most twice the mean)
+       at every corner, and the RMS error against even steps.
+
+Review of the rework plan
+-------------------------
+
+The plan of the rework was read by a reader who had no part in it, with
+the requirements and the built design's figures, before any work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - A string spanning about 1.05 V draws about 33 uA, and gain_lut leaks
+       about 4 uA at 85 C, against a 20 uA standby row. A string cut in
+       standby makes a 1.1 V step on wake-up that needs 5.2 us at
+       slow_cold to settle within 2 degrees, and a string slow enough for
+       20 uA fails the transient's dwell.
+     - blocks two new rows
+     - In standby a switch at the tree output holds vtune on the banks'
+       decaps while the string and the references are cut, and recloses
+       after the references settle. The standby row counts the analog
+       supply, with the table's leakage from the kit's Liberty stated
+       beside it.
+     - The standby mode and its bench come with the next part of the
+       rework; the window and string of this part were sized for it.
+   * - H2
+     - The new benches as first planned add about 150 CPU-min to CI's 163
+       to 186, past 30 minutes on 8 cores and past CI's limit on 2 cores.
+     - blocks CI
+     - One short transient a code for compression in CI, the sweeps as
+       records outside it, the supply replay inside calibrate on its own
+       table, faults aimed at short rows, and a budget of 200 CPU-min.
+     - The README's bench table with each bench's CPU time and the CI
+       run's total.
+   * - H3
+     - The kit's quasi-static cards show no channel loss, so a comparison
+       of gate lengths without it favours the long gate, whose ratio of
+       about 4 leaves 0.5 dB of match margin.
+     - risks the wrong varactor
+     - The channel element is derived for each length and corner first,
+       and the lengths are compared with it in place, keeping the bank
+       ratio near 3.5 or less.
+     - The gate-length comparison table in the design notes.
+   * - H4
+     - The transient's phase cannot hold within 1 degree of calibrate at
+       slow_cold, because vtune is 3 mV short at the end of the 5.4 us
+       dwell.
+     - blocks a new row
+     - The transient's phase is held within 2 degrees of calibrate at the
+       end of each dwell, with the code stepped 0, 63, 32.
+     - The ``tran`` bench stepped 0, 63, 32 comes with the next part of
+       the rework.
+   * - H5
+     - Drawing the banks before the window and the references exist redoes
+       the ladders' sizing, the S11 centring and the noise attempts.
+     - costs a redo
+     - The varactor, the window and the references are designed together
+       as schematics, then standby and the new benches, and the banks and
+       the phase DAC are drawn last.
+     - The order of the work: this part is schematic, the banks and the
+       phase DAC are drawn in a later part.

@@ -17,7 +17,7 @@ trim, maps each phase code to the gain code that holds S21 flat.
 
 .. code-block:: text
 
-    phase_code[5:0] --> phase_dac --> vtune --> varactor banks of both ladders
+    phase_code[5:0] --> phase_dac --> vtune, n-well bias --> varactor banks of both ladders
 
     rfin --+-- input ladder --Cc-- stage 1 -- stage 2 -- stage 3 --Cc-- output ladder --+-- rfout
              50 to 100 ohm          |           |           |         100 to 50 ohm
@@ -33,7 +33,7 @@ inductors are lumped models with a Q of 10 at 2.45 GHz and lie outside the
 drawn core.
 
 .. image:: da_core.png
-   :alt: layout of da_core, 443 x 172.5 um
+   :alt: layout of da_core, 489.9 x 172.5 um
 
 Pins
 ----
@@ -114,10 +114,10 @@ Operating conditions
      -
      - 50 ohm
      -
-   * - varactor control vtune (inside, from the phase DAC)
-     - 0 V
+   * - varactor control vtune (inside, from the phase DAC's window)
+     - 0.09 V (fast_hot)
      -
-     - 63/64 vdd
+     - 1.35 V (slow_cold)
    * - write clock
      -
      -
@@ -128,7 +128,7 @@ Electrical characteristics
 
 The figures come from the sign-off run in CI (``signoff run
 signoff/phase_shifter.toml`` in ``.ci/run`` on a clean clone of commit
-3620618), at three corners. The model, logic and flow figures below come
+85e735c), at three corners. The model, logic and flow figures below come
 from the same run. tt is the typical process at 1.80 V and 27 C. slow_cold is the
 slow process with high resistance and capacitance at 1.71 V and -40 C.
 fast_hot is the fast process with low resistance and capacitance at
@@ -136,6 +136,9 @@ fast_hot is the fast process with low resistance and capacitance at
 core" is the whole circuit with da_core from its extraction, "schematic" a
 block simulated from its schematic. Every figure at 2.45 GHz is taken with
 each phase code at its calibrated gain code unless the row says otherwise.
+The supply replay uses the table trimmed at the corner, replayed at 1.71 and
+1.89 V (leaving out the corner's own supply) at the corner's process and
+temperature.
 
 .. list-table::
    :header-rows: 1
@@ -146,35 +149,29 @@ each phase code at its calibrated gain code unless the row says otherwise.
      - slow_cold
      - fast_hot
      - run
-   * - calibrated phase range, codes 0 to 63
-     - at least 90 deg
-     - 150.5 deg
-     - 152.8 deg
-     - 146.2 deg
+   * - calibrated phase range at 2.45 GHz
+     - at least 90 deg (stretch 180)
+     - 202.7 deg
+     - 213.5 deg
+     - 184.8 deg
      - calibrate, extracted core
    * - lowest calibrated S21
      - at least -2 dB
-     - -0.17 dB
-     - 0.06 dB
-     - 2.50 dB
+     - -0.21 dB
+     - 2.34 dB
+     - -0.18 dB
      - calibrate, extracted core
-   * - calibrated S21 spread, peak to peak
+   * - calibrated S21 spread
      - at most 1.0 dB
-     - 0.34 dB
-     - 0.44 dB
-     - 0.32 dB
+     - 0.43 dB
+     - 0.47 dB
+     - 0.35 dB
      - calibrate, extracted core
-   * - calibration target
-     -
-     - 0 dB
-     - 0.26 dB
-     - 2.65 dB
-     - calibrate, extracted core
-   * - gain overlap, lowest S21 at gain code 31 less highest at code 0
+   * - gain overlap (lowest S21 at gain code 31 less highest at code 0)
      - at least 0 dB
-     - 4.33 dB
-     - 4.70 dB
-     - 2.20 dB
+     - 6.45 dB
+     - 5.79 dB
+     - 5.57 dB
      - calibrate, extracted core
    * - phase monotonic in code
      - 1
@@ -182,85 +179,235 @@ each phase code at its calibrated gain code unless the row says otherwise.
      - 1
      - 1
      - calibrate, extracted core
-   * - phase change across the 32 gain codes, worst phase code
-     - at most 6 deg
-     - 0.93 deg
-     - 0.51 deg
-     - 1.74 deg
-     - grid, extracted core
-   * - worst S11, 2.40 to 2.50 GHz, every code pair
-     - at most -9 dB
-     - -17.3 dB
-     - -16.3 dB
-     - -18.6 dB
-     - grid, extracted core
-   * - worst S22, 2.40 to 2.50 GHz, every code pair
-     - at most -9 dB
-     - -16.2 dB
-     - -15.8 dB
-     - -15.4 dB
-     - grid, extracted core
-   * - phase span in one transient with gain_lut in the loop
-     - at least 90 deg
-     - 151.3 deg
-     - 153.3 deg
-     - 147.5 deg
-     - tran, extracted core
-   * - output spread in that transient, codes 0, 32, 63
+   * - largest calibrated phase step over the mean step
+     - at most 2
+     - 1.30
+     - 1.32
+     - 1.52
+     - calibrate, extracted core
+   * - mean calibrated phase step
+     -
+     - 3.22 deg
+     - 3.39 deg
+     - 2.93 deg
+     - calibrate, extracted core
+   * - RMS error of the calibrated phases against even steps
+     -
+     - 3.27 deg
+     - 2.07 deg
+     - 5.00 deg
+     - calibrate, extracted core
+   * - lowest S21, the table replayed at the other supply ends
+     - at least -2 dB
+     - -0.41 dB
+     - 2.71 dB
+     - -0.81 dB
+     - calibrate, extracted core
+   * - S21 spread in that replay
      - at most 1.0 dB
-     - 0.07 dB
-     - 0.16 dB
-     - 0.16 dB
+     - 0.43 dB
+     - 0.47 dB
+     - 0.35 dB
+     - calibrate, extracted core
+   * - largest phase change at any code in that replay
+     - at most 3 deg
+     - 0.19 deg
+     - 0.36 deg
+     - 0.37 deg
+     - calibrate, extracted core
+   * - phase change across gain codes
+     - at most 6 deg
+     - 1.52 deg
+     - 1.57 deg
+     - 1.85 deg
+     - grid, extracted core
+   * - worst S11, 2.40 to 2.50 GHz
+     - at most -9 dB
+     - -14.1 dB
+     - -13.4 dB
+     - -14.3 dB
+     - grid, extracted core
+   * - worst S22, 2.40 to 2.50 GHz
+     - at most -9 dB
+     - -13.2 dB
+     - -13.1 dB
+     - -12.2 dB
+     - grid, extracted core
+   * - grid's cascade against the whole circuit, S21 phase
+     - at most 0.05 deg
+     - 0.0060 deg
+     - 0.0063 deg
+     - 0.0056 deg
+     - grid, extracted core
+   * - grid's cascade against the whole circuit, S11 and S22
+     - at most 0.01 dB
+     - 0.0029 dB
+     - 0.0068 dB
+     - 0.0034 dB
+     - grid, extracted core
+   * - phase span, one transient with the table in the loop
+     - at least 90 deg
+     - 203.4 deg
+     - 214.5 deg
+     - 185.6 deg
+     - tran, extracted core
+   * - output spread over codes 0, 32, 63 in that transient
+     - at most 1.0 dB
+     - 0.91 dB
+     - 0.42 dB
+     - 0.52 dB
+     - tran, extracted core
+   * - gain codes read back on the pins equal the trim
+     - 1
+     - 1
+     - 1
+     - 1
      - tran, extracted core
    * - bias DAC DNL, nominal
      - at most 0.5 LSB
-     - 0.092 LSB
-     - 0.083 LSB
-     - 0.143 LSB
+     - 0.075 LSB
+     - 0.070 LSB
+     - 0.112 LSB
      - dnl, extracted core
-   * - bias DAC DNL, worst of 30 fixed-seed mismatch samples
-     - at most 0.5 LSB
-     - 0.154 LSB
-     - 0.177 LSB
-     - 0.190 LSB
-     - dnl, extracted core (slow_cold and fast_hot in
-       ``signoff/da_core.toml``)
-   * - stage current density in a drain termination, gain code 31
+   * - drain termination current density at gain code 31
      - at most 100 uA/um
-     - 61.7 uA/um
-     - 49.0 uA/um
-     - 86.1 uA/um
+     - 66.1 uA/um
+     - 61.8 uA/um
+     - 77.8 uA/um
      - dnl, extracted core
-   * - supply power, gain code 31
-     - at most 24 mW (tt)
-     - 18.0 mW
+   * - bias reference started after a 10 us supply ramp, -40 and 85 C
+     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - bias_startup, extracted core
+   * - bias start-up time, -40 and 85 C
+     - at most 15 us
+     - 10.7, 10.9 us
+     - 11.6, 11.1 us
+     - 10.7, 10.7 us
+     - bias_startup, extracted core
+   * - supply power at gain code 31
+     - at most 24 mW
+     - 19.4 mW
      -
      -
      - power, extracted core
-   * - least mu and mu', 10 MHz to 20 GHz
+   * - least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire
      - at least 1
-     - 1.0007
-     - 1.0008
+     - 1.0005
+     - 1.0003
      - 1.0005
      - stability, extracted core
-   * - noise figure, .noise estimate, worst code pair
-     - at most 8 dB (stretch)
-     - 14.6 dB
-     - 12.3 dB
-     - 13.7 dB
+   * - noise figure at 2.45 GHz (estimate from .noise, source at 290 K)
+     - stretch, at most 8 dB
+     - 14.1 dB
+     - 11.7 dB
+     - 14.7 dB
      - noise, extracted core
-   * - vtune settling within 10 mV, worst code step
-     - at most 5.4 us
-     - 3.30 us
-     - 4.10 us
-     - 2.74 us
+   * - vtune settling within 10 mV, worst step
+     - at most the 5.4 us dwell
+     - 2.37 us
+     - 3.07 us
+     - 1.93 us
      - vtune_settle, schematic
-   * - varactor bank capacitance monotonic in code
+   * - window centre less the varactor's C-V midpoint
+     - within 50 mV
+     - -27.0 mV
+     - -13.9 mV
+     - -29.1 mV
+     - window, schematic
+   * - vdd less the n-well bias
+     - at least 0.2 V
+     - 0.387 V
+     - 0.219 V
+     - 0.660 V
+     - window, schematic
+   * - n-well bias less the top of the window
+     - at least 0.1 V
+     - 0.163 V
+     - 0.137 V
+     - 0.164 V
+     - window, schematic
+   * - change of the n-well bias from 1.71 to 1.89 V
+     - at most 10 mV
+     - 0.62 mV
+     - 0.74 mV
+     - 0.52 mV
+     - window, schematic
+   * - window span after a 10 us supply ramp, -40 and 85 C
+     - at least 0.6 V
+     - 0.816, 1.062 V
+     - 0.826, 1.089 V
+     - 0.801, 0.972 V
+     - window_startup, schematic
+   * - window start-up time, -40 and 85 C
+     - at most 15 us
+     - 8.73, 8.39 us
+     - 9.58, 9.38 us
+     - 7.89, 6.94 us
+     - window_startup, schematic
+   * - varactor capacitance monotonic in code
      - 1
      - 1
      - 1
      - 1
      - varactor, schematic
+   * - bank capacitance change with 1 uV on a diffusion
+     - at most 0.1 fF
+     - 0.007 fF
+     - 0.012 fF
+     - 0.007 fF
+     - varactor_branch, schematic
+   * - gain codes on the analog pins, gain_lut in d_cosim
+     - 0 errors
+     - 0
+     - 0
+     - 0
+     - cosim_check
+   * - largest phase difference, model against transistors, codes 0, 32, 63 at 2.45 GHz
+     - at most 8 deg
+     - 0.245 deg
+     - 0.230 deg
+     - 0.290 deg
+     - model, extracted core and model
+   * - largest S21 difference, same codes at 2.45 GHz
+     - at most 0.5 dB
+     - 0.040 dB
+     - 0.038 dB
+     - 0.060 dB
+     - model, extracted core and model
+   * - largest phase difference at 2.40 and 2.50 GHz
+     - at most 8 deg
+     - 0.467 deg
+     - 0.428 deg
+     - 0.543 deg
+     - model, extracted core and model
+   * - largest S21 difference at 2.40 and 2.50 GHz
+     - at most 0.5 dB
+     - 0.095 dB
+     - 0.095 dB
+     - 0.109 dB
+     - model, extracted core and model
+   * - phase range of the model alone
+     - at least 90 deg
+     - 202.4 deg
+     - 213.3 deg
+     - 184.6 deg
+     - model, model
+   * - bias DAC DNL, worst of 30 fixed-seed mismatch samples
+     - at most 0.5 LSB
+     - 0.141 LSB
+     - 0.153 LSB
+     - 0.150 LSB
+     - dnl, extracted core (slow_cold and fast_hot in
+       ``signoff/da_core.toml``)
+   * - calibration target
+     -
+     - 0 dB
+     - 2.58 dB
+     - 0 dB
+     - calibrate, extracted core
 
 Calibration
 -----------
@@ -281,9 +428,14 @@ measures S21 at 2.45 GHz at every phase code and each gain code it needs:
 4. Write the 64 gain codes through the write port and read them back
    through lut_rdata.
 
-The ``calibrate`` bench runs exactly these steps on the transistors at each
-corner (five search passes of the 64 codes at 2.45 GHz), and its table is
-the calibration of the electrical characteristics above.
+The ``calibrate`` bench picks the same codes on the transistors at each
+corner. It takes the ladders' S-parameters at every phase code and the
+amplifier's at every gain code, cascades them for every code pair at
+2.45 GHz, and chooses the nearest gain code to the target from that full
+table, which the binary search of step 3 reaches too where S21 rises with
+the gain code. It then simulates the 64 calibrated points on the whole
+circuit, which checks the cascade within 0.05 deg and 0.01 dB, and its
+table is the calibration of the electrical characteristics above.
 
 Trim loader contract
 ~~~~~~~~~~~~~~~~~~~~
@@ -301,39 +453,41 @@ Phase settling time
 
 The phase code is not registered. A code step changes the phase DAC's tap,
 and vtune then charges the varactor banks' local decaps through the string
-and the switch tree. vtune settles within 10 mV after the worst code step in
-3.30 us at tt, 4.10 us at slow_cold and 2.74 us at fast_hot (vtune_settle,
-schematic), with a time constant of 0.58, 0.68 and 0.48 us. The gain code
-from gain_lut follows the phase code at once, so the gain settles with the
-phase.
+and the switch tree. vtune settles within 10 mV after the worst code step
+(from 63 to 0 at every corner) in 2.37 us at tt, 3.07 us at slow_cold and
+1.93 us at fast_hot (vtune_settle, schematic), with a time constant of
+0.56, 0.87 and 0.43 us. The gain code from gain_lut follows the phase code
+at once, so the gain settles with the phase.
 
-The steepest phase slope is 14.4 deg a code (0.51 deg/mV) at code 41 at
-slow_cold (calibrate, extracted core), so 10 mV of residual vtune leaves at
-most 5.1 deg. Settling to within 1 deg at that code takes about
-ln(5.1) tau = 1.1 us longer, 5.2 us in all at slow_cold. This last figure
-is a calculation from the two runs, not a simulation. The transient bench
-steps the phase code through 0, 32 and 63 with a dwell of 5.4 us, and its
-phase span agrees with the calibrated range within 1.3 deg at every corner
+Where the taps are densest, one code is two half units of the string,
+about 6 mV at slow_cold, for a phase step of up to 4.5 deg, so 10 mV of
+residual vtune there is worth several degrees. This is a calculation from
+the string's levels (window bench) and the largest calibrated step, not a
+simulation. The transient bench steps the phase code through 0, 32 and 63
+with a dwell of 5.4 us, and its phase span agrees with the calibrated range
+within 1.0 deg at every corner, and its phase at code 32 within 0.2 deg
 (tran, extracted core).
 
 Power
 -----
 
 The three stages draw almost all of the current. At gain code 31 the
-circuit takes 18.0 mW at tt (power, extracted core, supply current averaged
-over a 20 ns transient). The stage current rises by 40 % at fast_hot, where
-the core takes 25.5 mW (dnl, extracted core). At gain code 0 the stages run
-at 55 % of their full current. The logic draws no static power beyond
-leakage.
+circuit takes 19.4 mW at tt (power, extracted core, supply current averaged
+over a 20 ns transient). The stage current at gain code 31 is 18 % higher at
+fast_hot than at tt (4.01 against 3.41 mA), where the core takes 23.2 mW, and
+it changes by 0.8 to 1.9 % over 1.71 to 1.89 V (dnl, extracted core, one-off
+runs at both supply ends, design notes). At gain code 0 the stages run at
+about 53 % of their full current. The phase DAC draws 88 to 138 uA. The
+logic draws no static power beyond leakage.
 
 Noise
 -----
 
 The noise figure at 2.45 GHz is an estimate from ngspice's .noise with the
 source at 290 K, at phase codes 0, 32 and 63 and gain codes 0 and 31. Its
-worst is 14.6 dB at tt, 12.3 dB at slow_cold and 13.7 dB at fast_hot
-(noise, extracted core). The input ladder's loss of up to 4 dB comes ahead
-of the amplifier, so the noise figure is the ladder's loss plus the
+worst is 14.1 dB at tt, 11.7 dB at slow_cold and 14.7 dB at fast_hot
+(noise, extracted core). The input ladder's loss of up to about 3.7 dB comes
+ahead of the amplifier, so the noise figure is the ladder's loss plus the
 amplifier's own noise figure at that gain code.
 
 Stability and start-up
@@ -342,37 +496,51 @@ Stability and start-up
 The whole two-port is unconditionally stable from 10 MHz to 20 GHz at phase
 codes 0, 32 and 63 and gain codes 0 and 31, with the supply fed through a
 bond wire of 1 nH and 0.1 ohm. The least Edwards-Sinsky mu and mu' are
-1.0007 at tt, 1.0008 at slow_cold and 1.0005 at fast_hot (stability,
+1.0005 at tt, 1.0003 at slow_cold and 1.0005 at fast_hot (stability,
 extracted core). The least value lies at 10 MHz, where the DC blocks reflect
-almost all of the signal. Above 100 MHz mu stays at 1.037 or more. The
-supply decoupling block (15 pF with 6 ohm in series) damps the bond wire's
-resonance with the on-chip decaps, which otherwise gave mu = 0.94 at
-708 MHz at tt.
+almost all of the signal. The supply decoupling block (15 pF with 6 ohm in
+series) damps the bond wire's resonance with the on-chip decaps, which
+otherwise gave mu = 0.94 at 708 MHz at tt.
 
-No block is self-biased. The bias DAC takes its reference current from a
-res_high_po resistor into an NMOS diode, and the phase DAC is a resistor
-string, so neither has a zero-current state and no start-up circuit or
-start-up run is needed.
+Two blocks are self-biased and start from a zero-current state without
+help: the bias DAC's V_GS/R reference, whose start-up branch pulls the loop
+on while the reference node is low, and the phase DAC's window reference,
+whose start-up device pulls the top driver's gate low until the large
+replica carries current. Both were started from a supply ramped from 0 V in
+10 us at -40 and 85 C at every corner. The bias reference settles within
+1 % in 10.7 to 11.6 us (bias_startup, extracted core), and the window and
+the n-well bias settle within 5 mV in 6.9 to 9.6 us with a span of 0.80 to
+1.09 V (window_startup, schematic, from an initial state of 0 V everywhere).
+The window reference's loop has a 3.6 pF MIM capacitor as its dominant pole;
+with half of it the loop held a limit cycle (design notes).
 
 Varactors
 ---------
 
 The kit has no hyperabrupt junction varactor, so the ladders tune with
 pfet_01v8 devices in inversion mode. The gate is on the ladder line, held
-at 0 V by a bleed resistor, the source and drain sit on a node fed from
+at 0 V by a bleed resistor. The source and drain sit on a node fed from
 vtune through a 20 kohm isolation resistor and grounded for RF by a MIM
-decap, and the n-well is on vdd. Below about vtune = 1.1 V at tt the channel
-is off and the capacitance rests at its depletion minimum. Above it an
-inversion layer forms and the capacitance rises toward the oxide value, so
-the curve is monotonic over the whole control range and the tuning gathers
-in the upper half of the codes.
+decap, and the n-well sits on a bias that the phase DAC holds 0.14 to
+0.16 V above the top of the vtune window (below). Below threshold the
+channel is off and the capacitance rests at its depletion minimum. Above
+it an inversion layer forms and the capacitance rises toward the oxide
+value, so the curve is monotonic over the whole window.
 
-Each finger is drawn as three 0.15 um gates in series over one active area,
-so that the channel's resistance shows in the kit's quasi-static cards. The
-cost is Q. Near threshold the inversion charge is thin and the channel
-resistance high, and the bank's Q falls to between 5 and 6. The first
-section's bank of 76 fingers, with its gate resistance, gives the figures
-below (varactor, schematic).
+Each finger is one 0.15 um gate, 2 um wide, between two contacted
+diffusions, so no diffusion floats and the capacitance does not depend on
+the sign of a microvolt (1 uV on either diffusion moves a 300-finger bank
+by at most 0.012 fF, varactor_branch, schematic). The kit's cards are
+quasi-static and show no channel resistance, so each bank carries the
+channel's loss as a model element, R_sheet L / (12 W) with R_sheet taken
+from the finger's own channel conductance at its bias and corner. The
+cost of the inversion-mode varactor is Q near threshold, where the
+inversion charge is thin. A gate of 0.15 um was chosen over 0.25 and
+0.35 um because its least Q is about 18 against 5 and 3 at tt; its
+capacitance ratio of about 2.2 against 3.3 and 3.9 is made up by ladders of
+twelve 1.85 nH cells (design notes, "Gate length"). The first section's
+bank of 300 fingers gives the figures below (varactor, schematic, each code
+through the phase DAC).
 
 .. list-table::
    :header-rows: 1
@@ -382,33 +550,104 @@ below (varactor, schematic).
      - slow_cold
      - fast_hot
    * - C at code 0
-     - 220.7 fF
-     - 217.1 fF
-     - 227.5 fF
+     - 316.9 fF
+     - 305.1 fF
+     - 336.7 fF
    * - C at code 63
-     - 552.4 fF
-     - 554.2 fF
-     - 550.1 fF
+     - 703.6 fF
+     - 711.4 fF
+     - 691.3 fF
    * - capacitance ratio
-     - 2.50
-     - 2.55
-     - 2.42
+     - 2.22
+     - 2.33
+     - 2.05
    * - Q at code 0
-     - 43.2
-     - 43.4
-     - 43.3
+     - 172
+     - 171
+     - 169
    * - Q at code 63
-     - 25.7
-     - 22.2
-     - 29.2
+     - 64.5
+     - 58.9
+     - 66.5
    * - least Q over the codes
-     - 5.79
-     - 5.40
-     - 6.08
+     - 18.1 (code 37)
+     - 15.4 (code 38)
+     - 20.1 (code 35)
 
-The low Q near threshold is what the amplifier's gain trim restores. The
-capacitance ratio of about 2.5 limits the calibrated phase range to about
-150 deg, short of the 180 deg stretch row.
+Phase control
+-------------
+
+The phase DAC's string does not run from vss to vdd. Its ends and centre
+follow a replica of a varactor finger, with the banks' gate, source and
+well bias, so vtune follows the varactor's threshold over process and
+temperature and not the supply. A self-biased loop holds equal currents in
+a 32-finger and a 256-finger replica. The centre tap sits at the small
+replica's source, within 30 mV of the bank's C-V midpoint, and the two ends
+are set by copies of the loop current through counts of the same resistor
+units, so both offsets grow with temperature as the C-V transition widens.
+The string's 63 steps are counts of half units spaced by the varactor's
+C-V, dense where it crosses threshold, so that every code moves the phase
+by about the same amount. The top driver also feeds the n-well bias of the
+banks and replicas, 20 units above the top tap, so that the depletion
+capacitance no longer follows vdd either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - run
+   * - window bottom, centre and top
+     -
+     - 0.275, 0.752, 1.250 V
+     - 0.528, 0.934, 1.353 V
+     - 0.094, 0.566, 1.066 V
+     - window, schematic
+   * - centre less the bank's C-V midpoint
+     - within 50 mV
+     - -27.0 mV
+     - -13.9 mV
+     - -29.1 mV
+     - window, schematic
+   * - n-well bias, and its change from 1.71 to 1.89 V
+     - at most 10 mV
+     - 1.413 V, 0.62 mV
+     - 1.491 V, 0.74 mV
+     - 1.230 V, 0.52 mV
+     - window, schematic
+   * - phase DAC supply current
+     -
+     - 119 uA
+     - 88 uA
+     - 138 uA
+     - window, schematic
+   * - largest calibrated phase step over the mean step
+     - at most 2
+     - 1.30
+     - 1.32
+     - 1.52
+     - calibrate, extracted core
+   * - RMS and peak error against evenly spaced phases
+     -
+     - 3.27, 6.52 deg
+     - 2.07, 4.64 deg
+     - 5.00, 8.56 deg
+     - calibrate, extracted core
+   * - largest phase change, table replayed over the supply
+     - at most 3 deg
+     - 0.19 deg
+     - 0.36 deg
+     - 0.37 deg
+     - calibrate, extracted core
+
+The phase code's supply replay is made by the calibrate bench with its own
+table, at the corner's process and temperature. The tt table replayed at
+-40 and 85 C holds its spread within 0.77 dB and its phase within 3.74 deg,
+but its level follows the amplifier's gain, 3.7 dB higher at -40 C and
+2.5 dB lower at 85 C (records, one run outside CI, design notes).
 
 Typical curves
 --------------
@@ -416,48 +655,48 @@ Typical curves
 The curves are generated by ``make plots RUN=<run folder>``
 (``plots/datasheet.tcl`` and ``plots/datasheet.gp``) from the run folders
 of a sign-off run, and each names its source in its footer. Those in this
-manual were drawn from the CI sign-off run of commit 3620618, extracted
+manual were drawn from the CI sign-off run of commit 85e735c, extracted
 core.
 
 .. image:: phase_vs_code.png
    :alt: calibrated phase against phase code at three corners
 
-The calibrated phase falls with every code step. The steepest step moves
-with the corner, from code 26 at fast_hot to code 41 at slow_cold, because
-the varactors' threshold moves with process and temperature (calibrate).
+The calibrated phase falls with every code step, and the steps are even
+within 1.30 to 1.52 times the mean at every corner, because the window
+follows the varactors' threshold and the taps are spaced by their C-V
+(calibrate).
 
 .. image:: s21_vs_code.png
    :alt: S21 against phase code before and after calibration at tt
 
-Before calibration S21 follows the ladders' loss, from -0.3 to -5.2 dB at
-gain code 0 and from 8.9 to 4.0 dB at gain code 31, both worst at code 34.
-After calibration it holds the 0 dB target within 0.17 dB with gain codes
-from 1 to 14 (calibrate, tt).
+Before calibration S21 follows the ladders' loss, from -1.2 to -4.2 dB at
+gain code 0 and from 8.2 to 5.3 dB at gain code 31, both worst at code 40
+(calibrate's cascade, tt). After calibration it holds the 0 dB target
+within -0.21 to 0.23 dB with gain codes from 2 to 10 (calibrate, tt).
 
 .. image:: return_loss.png
    :alt: S11 and S22 against frequency at tt
 
 S11 and S22 over 0.1 to 20 GHz at phase codes 0, 32 and 63 and gain codes
 0 and 31 come from the stability bench's sweep of 20 points a decade
-(stability, tt). That bench feeds the supply through a 1 nH bond wire. No
-point of its sweep lies inside the band, and at 2.51 GHz, the point next to
-it, S11 reaches -13.8 dB and S22 -14.7 dB at phase code 0 and gain code 31,
-about 4 dB above the grid bench's figures with an ideal supply. The in-band
-figures of the table above are those of the grid bench, every code pair
-with an ideal supply.
+(stability, tt). That bench feeds the supply through a 1 nH bond wire, and
+no point of its sweep lies inside the band. The in-band figures of the
+table above are those of the grid bench, every code pair with an ideal
+supply.
 
 .. image:: vtune_step.png
    :alt: vtune and output phase after phase code steps at three corners
 
 vtune and the output phase across the transient bench's code steps from 0
-to 32 and 32 to 63, with gain_lut in the loop (tran). The carrier is gated
+to 32 and 32 to 63, with gain_lut in the loop (tran). vtune spans each
+corner's own window. The carrier is gated
 on at the end of each dwell only, so the phase is shown at those instants.
 
 .. image:: bias_dac_dnl.png
    :alt: bias DAC DNL against gain code at three corners
 
-The bias DAC's DNL slopes from positive at gain code 1 to negative at code
-31 and stays within 0.15 LSB at every corner (dnl, extracted core).
+The bias DAC's DNL stays within 0.12 LSB at every corner without mismatch
+(dnl, extracted core).
 
 Lookup table
 ------------
@@ -532,41 +771,51 @@ transistors at phase codes 0, 32 and 63, each at its calibrated gain code.
      - slow_cold
      - fast_hot
      - run
-   * - largest phase difference, model against transistors
+   * - largest phase difference, model against transistors, 2.45 GHz
      - at most 8 deg
-     - 0.07 deg
-     - 0.08 deg
-     - 0.05 deg
+     - 0.25 deg
+     - 0.23 deg
+     - 0.29 deg
      - model, extracted core and model
-   * - largest S21 difference, model against transistors
+   * - largest S21 difference, model against transistors, 2.45 GHz
      - at most 0.5 dB
-     - 0.034 dB
-     - 0.028 dB
-     - 0.061 dB
+     - 0.040 dB
+     - 0.038 dB
+     - 0.060 dB
+     - model, extracted core and model
+   * - largest phase difference at 2.40 and 2.50 GHz
+     - at most 8 deg
+     - 0.47 deg
+     - 0.43 deg
+     - 0.54 deg
+     - model, extracted core and model
+   * - largest S21 difference at 2.40 and 2.50 GHz
+     - at most 0.5 dB
+     - 0.095 dB
+     - 0.095 dB
+     - 0.109 dB
      - model, extracted core and model
    * - phase range of the model alone, codes 0 to 63
      - at least 90 deg
-     - 150.6 deg
-     - 152.8 deg
-     - 146.2 deg
+     - 202.4 deg
+     - 213.3 deg
+     - 184.6 deg
      - model, model
 
 The model holds each bank's G and each stage's parameters at their
-2.45 GHz values, so it is exact in the band and an estimate away from it.
-It leaves out the line bleed resistor, vtune's AC path and Re(y12) of the
-stages. The full 64-code calibration on the model and its S21 and phase
-from 1 to 5 GHz are recorded in ``doc/model_records.rst`` (``make
-model-records``, run outside CI). There the model's calibration agrees with
-the transistors' within 0.08 deg at slow_cold and fast_hot. At tt it differs
-by 4.4 deg at phase code 33, where the varactor bank's simulated capacitance
-changes by 14 fF between a bank driven by the phase DAC and one driven by
-an ideal source at the same voltage (design notes, "Behavioural model").
+2.45 GHz values, so it is exact at the band centre and an estimate away
+from it, which the comparison at the band edges bounds. It leaves out the
+line bleed resistor, vtune's AC path and Re(y12) of the stages. The full
+64-code calibration on the model and its S21 and phase from 1 to 5 GHz in
+``doc/model_records.rst`` (``make model-records``, run outside CI) were
+made on the stacked-varactor design before the rework and have not been
+made again.
 
 Unmet rows
 ----------
 
-Every binding row of the specification is met at tt, slow_cold and
-fast_hot. Two stretch rows are not, and gate nothing.
+Every binding row of the specification and every project row is met at
+tt, slow_cold and fast_hot. One stretch row is not, and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -576,19 +825,12 @@ fast_hot. Two stretch rows are not, and gate nothing.
      - best
      - worst
      - run
-   * - calibrated phase range
-     - at least 180 deg
-     - 152.8 deg (slow_cold)
-     - 146.2 deg (fast_hot)
-     - calibrate, extracted core
    * - noise figure at 2.45 GHz
      - at most 8 dB
-     - 12.3 dB (slow_cold)
-     - 14.6 dB (tt)
+     - 11.7 dB (slow_cold)
+     - 14.7 dB (fast_hot)
      - noise, extracted core
 
-The phase range is set by the varactor banks' capacitance ratio of 2.4 to
-2.55. A range of 180 deg needs electrically longer ladders, whose loss
-would exceed the amplifier's gain range. The noise figure follows the input
-ladder's loss of up to 4 dB ahead of the amplifier, whose stages run at
-55 % of their full current at gain code 0.
+The noise figure follows the input ladder's loss of up to about 3.7 dB
+ahead of the amplifier, whose stages run at about half of their full
+current at the low gain codes.

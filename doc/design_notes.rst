@@ -586,15 +586,15 @@ its match is 4 dB better. The gate length is 0.15 um.
 Window
 ~~~~~~
 
-Until the phase DAC sets vtune from its replica finger, the block benches
-use an ideal window. Each bench finds the C-V midpoint of a bank at its
-corner (the vtune at which C lies half way between its values at 0 V and
-at vdd, from 91 points) and steps codes 0 to 63 in 64 equal steps from the
-midpoint less 0.50 V to the midpoint plus 0.45 V. The ``varactor``,
-``varactor_branch`` and ``ladder`` benches print their window with their
-figures.
+The banks were sized before the phase DAC's window existed, over an ideal
+window. Each bench found the C-V midpoint of a bank at its corner (the
+vtune at which C lies half way between its values at 0 V and at vdd, from
+91 points) and stepped codes 0 to 63 in 64 equal steps from the midpoint
+less 0.50 V to the midpoint plus 0.45 V. The ``varactor_branch`` and
+``ladder`` benches still do, while ``varactor`` now steps the phase DAC
+itself. Each prints its window with its figures.
 
-.. list-table:: Window of the 0.15 um bank, ``varactor`` bench
+.. list-table:: Ideal window of the 0.15 um bank, ``varactor`` bench as it was then
    :header-rows: 1
 
    * - corner
@@ -798,9 +798,9 @@ Ladders with the amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both ladders and ``da_amplifier`` were run together with an ideal window
-(a one-off deck, ``build/varactor/chain.sp``, every third code, 2.40 to
-2.50 GHz). The ``calibrate`` bench was not run, because every operating
-point of the whole circuit took about 10 s with the phase DAC of the day.
+(a one-off deck that was not kept, every third code, 2.40 to 2.50 GHz),
+before the phase DAC's window existed. The whole circuit's figures with the
+window are those of the CI run in the datasheet.
 
 .. list-table:: Ladders with the amplifier, window as above, gain codes 0 and 31
    :header-rows: 1
@@ -836,6 +836,846 @@ point of the whole circuit took about 10 s with the phase DAC of the day.
 
 With these ladders and the phase DAC then in the tree, the ``vtune_settle``
 bench gave a settling time of 4.15 us at slow_cold (time constant 1.26 us).
+
+Phase DAC window
+~~~~~~~~~~~~~~~~
+
+The figures of this part were taken with the wells of the banks and the
+replicas on vdd, before the n-well bias below moved the window by up to
+25 mV.
+
+The string of ``phase_dac`` runs between two levels that replicas of the
+varactor finger set, so vtune follows the varactor's threshold and not vdd.
+Both replicas are contacted pfet_01v8 fingers, 2 um wide with a gate length
+of 0.15 um as in the banks, each with its gate at vss and its n-well on the banks' well bias. A self-biased loop holds equal currents in a 32-finger replica, whose
+source is the centre tap (tap 33), and a 256-finger replica, whose source
+sits 124 units below it on the resistor rx. The current is the difference
+of their source voltages over rx, which is 85 mV at slow_cold, 105 mV at
+tt and 119 mV at fast_hot. The centre tap sits at the small replica's source
+voltage, which lies 15 to 31 mV below the bank's C-V midpoint at every
+corner.
+
+A copy of the large replica's current, eight times larger, sinks the lower
+half of the string at tap 0. The top driver, a pfet that the loop
+controls, feeds tap 63 with that current plus both replica currents (ten
+times in all). Each end therefore sits at a count of units times a current
+that is a replica voltage over a count of the same units, and both offsets
+grow with temperature as the C-V transition widens. The mirrors are
+low-Vt nfets, l = 1 um and 64 um wide, so that their inputs sit low enough
+for the large replica to keep about 0.1 V across it at fast_hot. The sink
+has the same length and is 512 um wide. A 3.6 pF MIM capacitor on the
+driver's gate sets the loop's dominant pole. The start-up device pulls the
+driver's gate low until the large replica's mirror carries current.
+
+The string and rx use one unit, two res_high_po of w = 5.73 um and
+l = 1.70 um (169 ohm each) in parallel, and the string also uses a half
+unit of four in parallel. Taps fall on half units, so the steps can be
+finer without a higher string resistance. The string holds 148 half units
+below the centre tap and 122 above it. The counts between adjacent taps,
+from tap 0 up, are kept in ``cells/phase_dac_taps.tcl``, which writes
+``cells/phase_dac.spice``:
+
+``21 14 11 8 6 7 5 4 4 5 5 3 4 3 3 3 3 3 3 3 3 3 3 2 2 2 2 2 2 2 2 2 3 2 2
+2 2 2 2 2 2 2 2 2 2 2 2 3 3 2 3 3 3 4 4 4 5 5 6 8 10 12 19``
+
+The switch tree is unchanged (six levels of 16 um low-Vt transmission
+gates).
+
+.. list-table:: Window levels, schematic, ``window`` bench at 1.71 and 1.89 V
+   :header-rows: 1
+
+   * - corner
+     - bottom
+     - centre
+     - top
+     - top to vdd
+     - DAC supply current
+   * - slow_cold
+     - 0.545, 0.556 V
+     - 0.954, 0.967 V
+     - 1.375, 1.388 V
+     - 0.335, 0.502 V
+     - 88.5, 89.8 uA
+   * - tt
+     - 0.298, 0.309 V
+     - 0.777, 0.790 V
+     - 1.277, 1.290 V
+     - 0.433, 0.600 V
+     - 118.5, 119.8 uA
+   * - fast_hot
+     - 0.104, 0.110 V
+     - 0.608, 0.619 V
+     - 1.142, 1.158 V
+     - 0.568, 0.732 V
+     - 146.5, 149.1 uA
+
+``window`` also finds the C-V midpoint of a ten-finger ``ladder_shunt`` by
+bisection between 0 and 1.7 V and prints each level less the midpoint
+(``center_offset_mv``, in mV, and ``bottom_offset`` and ``top_offset``).
+
+.. list-table:: Supply sensitivity, mV per volt of vdd between 1.71 and 1.89 V, ``window``
+   :header-rows: 1
+
+   * - corner
+     - bottom
+     - centre
+     - top
+     - C-V midpoint
+   * - slow_cold
+     - 65
+     - 71
+     - 76
+     - 74
+   * - tt
+     - 65
+     - 68
+     - 69
+     - 71
+   * - fast_hot
+     - 34
+     - 60
+     - 84
+     - 59
+
+The midpoint moves with vdd because the well is on vdd and the threshold
+carries the body effect. The centre tap follows it to within 3 mV/V at
+every corner, so ``center_offset_mv`` changes by less than 1 mV over the
+supply range.
+
+.. list-table:: Replica against the varactor, schematic, at the corner's supply
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - tt
+     - fast_hot
+     - bench
+   * - C-V midpoint of ten fingers
+     - 0.969 V
+     - 0.813 V
+     - 0.650 V
+     - ``window``
+   * - bottom, centre and top less the midpoint
+     - -0.425, -0.015, +0.405 V
+     - -0.510, -0.029, +0.471 V
+     - -0.540, -0.030, +0.508 V
+     - ``window``
+   * - share of the bank's capacitance swing at bottom and top
+     - 1.3, 97.8 %
+     - 1.5, 97.0 %
+     - 1.3, 95.9 %
+     - ``w2_sweep`` (one-off deck)
+   * - phase range of the ladder pair
+     - 222.6 deg
+     - 213.8 deg
+     - 202.6 deg
+     - ``w2_steps`` (one-off deck)
+   * - largest over mean phase step, ladder pair
+     - 1.34
+     - 1.32
+     - 1.30
+     - ``w2_steps`` (one-off deck)
+   * - vtune settling within 10 mV, worst step
+     - 3.33 us
+     - 2.58 us
+     - 1.87 us
+     - ``vtune_settle``
+   * - start-up after a 10 us ramp, at -40 and 85 C
+     - 9.73, 9.76 us
+     - 9.64, 9.68 us
+     - 9.45, 9.66 us
+     - ``window_startup``
+   * - window span after start-up, at -40 and 85 C
+     - 0.830, 1.102 V
+     - 0.821, 1.087 V
+     - 0.805, 1.048 V
+     - ``window_startup``
+
+``w2_sweep`` drives one ladder of ``cells/ladder.spice`` from an ideal
+vtune in 10 mV steps and takes the phase of its S21 at 2.45 GHz with the
+ten-finger ``ladder_shunt`` beside it. ``w2_steps`` drives both ladders
+from the DAC at every code and adds the two phases. The worst step in
+``vtune_settle`` is the one from code 63 to 0 at every corner.
+
+At tt the centre tap sits 22 mV below the midpoint at -40 C, 29 mV below at
+27 C and 37 mV below at 85 C (``window`` at tt with the temperature set),
+so a table trimmed at 27 C moves by about one code at either end of the
+temperature range.
+
+.. list-table:: CPU time of one corner, user time of ``signoff sim``
+   :header-rows: 1
+
+   * - bench
+     - slow_cold
+     - tt
+     - fast_hot
+   * - ``window``
+     - 9.8 s
+     - 10.5 s
+     - 6.5 s
+   * - ``window_startup``, each temperature
+     - 5.3 to 5.7 s
+     - 5.6 to 5.7 s
+     - 6.0 to 6.3 s
+   * - ``vtune_settle``
+     - 24.9 s
+     - 22.8 s
+     - 25.4 s
+   * - ``w2_steps`` (one-off deck)
+     - about 84 s
+     - about 84 s
+     - about 84 s
+
+Replicas in triode at fast_hot
+   With replicas of 0.15 um and the first cut's standard-Vt mirrors (8 um,
+   l = 1 um), the window at fast_hot came up with a span of 0.24 V. The
+   centre fell to 0.58 V while the mirror diodes stayed near 0.55 V, so
+   neither replica had any voltage across it. Low-Vt mirrors of 32 um gave
+   a window that tracked the C-V at every corner, but the large replica
+   still had only 67 mV across it at fast_hot (58 mV at 1.71 V), about two
+   thermal voltages, so its current depended on the nfet diode (``w2_probe``
+   at fast_hot, nodes probed). At 64 um it has 95 mV (84 mV at 1.71 V). A
+   replica ratio of 4 with a 62-unit rx gave 0.14 V but raised the loop
+   current to 15 uA and the offsets with it, and was not kept.
+
+Start-up release too weak at slow_cold
+   With the low-Vt mirrors of 32 um, a low-Vt release of l = 0.5 um and
+   w = 2 um did not overcome the pull-up at slow_cold. The kick node rested
+   at 0.88 V, so the kick device drew current from the driver's gate. The top
+   then sat at 1.53 V, 0.21 V above its level with the release fully on,
+   and only 0.18 V below vdd (``w2_probe`` at slow_cold). The release now
+   has the mirror's length and a quarter of its width, and the kick node
+   rests near 10 mV at every corner.
+
+Limit cycle with the wider mirrors
+   With 64 um mirrors and the 1.8 pF loop capacitor, the loop had no stable
+   operating point. ``window_startup`` never settled (span_end 0.60 to
+   0.93 V at 40 us, startup_us 40), and a 20 uA, 1 us pulse into vtune at
+   code 0 started a limit cycle of about 100 mV on the centre tap at every corner
+   and at tt at -40 and 85 C (``w2_ring``, one-off deck). The operating point
+   that ``window`` finds was the same as now, so a bench of operating points
+   alone cannot see this. A capacitor of 2.7 pF left a ring that took 5 us
+   to die out at tt and -40 C. With 3.6 pF a 50 uA, 1 us pulse recovers to
+   within 0.5 mV in 1.4 to 1.8 us at every corner and at both temperature
+   ends, against up to 18 us for the 32 um mirrors with 1.8 pF (fast_hot
+   at -40 C).
+
+Tap rounding with whole units
+   The C-V of the 0.15 um finger is wider than that of the 0.25 um one,
+   and where it is steepest the ideal spacing is 0.9 to 1.2 units of the
+   128-unit string. Whole units there alternate between one and two, and
+   the counts rounded from the ideal spacing, averaged over the three
+   corners, gave a largest step of 1.84 to 2.06 times the mean (fitted from
+   ``w2_sweep`` and the levels of ``w2_probe``). The half unit of four
+   resistors makes the ideal spacing 1.9 to 2.4 steps, and a search that
+   moves single half units between neighbouring taps, judged on the worst
+   corner, reaches 1.30 to 1.34. The ladder pair driven from the DAC
+   confirms it (table above).
+
+Top short of the C-V at fast_hot
+   The upper tail of the C-V widens faster with temperature than the
+   replica's offsets do. The capacitance reaches 97 % of its swing 0.37 V
+   above the midpoint at slow_cold and 0.57 V above it at fast_hot, while
+   the offsets grow by 26 % from slow_cold to fast_hot. With 54 units above
+   the centre the top reached 94 % at fast_hot. With 61 units it reaches
+   96 % there and 98 % at slow_cold, with 0.34 V left to vdd at slow_cold
+   and 1.71 V. The extra range is about 3 degrees of the pair at fast_hot.
+
+Sink headroom at fast_hot
+   The bottom reaches 0.540 V below the midpoint at fast_hot (0.110 V at
+   1.89 V and 0.104 V at 1.71 V), below the planned 0.50 V, so the sink's
+   headroom costs no phase range. The sink there carries about 11 % less
+   than eight times the replica current, against 5 % less at tt and 1 %
+   more at slow_cold (from the string's voltage drops, ``w2_probe``), so
+   only part of the shortfall comes from the sink's headroom at 0.11 V. The
+   bottom also follows vdd by only 34 mV/V at fast_hot. The taps were fitted to the levels as
+   simulated, so the shortfall is in the fit. The table below gives what a
+   higher bottom would cost, with the top held at 1.158 V.
+
+   .. list-table:: Phase range of the ladder pair at fast_hot against the bottom of the window, ``w2_sweep``
+      :header-rows: 1
+
+      * - bottom less the midpoint
+        - -0.54 V
+        - -0.50 V
+        - -0.45 V
+        - -0.40 V
+        - -0.35 V
+      * - phase range
+        - 202.6 deg
+        - 200.6 deg
+        - 197.5 deg
+        - 193.1 deg
+        - 187.2 deg
+
+Probe of the channel element on vtune
+   The probe devices of ``ladder_shunt`` (a copy of every bank, 5040
+   fingers on both ladders) now take vtune through a controlled source.
+   With them on vtune directly, as before, the worst step at slow_cold took
+   3.62 us instead of 3.33 us, and the 63 % time rose from 0.91 to
+   1.06 us (``w2_settle_oldprobe``, a one-off copy of ``cells/ladder.spice``
+   with the probe moved back onto vtune).
+
+Other open points
+   The window and the string current are not cut in standby yet (H1).
+   Mismatch was not simulated. The centre tap sits 15 to 37 mV below the
+   midpoint over the corners and temperatures run. ``calibrate``, ``tran``
+   and ``model`` were not run with this window.
+
+Phase DAC operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of ``phase_dac`` is found by direct Newton iteration at
+every phase code and corner, in 13 to 42 iterations against the limit
+itl1 = 200 of the sign-off configuration. Two changes made this possible.
+The code buffers (``phase_dac_bit``) use a gate length of 0.18 um in place
+of 0.15 um, and the window reference starts from a nodeset that lies above
+its levels at every corner. The circuit of the window and its levels are
+unchanged, and the start-up bench runs with uic, so it does not see the
+nodeset.
+
+.. list-table:: Nodeset of ``phase_dac_reference``
+   :header-rows: 1
+
+   * - node
+     - nodeset
+     - slow_cold level
+     - fast_hot level
+   * - top (tap 63)
+     - 1.47 V
+     - 1.375 V
+     - 1.158 V
+   * - center (tap 33)
+     - 1.05 V
+     - 0.954 V
+     - 0.619 V
+   * - bottom (tap 0)
+     - 0.64 V
+     - 0.545 V
+     - 0.110 V
+   * - sense
+     - 0.97 V
+     - 0.869 V
+     - 0.500 V
+   * - sense_small, vss_large
+     - 0.51 V
+     - 0.510 V
+     - 0.405 V
+   * - drive
+     - vdd - 1.19 V
+     - vdd - 1.19 V
+     - vdd - 0.98 V
+   * - fold
+     - vdd - 1.22 V
+     - vdd - 1.22 V
+     - vdd - 1.06 V
+   * - kick
+     - 0.01 V
+     - 0.008 V
+     - 0.011 V
+
+The string and replica nodes are set about 0.1 V above their highest level
+(slow_cold_low_rc, centre at 0.965 V), and the mirror and loop nodes at
+their slow_cold levels. If the reference or the string is changed so that a
+level rises, the nodeset must be raised with it.
+
+.. list-table:: Newton iterations for each of codes 0, 7, 21, 33, 42, 47, 55 and 63, ``dacop_codes`` (one-off deck ``w3_codes``, code levels 1.7 V)
+   :header-rows: 1
+
+   * - corner
+     - before
+     - codes in gmin stepping, before
+     - after
+   * - slow_cold
+     - 104 865 41 72 47 842 790 845
+     - 4
+     - 28 20 22 22 23 16 16 18
+   * - tt
+     - 11 21 26 24 19 17 43 70
+     - 0
+     - 16 21 20 22 26 23 24 22
+   * - fast_hot
+     - 22 28 22 27 38 47 31 22
+     - 0
+     - 25 28 25 28 32 26 26 28
+   * - slow_hot
+     - 55 23 26 20 30 61 96 27
+     - 0
+     - 20 23 23 22 21 24 25 23
+   * - fast_cold
+     - 700 800 789 776 773 805 763 801
+     - 8
+     - 18 23 24 25 25 29 24 22
+   * - fast_hot_1v71
+     - 52 280 371 370 76 371 372 155
+     - 5
+     - 24 23 27 23 26 23 23 23
+   * - slow_cold_low_rc
+     - 653 747 762 729 745 600 471 536
+     - 8
+     - 30 17 29 26 25 16 16 18
+   * - fast_hot_high_rc
+     - 372 376 376 377 374 376 377 159
+     - 7
+     - 26 27 27 31 30 31 27 31
+
+A count above 200 includes the gmin stepping that followed the failed
+Newton iteration. The crossings were run through ``crossings/crossings.toml``.
+
+.. list-table:: Newton iterations over all 64 codes after the change, one-off deck ``w3_all``
+   :header-rows: 1
+
+   * - corner
+     - largest
+     - mean
+   * - slow_cold at 1.71 and 1.89 V
+     - 35, 42
+     - 22.7, 22.9
+   * - tt at 1.71 and 1.89 V
+     - 31, 33
+     - 23.7, 23.5
+   * - tt at -40 and 85 C
+     - 28, 30
+     - 18.9, 24.2
+   * - fast_hot at 1.71 and 1.89 V
+     - 29, 32
+     - 24.9, 26.8
+   * - slow_hot
+     - 30
+     - 24.0
+   * - fast_cold
+     - 34
+     - 23.7
+   * - fast_hot_1v71
+     - 29
+     - 24.9
+   * - slow_cold_low_rc
+     - 33
+     - 22.9
+   * - fast_hot_high_rc
+     - 33
+     - 28.2
+
+No run in either table fell back to gmin stepping.
+
+.. list-table:: Operating points in gmin stepping, ``grid`` at slow_cold
+   :header-rows: 1
+
+   * - log
+     - before
+     - after
+   * - ``blocks_ladder0.log``
+     - 16
+     - 0
+   * - ``blocks_ladder32.log``
+     - 18
+     - 0
+   * - ``check.log``
+     - 3
+     - 2
+   * - ``blocks_amplifier.log``
+     - 1
+     - 1
+
+The two left in ``check.log`` are the amplifier's, at gain code 0 (see
+below). ``grid`` at slow_cold took 35 s before and 23 s after (wall time on
+a shared machine, load average 7 to 10), and its figures are
+cascade_phase_error_deg = 0.0032, cascade_gain_error_db = 0.00016,
+cascade_return_error_db = 0.00028, phase_shift_deg = 1.59,
+s11_max_db = -13.3 and s22_max_db = -13.1. At tt and fast_hot the ladder
+logs also hold no gmin stepping.
+
+Window figures
+~~~~~~~~~~~~~~
+
+The levels are those of the window before the change to within 0.1 mV.
+
+.. list-table:: Window levels, ``window`` bench at 1.71 and 1.89 V
+   :header-rows: 1
+
+   * - corner
+     - bottom
+     - centre
+     - top
+     - centre less the C-V midpoint
+     - DAC supply current
+   * - slow_cold
+     - 0.545, 0.556 V
+     - 0.954, 0.967 V
+     - 1.375, 1.388 V
+     - -15.4, -15.9 mV
+     - 88.5, 89.8 uA
+   * - tt
+     - 0.298, 0.309 V
+     - 0.777, 0.790 V
+     - 1.277, 1.290 V
+     - -29.1, -30.2 mV
+     - 118.5, 119.8 uA
+   * - fast_hot
+     - 0.104, 0.110 V
+     - 0.608, 0.619 V
+     - 1.142, 1.158 V
+     - -30.5, -30.5 mV
+     - 146.0, 148.3 uA
+
+The supply current at fast_hot is 0.5 to 0.7 uA lower than with the
+0.15 um buffers (146.5 and 149.1 uA, ``window``), because the longer
+devices leak less there. At slow_cold and tt it is unchanged.
+
+.. list-table:: Supply sensitivity, mV per volt of vdd between 1.71 and 1.89 V, ``window``
+   :header-rows: 1
+
+   * - corner
+     - bottom
+     - centre
+     - top
+     - C-V midpoint
+   * - slow_cold
+     - 65
+     - 71
+     - 76
+     - 74
+   * - tt
+     - 65
+     - 68
+     - 69
+     - 74
+   * - fast_hot
+     - 34
+     - 60
+     - 84
+     - 60
+
+The midpoint at tt moves by 74 mV/V against 71 mV/V in the earlier notes
+(0.8197 V at 1.89 V against 0.8193 V then). The window levels at both
+supplies are as before, so the difference lies in the midpoint's part of
+the bench and its ladder, which have changed since.
+
+.. list-table:: Start-up, settling and temperature
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - tt
+     - fast_hot
+     - bench
+   * - start-up after a 10 us ramp, at -40 and 85 C
+     - 9.73, 9.76 us
+     - 9.64, 9.68 us
+     - 9.45, 9.66 us
+     - ``window_startup``
+   * - window span after start-up, at -40 and 85 C
+     - 0.830, 1.102 V
+     - 0.821, 1.087 V
+     - 0.805, 1.048 V
+     - ``window_startup``
+   * - vtune settling within 10 mV, worst step
+     - 3.33 us
+     - 2.58 us
+     - 1.87 us
+     - ``vtune_settle``
+   * - centre less the midpoint at -40 and 85 C
+     -
+     - -22.1, -37.0 mV
+     -
+     - ``window``
+
+Every figure equals the one before the change. The transient of
+``vtune_settle`` at tt took 10553 Newton iterations over 3644 time points,
+against 10140 over 3738 with the 0.15 um buffers (one-off deck
+``w3_settle_count``, a copy of the bench that prints ``rusage``).
+
+Code buffers without Newton convergence at fast_cold
+   With the reference replaced by ideal sources and the switch tree
+   removed, the operating point still fell back to gmin stepping at every
+   code at fast_cold. One ``phase_dac_bit`` alone does the same (237
+   iterations, then gmin stepping), and so does a single nfet_01v8 of
+   0.15 um that is on, with a 100 kohm load and with either width (1 and
+   2 um). The pfet converges, and at the other five corners the buffer
+   converges in 7 to 11 iterations. At 0.18 um the buffer converges in 10
+   iterations at fast_cold. The four buffer devices now have a length of
+   0.18 um, like the nfets of the transmission gates.
+
+Reference started below its state at a cold corner
+   The loop converges from a start near its own state, but the region from
+   which Newton iteration reaches it is narrow below the state at cold
+   corners and wide above it. With every reference node set to its
+   slow_cold level the codes at slow_cold took 13 to 32 iterations. The tt
+   levels failed at slow_cold and fast_cold, and so did a nodeset 50 mV
+   below the slow_cold levels at slow_cold_low_rc, whose centre is 65 mV
+   above it. A start 100 and 200 mV above converged at every corner tried,
+   including fast_hot, where the centre sits 0.53 V below such a start. The
+   nodeset of the centre alone was not enough at fast_hot, nor was one
+   without the mirror nodes (fold, sense_small and vss_large), which
+   needed gmin stepping at every code at fast_hot.
+
+Loop node impedance and start-up branch not the cause
+   A resistor of 1 Mohm between drive and fold left 7 codes of 8 in gmin
+   stepping at slow_cold, and one of 30 kohm, far too low for the loop's
+   accuracy, still left 3 (ideal resistors, for the test), and without the start-up branch the loop needed gmin stepping
+   at 7 codes. With the top driver replaced by a fixed 85 uA source the
+   codes converged (at most 184 iterations at slow_cold), so the difficulty
+   lies in the closed loop's start and not in a single device. No resistor
+   was added, so the loop's accuracy is as before.
+
+Amplifier operating point at gain code 0 (open, not in this block)
+   ``da_amplifier`` alone falls back to gmin stepping at gain code 0 at
+   slow_cold (373 iterations), at code 31 at fast_cold, and at codes 0 and
+   31 at fast_hot (one-off deck ``w3_ampop``). These are the two points left in
+   ``check.log`` at slow_cold (with every gain code set to 31 the seven
+   points of the check converge in 20 to 50 iterations), the 32 of
+   ``blocks_amplifier.log`` and the 7 of ``check.log`` at fast_hot. The bias
+   DAC's code buffer (``bias_dac_buffer``) uses the same 0.15 um nfets that
+   fail at fast_cold, which likely explains the fast_cold point. The cause
+   at slow_cold and fast_hot was not traced.
+
+Other open points
+   ``calibrate``, ``tran`` and ``model`` were not run with this change.
+   Mismatch was not simulated.
+
+N-well bias of the varactor banks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The n-wells of both ladders' varactor banks and of the window reference's
+replica fingers sit on vwell, an output of phase_dac. The reference's top
+driver xsource feeds the node lift, 20 string units (40 res_high_po of the
+string's own size) above the window's top tap. vwell is lift through a
+20 kohm res_high_po into a 5 pF MIM decap, and the replica wells take vwell.
+Each ladder takes vwell through its own 20 kohm res_high_po into a 157 pF
+MIM decap (bank_well, 280 by 280 um), which is the banks' RF ground. No DC current flows
+into the wells apart from junction leakage, so vwell equals lift.
+
+The offset above the top is the string current times 20 units. It grows with
+the window's span, and so with temperature, and needs no amplifier or
+start-up circuit of its own. The string current is set by the reference loop
+and not by vdd, so vwell moves with vdd only through the loop's finite gain.
+
+.. list-table:: Window and n-well bias, ``window`` bench at the corner's supply
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - window bottom, centre, top
+     - 0.275, 0.752, 1.250 V
+     - 0.528, 0.934, 1.353 V
+     - 0.094, 0.566, 1.066 V
+   * - vwell
+     - 1.413 V
+     - 1.491 V
+     - 1.230 V
+   * - vwell less the window's top (row ``well_margin``, 0.1 V or more)
+     - 0.163 V
+     - 0.137 V
+     - 0.164 V
+   * - vdd less vwell (row ``window_headroom``, 0.2 V or more)
+     - 0.387 V
+     - 0.219 V
+     - 0.660 V
+   * - change of vwell from 1.71 to 1.89 V (row ``well_supply``, 10 mV or less)
+     - 0.62 mV
+     - 0.74 mV
+     - 0.52 mV
+   * - centre tap less the C-V midpoint (row ``window_center_tracking``)
+     - -27.0 mV
+     - -13.9 mV
+     - -29.1 mV
+
+At slow_cold the window moved down by 20 mV (top 1.375 to 1.353 V) when the
+wells left vdd, because the smaller reverse body bias lowers the replicas'
+threshold. The centre tap still tracks the bank's C-V midpoint, since the
+replicas carry exactly the banks' well bias.
+
+Phase change with the supply
+   With the wells on vdd the calibrated phase moved by 4.55 deg at
+   slow_cold, 4.02 deg at fast_hot and 2.11 deg at tt when the table trimmed
+   at the corner was replayed at 1.71 and 1.89 V (``calibrate``). The change
+   was largest at phase code 0, about 23 deg/V, and fell to about 2.5 deg/V
+   at code 63. Below threshold the surface under the gate is pinned near the
+   diffusions' potential, so the depletion capacitance is set by the well
+   less vtune, and with the well on vdd it followed vdd. The window tracks
+   the threshold through its replicas, but where the C-V is flat in vtune no
+   window can cancel the depletion part. The wells now sit on vwell, which
+   moves by less than 1 mV over the supply range (table above).
+
+   .. list-table:: ``calibrate`` in the CI run of 85e735c
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - replay_phase_change_deg (row 3 or less)
+        - 0.19
+        - 0.36
+        - 0.37
+      * - replay_relative_phase_change_deg
+        - 0.068
+        - 0.158
+        - 0.114
+      * - replay_s21_min_db
+        - -0.41
+        - 2.71
+        - -0.81
+      * - replay_s21_spread_db
+        - 0.43
+        - 0.47
+        - 0.35
+      * - phase_range_deg
+        - 202.7
+        - 213.5
+        - 184.8
+      * - phase_step_ratio
+        - 1.30
+        - 1.32
+        - 1.52
+      * - phase_rms_error_deg, phase_peak_error_deg
+        - 3.27, 6.52
+        - 2.07, 4.64
+        - 5.00, 8.56
+      * - s21_min_db, s21_spread_db
+        - -0.21, 0.43
+        - 2.34, 0.47
+        - -0.18, 0.35
+      * - gain_overlap_db
+        - 6.45
+        - 5.79
+        - 5.57
+      * - calibrated_return_max_db
+        - -13.73
+        - -13.49
+        - -12.73
+      * - cascade_phase_error_deg, cascade_gain_error_db
+        - 0.0042, 0.00047
+        - 0.0085, 0.0012
+        - 0.0033, 0.00043
+
+   The phase range fell from 210 to 203 deg at tt, from 218 to 213 deg at
+   slow_cold and from 200 to 185 deg at fast_hot, because the smaller
+   reverse body bias lowers the banks' threshold and the depletion
+   capacitance at code 0 rises. The RMS error against even steps rose to
+   3.27 deg at tt and 5.00 deg at fast_hot. The taps were not refitted to
+   the new well bias, because the step ratio holds with margin, and a refit
+   is left for when the phase DAC is drawn.
+
+Wells shared between the two ladders
+   With both ladders' wells on one node with 30 pF, the output ladder's
+   depletion current reached the input ladder's wells. ``calibrate`` stopped
+   at tt because its cascade of ladder and amplifier two-ports missed the
+   whole circuit by 1.47 deg and 0.039 dB in S21, against 0.05 deg and
+   0.01 dB. Each ladder now has its own isolation resistor and decap. A
+   resistor of 200 kohm in place of 20 kohm left the miss unchanged, so the
+   remaining coupling does not pass through vwell. It scales with the well
+   decap's reactance, and the likely path is the p+ junctions to vtune, which
+   joins both ladders. The decap was raised until the ``grid`` bench's check
+   (0.05 deg, 0.01 dB) held with margin at every corner.
+
+   .. list-table:: Cascade against the whole circuit, ``grid`` bench
+      :header-rows: 1
+
+      * - well decap a ladder
+        - corner
+        - S21 phase
+        - S21
+        - S11 and S22
+      * - 20 pF
+        - tt
+        - 0.030 deg
+        - 0.0035 dB
+        - 0.019 dB
+      * - 80 pF
+        - tt
+        - 0.010 deg
+        - 0.0011 dB
+        - 0.0054 dB
+      * - 80 pF
+        - slow_cold
+        - 0.014 deg
+        - 0.0028 dB
+        - 0.013 dB
+      * - 80 pF
+        - fast_hot
+        - 0.0096 deg
+        - 0.0010 dB
+        - 0.0064 dB
+      * - 157 pF
+        - slow_cold
+        - 0.010 deg
+        - 0.0015 dB
+        - 0.0068 dB
+
+   The two 157 pF decaps take 0.16 mm2 of MIM. A decap on vtune might be
+   cheaper but would slow vtune_settle, and was not tried.
+
+Operating point at fast_hot
+   The well nodes and lift are high-impedance nodes in a loop with positive
+   feedback through the replicas' body effect (gain about 0.25). From 0 V the
+   operating point of phase_dac needed gmin stepping at fast_hot. Nodesets
+   on lift, vwell and bank_well removed it from the ladder jobs at every
+   corner, and the reference's nodesets now lie above every corner's level
+   (1.6 V on lift and vwell). In the whole circuit at fast_hot every
+   operating point still goes into gmin stepping, because of the
+   amplifier's bias loop, and with the new nodes ngspice's dynamic gmin
+   stepping fails at a few points and hands over to true gmin stepping,
+   which completes. spicerun voided such runs on the warning line. It now
+   voids a run only when source stepping fails or ngspice falls back to a
+   transient operating point, which is where a failed solution ends
+   (``tests/run_decks.test``). ``calibrate`` at fast_hot then runs to its
+   end.
+
+   The amplifier's part was traced to the 0.15 um code buffers of the bias
+   DAC, the same cause as in the phase DAC's bit buffers. At 0.18 um the
+   amplifier alone converges directly at every gain code at fast_hot
+   (``grid`` at fast_hot on the schematic, no gmin stepping in any of its
+   sweeps). The drawn buffers keep 0.15 um for now, because their metal
+   left no room for the longer gate (20 met1 spacing errors in KLayout's
+   deck), so this is open and costs CPU time at fast_hot only.
+
+Other benches
+   .. list-table:: Final netlist
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - slow_cold
+        - fast_hot
+        - bench
+      * - settle_us (row 5.4 us or less)
+        - 2.37 us
+        - 3.07 us
+        - 1.93 us
+        - ``vtune_settle``
+      * - c_ratio, c_monotonic
+        - 2.22, 1
+        - 2.33, 1
+        - 2.05, 1
+        - ``varactor``
+      * - s11_max_db, s22_max_db
+        - -14.15, -13.19 dB
+        - -13.35, -13.10 dB
+        - -14.32, -12.17 dB
+        - ``grid``
+      * - phase_shift_deg (row phase_vs_gain)
+        - 1.52
+        - 1.57
+        - 1.85
+        - ``grid``
+      * - s11_worst_db, s22_worst_db, phase_pair_deg
+        - -13.64, -14.20 dB, 205.2 deg
+        - not run
+        - not run
+        - ``ladder``
+
+   ``varactor_branch`` at tt gives c_shift_ff 0.0073 fF (row 0.1 fF). The
+   ``model`` bench at tt, whose bank characterisation now carries the
+   ladder's well resistor and decap, gives 0.245 deg and 0.040 dB against
+   the transistors, 0.467 deg and 0.095 dB at the band edges and a model
+   phase range of 202.4 deg.
+
+   ``window_startup`` at tt (``--at temp=-40`` and ``temp=85``) settles in
+   8.73 and 8.39 us, with a span of 0.816 and 1.062 V and vwell 0.136 and
+   0.179 V above the top.
 
 Stacked-gate varactor, replaced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1476,6 +2316,98 @@ Grid over half an hour at slow_cold
    tt takes 5 min 46 s of wall time for 19 min of CPU, with the same
    figures as the single process to five digits.
 
+Whole-circuit operating points too slow for CI
+   The grid bench ran 2048 whole-circuit operating points a corner, about
+   19 CPU-min at tt and 57 of the 186 CPU-min of a CI run, and the calibrate
+   bench's binary search about 500 more. With the window reference and the
+   supply-independent bias loop in place, most whole-circuit operating
+   points at slow_cold and fast_hot fell back to gmin stepping and took 3
+   to 5 s each, so the search alone would have taken about 40 CPU-min a
+   corner. The ladders and the amplifier meet only at their RF ports and
+   their DC nodes are decoupled, so both benches now take the S-parameters
+   of one ladder at each phase code (50 and 100 ohm ports, with the phase
+   DAC and the other ladder in place on vtune) and of the amplifier with
+   its line inductors at each gain code (100 ohm ports, subcircuit
+   ``da_amplifier``), 96 operating points in all, and cascade them as ABCD
+   matrices (``lib/cascade.tcl``). The grid cascades every code pair; seven
+   whole-circuit code pairs at the five frequencies check it. The trim of
+   calibrate picks each gain code from the cascade at 2.45 GHz, and the 64
+   calibrated points and the supply replays are then simulated on the whole
+   circuit, which also checks the cascade. Either bench fails where the
+   cascade departs from the whole circuit by more than 0.05 degrees or
+   0.01 dB, and project rows hold the grid's departure. On the
+   stacked-varactor design at tt the grid's cascade departed by 0.0022
+   degrees, 0.00015 dB in S21 and 0.003 dB in S11 and S22, and gave the
+   earlier CI run's figures (0.93 degrees, -17.3 and -16.2 dB) in 25 s of
+   CPU.
+
+Table over the supply and temperature
+   The calibrate bench replays its own table at the ends of the supply
+   range that differ from the corner's, at the corner's process and
+   temperature, and ``make replay-temperature`` replays the tt table at
+   -40 and 85 C. On the stacked-varactor design, with vtune a fraction of
+   vdd and the bias current following vdd, they gave the following
+   (calibrate and temperature benches at tt, one run each).
+
+   .. list-table:: tt table of the stacked-varactor design, replayed
+      :header-rows: 1
+
+      * - condition
+        - lowest S21
+        - S21 spread
+        - largest phase change
+      * - 1.71 and 1.89 V, 27 C
+        - -2.28 dB
+        - 1.71 dB
+        - 15.8 deg
+      * - 1.80 V, -40 C
+        - 2.42 dB
+        - 5.02 dB
+        - 48.5 deg
+      * - 1.80 V, 85 C
+        - -5.29 dB
+        - 3.91 dB
+        - 36.6 deg
+
+   The same run gave calibrated steps from a mean of 2.39 degrees up to
+   11.75 degrees (ratio 4.92) and an RMS error of 24.6 degrees against
+   evenly spaced phases.
+
+   With the contacted fingers, the window from the replicas, the n-well
+   bias that follows the window and the V_GS/R bias reference, the tt
+   table replayed at the temperature ends gives the figures below
+   (``temperature`` bench of ``records/model.toml`` at tt, the command that
+   ``make replay-temperature`` runs, one run on the design of the CI run).
+   The supply replays are in the datasheet, from the CI run.
+
+   .. list-table:: tt table of the reworked design, replayed
+      :header-rows: 1
+
+      * - condition
+        - S21
+        - S21 spread
+        - largest phase change, absolute and against code 0
+      * - 1.80 V, 27 C, as trimmed
+        - -0.21 to 0.22 dB
+        - 0.43 dB
+        -
+      * - 1.80 V, -40 C
+        - 3.33 to 4.10 dB
+        - 0.77 dB
+        - 2.56, 2.06 deg
+      * - 1.80 V, 85 C
+        - -2.95 to -2.32 dB
+        - 0.63 dB
+        - 3.74, 3.35 deg
+
+   The spread and the phase hold over temperature with one table, but the
+   level follows the amplifier's gain at a fixed gain code: at 85 C the
+   whole table sits about 2.5 dB lower and misses the -2 dB of the S21 row,
+   at -40 C about 3.7 dB higher. A table that holds S21 over temperature
+   needs a bias whose gain holds over temperature, or a table for each
+   temperature range. The cause within the bias loop was not traced. This
+   is open, and no row judges it.
+
 Whole-circuit mismatch
    ``make mismatch`` runs ``calibrate`` at tt with five fixed-seed mismatch
    samples (``signoff sim signoff/phase_shifter.toml calibrate --corner tt
@@ -1666,7 +2598,7 @@ The curves of the datasheet are drawn by ``make plots`` from the run
 folders of the CI sign-off run (extracted core). Reading them side by side
 showed two things that no row covers.
 
-Phase at code 32 in the transient (open)
+Phase at code 32 in the transient (closed)
    At the end of its second dwell the ``tran`` bench reads the phase at
    code 32 as 72.8 deg at tt and 24.8 deg at slow_cold, against 77.0 and
    30.6 deg from ``calibrate`` at the same corners, while the two agree
@@ -1676,6 +2608,23 @@ Phase at code 32 in the transient (open)
    explained yet. The transient runs at reltol = 1e-3, and its comment's
    0.6 deg agreement holds for the span from code 0 to 63 only. The rows of
    the ``tran`` bench judge that span and the output spread, which are met.
+   The cause was the stacked fingers' floating islands (finding G1 of the
+   design review). With the contacted fingers the transient's phase at code
+   32, taken against code 0, agrees with calibrate within 0.1 deg at tt and
+   fast_hot and 0.2 deg at slow_cold (CI run of 85e735c).
+
+Output spread in the transient (open)
+   In the CI run of 85e735c the ``tran`` bench reads an output spread of
+   0.91 dB at tt over codes 0, 32 and 63, against 0.32 dB between the same
+   codes in calibrate's AC table, and at slow_cold the order of the codes
+   differs from the AC table. At every corner the code whose trim is the
+   lowest gain code reads lowest (code 0 at gain codes 2, 0 and 3 at tt,
+   slow_cold and fast_hot). The carrier is -20 dBm, a few dB below the
+   1 dB compression point of about -16 dBm that the review of the built
+   design found on the earlier circuit, and compression is deeper at low
+   stage current, so compression is the likely cause. It has not been
+   checked with a smaller carrier. The row ``function_gain`` (1.0 dB) is
+   met with 0.09 dB to spare at tt.
 
 In-band match on the wide sweep
    The ``stability`` bench sweeps 20 points a decade, so none of its points

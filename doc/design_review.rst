@@ -247,10 +247,13 @@ own on the calibrate run's netlist. Its findings are below.
        level above the bank, derived from the device's own channel
        conductance. The gate length was chosen from contacted fingers of
        three lengths with that element in place.
-     - ``varactor_branch`` deck, run once at each corner and recorded in
-       the design notes (1 uV on each diffusion node); the gate-length
-       comparison in the design notes; ``model`` rows ``model_phase`` and
-       ``model_band_phase`` at every corner.
+     - ``varactor_branch`` (1 uV on either diffusion of a 300-finger bank
+       at every code) at every corner, held below 0.1 fF by the project row
+       ``varactor_one_branch``: at most 0.012 fF in the CI run of 85e735c.
+       The gate-length comparison is in the design notes. The transient's
+       phase at code 32 now agrees with calibrate within 0.2 degrees, and
+       the model with the transistors within 0.29 degrees (rows
+       ``model_phase`` and ``model_band_phase``).
    * - G2
      - vtune was a fixed fraction of vdd and the bias reference was
        (VDD - V_GS)/R, so the phase moved about 175 degrees per volt of
@@ -264,8 +267,12 @@ own on the calibrate run's netlist. Its findings are below.
        longer follows vdd.
      - ``calibrate`` replays its own table at 1.71 and 1.89 V, held by the
        project rows ``replay_s21_min``, ``replay_s21_spread`` and
-       ``replay_phase_change`` at every corner; the tt table replayed at
-       -40 and 85 C is recorded in the design notes.
+       ``replay_phase_change`` at every corner: at worst -0.81 dB, 0.47 dB
+       and 0.37 degrees in the CI run of 85e735c. The first fix, with the
+       banks' n-wells still on vdd, left 4.55 degrees at slow_cold, because
+       the depletion capacitance followed vdd; the wells now take a bias
+       from the window reference. The tt table replayed at -40 and 85 C is
+       recorded in the design notes.
    * - G3
      - The calibrated steps of the tt table ran from 0.04 to 11.75 degrees
        (mean 2.39), and at slow_cold the largest was 14.41 degrees, 5.9
@@ -275,7 +282,9 @@ own on the calibrate run's netlist. Its findings are below.
        crosses threshold, inside the threshold-tracking window of G2.
      - ``calibrate`` prints the largest and the mean step, held by the
        project row ``phase_step_ratio`` (largest at most twice the mean)
-       at every corner, and the RMS error against even steps.
+       at every corner, and the RMS error against even steps: ratios of
+       1.30, 1.32 and 1.52 at tt, slow_cold and fast_hot in the CI run of
+       85e735c.
 
 Review of the rework plan
 -------------------------
@@ -314,7 +323,8 @@ the requirements and the built design's figures, before any work began.
        records outside it, the supply replay inside calibrate on its own
        table, faults aimed at short rows, and a budget of 200 CPU-min.
      - The README's bench table with each bench's CPU time and the CI
-       run's total.
+       run's total: 94 CPU-min in the CI run of 85e735c, with the grid and
+       the trim formed from cascaded two-ports.
    * - H3
      - The kit's quasi-static cards show no channel loss, so a comparison
        of gate lengths without it favours the long gate, whose ratio of
@@ -323,7 +333,9 @@ the requirements and the built design's figures, before any work began.
      - The channel element is derived for each length and corner first,
        and the lengths are compared with it in place, keeping the bank
        ratio near 3.5 or less.
-     - The gate-length comparison table in the design notes.
+     - The gate-length comparison table in the design notes, with the
+       element in place: 0.15 um was chosen for a least Q of about 18
+       against 5 and 3 at tt, with a ratio of 2.3.
    * - H4
      - The transient's phase cannot hold within 1 degree of calibrate at
        slow_cold, because vtune is 3 mV short at the end of the 5.4 us

@@ -24,7 +24,7 @@ set xlabel 'Phase code'
 set ylabel 'Phase relative to code 0 (deg)'
 set xrange [0:63]
 set xtics 0,8,63 add ('63' 63)
-set yrange [-165:10]
+set yrange [-225:10]
 set ytics 30
 set key bottom left
 plot for [i=1:3] data.'/phase_'.word(corners, i).'.dat' using 1:2 with linespoints lt i title word(corners, i)
@@ -119,10 +119,10 @@ set bmargin 4.5
 set format x '%g'
 set xlabel 'Time (us)'
 set ylabel 'Phase (deg)' offset 0.5,0
-set yrange [-180:30]
+set yrange [-240:30]
 set ytics 50
 set key bottom left Left reverse font ',8' at graph 0.01, graph 0.05 samplen 1 width 2
-plot dwells using 1:(-180):(0):($1 > 0 ? 210 : NaN) with vectors nohead lc rgb '#a0a0a0' dt 2 notitle, \
+plot dwells using 1:(-240):(0):($1 > 0 ? 270 : NaN) with vectors nohead lc rgb '#a0a0a0' dt 2 notitle, \
      for [i=1:3] data.'/dwell_'.word(corners, i).'.dat' using 2:4 with points lt i ps 1.1 notitle, \
      NaN with points lc rgb '#404040' pt 7 ps 0.8 title 'output phase at the end of each dwell, relative to code 0'
 unset multiplot
@@ -144,6 +144,7 @@ set xrange [0:31]
 set xtics 0,4,31 add ('31' 31)
 set yrange [-0.2:0.2]
 set ytics 0.05
+set key default
 set key top right maxrows 3
 plot for [i=1:3] data.'/dnl_'.word(corners, i).'.dat' using 1:2 with linespoints lt i title word(corners, i)
 unset output

@@ -1,9 +1,9 @@
 # scout-beam phase shifter
 
-Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receiver in SKY130. It uses the loss-compensated varactor-ladder technique of C. Lu, A.-V. H. Pham and D. Livezey, "Development of Multiband Phase Shifters in 180-nm RF CMOS Technology With Active Loss Compensation" (IEEE Transactions on Microwave Theory and Techniques, January 2006, Sections II and III). A varactor-tuned input ladder transforms the 50 ohm port to the 100 ohm lines of a three-stage cascaded single-stage distributed amplifier, and a matching output ladder transforms back to 50 ohm. The ladders set the phase, the amplifier restores their loss, and a lookup table of gain codes, loaded at production trim, keeps the gain flat over the phase codes.
+Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receiver in SKY130. It uses the loss-compensated varactor-ladder technique of C. Lu, A.-V. H. Pham and D. Livezey, "Development of Multiband Phase Shifters in 180-nm RF CMOS Technology With Active Loss Compensation" (IEEE Transactions on Microwave Theory and Techniques, January 2006, Sections II and III). A varactor-tuned input ladder transforms the 50 ohm port to the 100 ohm lines of a three-stage cascaded single-stage distributed amplifier, and a matching output ladder transforms back to 50 ohm. The ladders set the phase, the amplifier restores their loss, and a lookup table of gain codes, loaded at production trim, keeps the gain flat over the phase codes. The varactors are contacted 0.15 um pfet_01v8 fingers in inversion mode. The phase DAC's window follows a replica of a varactor finger, so that vtune tracks the varactor's threshold over process and temperature and not the supply, its taps are spaced for even phase steps, and it also sets the banks' n-well bias. The amplifier's bias comes from a self-biased V_GS/R reference that does not follow the supply.
 
 ```
- phase_code[5:0] --> phase_dac --> vtune --> varactor banks of both ladders
+ phase_code[5:0] --> phase_dac --> vtune, n-well bias --> varactor banks of both ladders
 
  rfin --+-- input ladder --Cc-- stage 1 -- stage 2 -- stage 3 --Cc-- output ladder --+-- rfout
           50 to 100 ohm          |           |           |         100 to 50 ohm
@@ -14,59 +14,80 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 3620618, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 85e735c, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone. Both end on SIGNOFF PASS, with every row met.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 150.5 deg | 152.8 deg | 146.2 deg | calibrate, extracted core |
-| lowest calibrated S21 | at least -2 dB | -0.17 dB | 0.06 dB | 2.50 dB | calibrate, extracted core |
-| calibrated S21 spread | at most 1.0 dB | 0.34 dB | 0.44 dB | 0.32 dB | calibrate, extracted core |
-| gain overlap (lowest S21 at gain code 31 less highest at code 0) | at least 0 dB | 4.33 dB | 4.70 dB | 2.20 dB | calibrate, extracted core |
+| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 202.7 deg | 213.5 deg | 184.8 deg | calibrate, extracted core |
+| lowest calibrated S21 | at least -2 dB | -0.21 dB | 2.34 dB | -0.18 dB | calibrate, extracted core |
+| calibrated S21 spread | at most 1.0 dB | 0.43 dB | 0.47 dB | 0.35 dB | calibrate, extracted core |
+| gain overlap (lowest S21 at gain code 31 less highest at code 0) | at least 0 dB | 6.45 dB | 5.79 dB | 5.57 dB | calibrate, extracted core |
 | phase monotonic in code | 1 | 1 | 1 | 1 | calibrate, extracted core |
-| phase change across gain codes | at most 6 deg | 0.93 deg | 0.51 deg | 1.74 deg | grid, extracted core |
-| worst S11, 2.40 to 2.50 GHz | at most -9 dB | -17.3 dB | -16.3 dB | -18.6 dB | grid, extracted core |
-| worst S22, 2.40 to 2.50 GHz | at most -9 dB | -16.2 dB | -15.8 dB | -15.4 dB | grid, extracted core |
-| phase span, one transient with the table in the loop | at least 90 deg | 151.3 deg | 153.3 deg | 147.5 deg | tran, extracted core |
-| output spread over codes 0, 32, 63 in that transient | at most 1.0 dB | 0.07 dB | 0.16 dB | 0.16 dB | tran, extracted core |
+| largest calibrated phase step over the mean step | at most 2 | 1.30 | 1.32 | 1.52 | calibrate, extracted core |
+| mean calibrated phase step |  | 3.22 deg | 3.39 deg | 2.93 deg | calibrate, extracted core |
+| RMS error of the calibrated phases against even steps |  | 3.27 deg | 2.07 deg | 5.00 deg | calibrate, extracted core |
+| lowest S21, the table replayed at the other supply ends | at least -2 dB | -0.41 dB | 2.71 dB | -0.81 dB | calibrate, extracted core |
+| S21 spread in that replay | at most 1.0 dB | 0.43 dB | 0.47 dB | 0.35 dB | calibrate, extracted core |
+| largest phase change at any code in that replay | at most 3 deg | 0.19 deg | 0.36 deg | 0.37 deg | calibrate, extracted core |
+| phase change across gain codes | at most 6 deg | 1.52 deg | 1.57 deg | 1.85 deg | grid, extracted core |
+| worst S11, 2.40 to 2.50 GHz | at most -9 dB | -14.1 dB | -13.4 dB | -14.3 dB | grid, extracted core |
+| worst S22, 2.40 to 2.50 GHz | at most -9 dB | -13.2 dB | -13.1 dB | -12.2 dB | grid, extracted core |
+| grid's cascade against the whole circuit, S21 phase | at most 0.05 deg | 0.0060 deg | 0.0063 deg | 0.0056 deg | grid, extracted core |
+| grid's cascade against the whole circuit, S11 and S22 | at most 0.01 dB | 0.0029 dB | 0.0068 dB | 0.0034 dB | grid, extracted core |
+| phase span, one transient with the table in the loop | at least 90 deg | 203.4 deg | 214.5 deg | 185.6 deg | tran, extracted core |
+| output spread over codes 0, 32, 63 in that transient | at most 1.0 dB | 0.91 dB | 0.42 dB | 0.52 dB | tran, extracted core |
 | gain codes read back on the pins equal the trim | 1 | 1 | 1 | 1 | tran, extracted core |
-| bias DAC DNL, nominal | at most 0.5 LSB | 0.092 LSB | 0.083 LSB | 0.143 LSB | dnl, extracted core |
-| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.154 LSB | 0.177 LSB | 0.190 LSB | dnl, extracted core (slow_cold and fast_hot from da_core.toml) |
-| drain termination current density at gain code 31 | at most 100 uA/um | 61.7 uA/um | 49.0 uA/um | 86.1 uA/um | dnl, extracted core |
-| supply power at gain code 31 | at most 24 mW | 18.0 mW | | | power, extracted core |
-| least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire | at least 1 | 1.0007 | 1.0008 | 1.0005 | stability, extracted core |
-| noise figure at 2.45 GHz (estimate from .noise, source at 290 K) | stretch, at most 8 dB | 14.6 dB | 12.3 dB | 13.7 dB | noise, extracted core |
-| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 3.30 us | 4.10 us | 2.74 us | vtune_settle, schematic |
+| bias DAC DNL, nominal | at most 0.5 LSB | 0.075 LSB | 0.070 LSB | 0.112 LSB | dnl, extracted core |
+| drain termination current density at gain code 31 | at most 100 uA/um | 66.1 uA/um | 61.8 uA/um | 77.8 uA/um | dnl, extracted core |
+| bias reference started after a 10 us supply ramp, -40 and 85 C | 1 | 1, 1 | 1, 1 | 1, 1 | bias_startup, extracted core |
+| bias start-up time, -40 and 85 C | at most 15 us | 10.7, 10.9 us | 11.6, 11.1 us | 10.7, 10.7 us | bias_startup, extracted core |
+| supply power at gain code 31 | at most 24 mW | 19.4 mW |  |  | power, extracted core |
+| least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire | at least 1 | 1.0005 | 1.0003 | 1.0005 | stability, extracted core |
+| noise figure at 2.45 GHz (estimate from .noise, source at 290 K) | stretch, at most 8 dB | 14.1 dB | 11.7 dB | 14.7 dB | noise, extracted core |
+| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 2.37 us | 3.07 us | 1.93 us | vtune_settle, schematic |
+| window centre less the varactor's C-V midpoint | within 50 mV | -27.0 mV | -13.9 mV | -29.1 mV | window, schematic |
+| vdd less the n-well bias | at least 0.2 V | 0.387 V | 0.219 V | 0.660 V | window, schematic |
+| n-well bias less the top of the window | at least 0.1 V | 0.163 V | 0.137 V | 0.164 V | window, schematic |
+| change of the n-well bias from 1.71 to 1.89 V | at most 10 mV | 0.62 mV | 0.74 mV | 0.52 mV | window, schematic |
+| window span after a 10 us supply ramp, -40 and 85 C | at least 0.6 V | 0.816, 1.062 V | 0.826, 1.089 V | 0.801, 0.972 V | window_startup, schematic |
+| window start-up time, -40 and 85 C | at most 15 us | 8.73, 8.39 us | 9.58, 9.38 us | 7.89, 6.94 us | window_startup, schematic |
 | varactor capacitance monotonic in code | 1 | 1 | 1 | 1 | varactor, schematic |
+| bank capacitance change with 1 uV on a diffusion | at most 0.1 fF | 0.007 fF | 0.012 fF | 0.007 fF | varactor_branch, schematic |
 | gain codes on the analog pins, gain_lut in d_cosim | 0 errors | 0 | 0 | 0 | cosim_check |
-| largest phase difference, Verilog-A model against transistors, phase codes 0, 32, 63 | at most 8 deg | 0.068 deg | 0.082 deg | 0.053 deg | model, extracted core and model |
-| largest S21 difference, model against transistors, same codes | at most 0.5 dB | 0.034 dB | 0.028 dB | 0.061 dB | model, extracted core and model |
-| phase range of the model alone | at least 90 deg | 150.6 deg | 152.8 deg | 146.2 deg | model, model |
+| largest phase difference, model against transistors, codes 0, 32, 63 at 2.45 GHz | at most 8 deg | 0.245 deg | 0.230 deg | 0.290 deg | model, extracted core and model |
+| largest S21 difference, same codes at 2.45 GHz | at most 0.5 dB | 0.040 dB | 0.038 dB | 0.060 dB | model, extracted core and model |
+| largest phase difference at 2.40 and 2.50 GHz | at most 8 deg | 0.467 deg | 0.428 deg | 0.543 deg | model, extracted core and model |
+| largest S21 difference at 2.40 and 2.50 GHz | at most 0.5 dB | 0.095 dB | 0.095 dB | 0.109 dB | model, extracted core and model |
+| phase range of the model alone | at least 90 deg | 202.4 deg | 213.3 deg | 184.6 deg | model, model |
+| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.141 LSB | 0.153 LSB | 0.150 LSB | dnl, extracted core (slow_cold and fast_hot in da_core.toml) |
 | gain_lut mismatches against the testbench's reference table, seeds 1 and 2 | 0 | 0 | | | logic, RTL in Icarus |
 | gain_lut output bits unknown after reset, over 64 codes and addresses | 0 | 0 of 640 | | | logic, RTL in Icarus |
 | routing DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | | | flow, sky130hd |
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | | | flow, sky130hd |
 
-The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. Above 100 MHz it stays at 1.037 or more at every corner (the same run's stability data, read by hand). The lowest calibrated S21 sits near 0 dB at tt because the trim target is 0 dB wherever the gain range reaches it. At fast_hot the stages draw 40 % more current than at tt (4.44 against 3.18 mA at gain code 31) and the core takes 25.5 mW (dnl bench). The power row holds at tt only, as the specification states.
+The supply replay is made by the calibrate bench on its own table: it replays the table trimmed at the corner at 1.71 and 1.89 V, leaving out the corner's own supply, at the corner's process and temperature. The cascade rows check that the grid and the trim, which cascade the ladders' two-ports at every phase code with the amplifier's at every gain code, agree with whole-circuit simulations (design notes, "Whole-circuit operating points too slow for CI"). The output spread of the transient reads about twice the calibrated AC spread at tt (0.91 against 0.43 dB), close to its 1.0 dB limit. Its carrier is -20 dBm, and at every corner the code trimmed to the lowest gain code reads lowest, which points to compression at low stage current; this is not verified yet (design notes, "Output spread in the transient"). The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. The lowest calibrated S21 sits near 0 dB at tt and fast_hot because the trim target is 0 dB wherever the gain range reaches it. At fast_hot the stages draw 18 % more current than at tt (4.01 against 3.41 mA at gain code 31) and the core takes 23.2 mW (dnl bench). The power row holds at tt only, as the specification states.
 
-The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 443 x 172.5 um (76,418 um2), of which 41,076 um2 are MIM capacitors, and its extraction carries 8,159 fF of wiring capacitance.
+The tt table replayed at -40 and 85 C (`make replay-temperature`, one run outside CI on the same design) keeps its spread within 0.77 dB and its phase within 3.7 deg, but its level follows the amplifier's gain, 3.7 dB higher at -40 C and 2.5 dB lower at 85 C. That is recorded as open in the design notes.
+
+The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 489.9 x 172.5 um (84,510 um2), and its extraction carries 8,574 fF of wiring capacitance.
 
 ![da_core layout](doc/da_core.png)
 
 `doc/da_core.png` is generated: `make layout && make png` renders it from the GDS with `layout/render.py` through KLayout's Python module.
 
-The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code. `make model-records` (run once, outside CI) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
+The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code, and is compared with the transistors at 2.40, 2.45 and 2.50 GHz. `make model-records` (run once, outside CI, on the stacked-varactor design before the rework, and not yet made again) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
 
 All four planted faults are caught in the same run:
 
 | fault | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/da_core_contact.patch` | drops the via that joins the bias DAC's vdd to the core's vdd bus | LVS of da_core |
-| `tests/faults/bias_dac_bit3.patch` | wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike | row `bias_dac_dnl_corners`, 4.70 to 4.72 LSB |
-| `tests/faults/varactor_vdd.patch` | feeds every varactor bank's source and drain from vdd in place of vtune | row `model_phase_range`, 0 to 0.01 deg |
+| `tests/faults/bias_dac_bit3.patch` | wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike | row `bias_dac_dnl_corners`, 4.71 to 4.72 LSB |
+| `tests/faults/varactor_vdd.patch` | feeds every varactor bank's source and drain from the bank's well pin in place of vtune | row `model_phase_range`, 0.10 to 0.15 deg |
 | `tests/faults/lut_address.patch` | stores each write of gain_lut one address too high | row `logic_bench`, 2,500 mismatches |
 
-The datasheet, `doc/datasheet.rst`, is the reference manual for integration, with the main curves drawn from this run's data by `make plots`. `signoff/pending` lists the two stretch rows that are missed, with their best figures. Every binding row of the specification is met. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI; every row of their benches is met, and their figures are in `doc/crossings.rst` and `doc/design_notes.rst`.
+The datasheet, `doc/datasheet.rst`, is the reference manual for integration, with the main curves drawn from this run's data by `make plots`. `signoff/pending` lists the one stretch row that is missed, the noise figure, with its best figure. Every binding row of the specification and every project row is met, and the calibrated range meets the 180 deg stretch row at every corner. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI on the design before the rework of the varactor, the phase DAC and the bias reference; they have not been run on this design, and their figures in `doc/crossings.rst` and `doc/design_notes.rst` belong to the earlier design.
 
 ## Getting started
 
@@ -108,25 +129,29 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Benches
 
-Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run on this project's 8-core machine, with the other benches running beside it, after the CI run.
+Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run in the clean clone of 85e735c after its CI run, four benches at a time on this project's 8-core machine.
 
 | bench | form | what runs | CPU at tt |
 |---|---|---|---|
-| calibrate | Tcl command | bounds at gain codes 0 and 31, binary search of the gain code for each phase code, then the 64 calibrated points at 2.40, 2.45 and 2.50 GHz | 4 min 40 s |
-| grid | Tcl command | all 64 x 32 code pairs, S-parameters at five frequencies from 2.40 to 2.50 GHz, in four ngspice runs side by side | 19 min (5 min 46 s of wall time) |
-| tran | Tcl command | its own trim of codes 0, 32 and 63, then one transient with gain_lut in d_cosim: reset, three writes through the write port, phase code stepped 0, 32, 63 with a dwell of 5.4 us, a gated carrier demodulated at the end of each dwell | 3 min 43 s |
-| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 20 s a run, about 10 min for 30 samples |
-| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 1 min 32 s |
-| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 25 s |
-| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 20 s |
-| varactor | deck | one varactor bank: C and Q at 2.45 GHz against code, Q against the channel estimate | 2 s |
-| vtune_settle | deck | phase_dac driving both ladders' vtune loads, settling after the worst code steps | 32 s |
+| calibrate | Tcl command | one ladder's S-parameters at every phase code and the amplifier's at every gain code, cascaded for every code pair at 2.45 GHz to choose the gain codes, then the 64 calibrated points on the whole circuit at 2.40, 2.45 and 2.50 GHz (which check the cascade), and the same table replayed at the other ends of the supply range | 3 min 2 s (1 min 19 s of wall time) |
+| grid | Tcl command | the same two-ports at five frequencies from 2.40 to 2.50 GHz, cascaded for all 64 x 32 code pairs, checked against seven whole-circuit code pairs | 33 s |
+| tran | Tcl command | its own trim of codes 0, 32 and 63, then one transient with gain_lut in d_cosim: reset, three writes through the write port, phase code stepped 0, 32, 63 with a dwell of 5.4 us, a gated carrier demodulated at the end of each dwell | 4 min 59 s |
+| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 14 s a run, about 7 min for 30 samples |
+| bias_startup | deck | da_core alone, supply ramped from 0 V in 10 us, stage current and start-up time, at -40 and 85 C | 50 s for both temperatures |
+| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 2 min 49 s |
+| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 20 s |
+| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 18 s |
+| varactor | deck | one varactor bank driven through the phase DAC: C and Q at 2.45 GHz at every code, Q against the channel estimate | 13 s |
+| varactor_branch | deck | the same bank with 1 uV between its drain and source at every code of the ideal window | 25 s |
+| window | deck | phase DAC alone: window levels, C-V midpoint of a ten-finger bank, n-well bias and its headroom, both at 1.71 and 1.89 V, supply current | 4 s |
+| window_startup | deck | phase DAC alone, supply ramped from 0 V in 10 us, window levels and n-well bias, at -40 and 85 C | 10 s for both temperatures |
+| vtune_settle | deck | phase_dac driving both ladders, settling after the worst code steps | 19 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
-| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points | 2 min 21 s (1 min 47 s of wall time) |
-| ladder, stage, da | decks | block benches run by hand while designing; no row uses them | 3 s, 16 s and 25 s |
+| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points at 2.40, 2.45 and 2.50 GHz | 2 min (1 min 55 s of wall time) |
+| ladder, stage, da, varactor_lengths | decks | block benches run by hand while designing and the record of the gate-length comparison; no row uses them, so signoff does not run them | 15 s, 10 s, 22 s and 13 s |
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
-| flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | 8 min 59 s (5 min 45 s of wall time) |
+| flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-The whole CI run (`bash .ci/run` in a clean clone of 3620618 with an empty HOME) took 28 min 55 s of wall time and 163 min of CPU on 8 cores, under the 30 minutes that CI aims at with little to spare. signoff/da_core.toml took about 3.5 min of it. In signoff/phase_shifter.toml the benches took 23 min 33 s and the three planted faults 2 min 57 s, most of it the model bench rerun at three corners under the varactor fault. The machine's speed varies: the same benches took 138 CPU-min and 24 min 24 s of wall time in the CI run of 0ea1bcb, and 166 CPU-min and 30 min 58 s in that of 84c24ae, before the model bench's characterisation of the core was cut to the pins that carry bias current (design notes, "Model bench too long for CI's time").
+The whole CI run (`bash .ci/run` in a clean clone of 85e735c with an empty HOME, `CI=true`) took 19 min 23 s of wall time and 94 min of CPU (90.3 min user and 4.2 min system) on 8 cores, within the 200 CPU-min budget and about 47 minutes of wall time on a 2-core machine at that CPU time. signoff/da_core.toml took about 3.5 min of it. In signoff/phase_shifter.toml the rows took 10 min 22 s and the three planted faults 6 min 14 s, most of it the model bench rerun at three corners under the varactor fault. The grid, formed from cascaded two-ports, takes about half a CPU-minute a corner in place of the 19 minutes of its whole-circuit sweep. At fast_hot most whole-circuit operating points still fall back to gmin stepping because of the bias DAC's 0.15 um code buffers, which makes calibrate there about four times as long as at tt (12.9 against 3.0 CPU-min in single runs of the same design, design notes).
 
-The dwell of the transient is six slow_cold time constants of vtune (0.9 us assumed against 0.68 us measured by `vtune_settle` at slow_cold), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner.
+The dwell of the transient is six slow_cold time constants of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner (0.87 us measured at slow_cold in the same CI run).

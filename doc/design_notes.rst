@@ -432,7 +432,10 @@ Chebyshev section.
 The decaps are 7.2 um2 a finger, about six times the bank's largest
 capacitance, or 18,100 um2 (36 pF) of MIM a ladder. At the geometric mean
 of the window's capacitance each section sits about 9 % above its nominal
-impedance.
+impedance. The banks' n-wells take the phase DAC's well bias through a
+20 kohm resistor into a 157 pF MIM decap for each ladder ("N-well bias of
+the varactor banks" below). The figures of this part up to that section
+were taken with the wells on vdd.
 
 Channel-loss element
 ~~~~~~~~~~~~~~~~~~~~

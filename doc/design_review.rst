@@ -291,6 +291,8 @@ Review of the rework plan
 
 The plan of the rework was read by a reader who had no part in it, with
 the requirements and the built design's figures, before any work began.
+H1 and H4 are answered by the next part of the rework (standby and the
+stepped transient), which is not built yet. Their rows come with it.
 
 .. list-table::
    :header-rows: 1

@@ -14,7 +14,7 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 85e735c, at the corner named. The commits after it change only the documents and the curves drawn from that run's data. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone. Both end on SIGNOFF PASS, with every row met.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which calls `make test`) of commit 85e735c, at the corner named. The commits after it change the documents, the curves drawn from that run's data with their plot script, and the wording of the noise row in `signoff/pending`. A second CI run on a clean clone of 97b0657, which holds all of these but the last two document commits, gave the same figures and also ended on SIGNOFF PASS, in 15 min 19 s of wall time and 77 CPU-min. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone. Both end on SIGNOFF PASS, with every row met.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|

@@ -32,7 +32,7 @@ signoff: rtl layout model
 
 test: rtl unit signoff
 
-table: rtl layout
+table: rtl layout model
 	$(SIGNOFF) sim signoff/phase_shifter.toml calibrate --corner tt
 	cat $(TABLE)
 

@@ -494,3 +494,111 @@ proc measure::phase_change {reference other} {
     }
     return $largest
 }
+
+# Phase codes for a stepped transient: the fixed codes in their order, then
+# the phase code with the lowest and the one with the highest gain code of a
+# calibrated table. Codes rank by gain code and then by phase code, and a
+# code already taken passes the choice on to the next one in that ranking.
+proc measure::trim_points {gains fixed} {
+    set caller measure::trim_points
+    set gains [Numbers $caller "gain codes" $gains 1]
+    if {[catch {llength $fixed}]} {
+        error "$caller: fixed phase codes are not a list"
+    }
+    set count [llength $gains]
+    set chosen {}
+    foreach phase $fixed {
+        if {![string is integer -strict $phase] || $phase < 0 || $phase >= $count} {
+            error "$caller: fixed phase code '$phase' is not one of the table's $count codes"
+        }
+        if {$phase in $chosen} {
+            error "$caller: fixed phase code $phase is given twice"
+        }
+        lappend chosen $phase
+    }
+    set ranked {}
+    set phase 0
+    foreach gain $gains {
+        lappend ranked [list $gain $phase]
+        incr phase
+    }
+    set ranked [lsort -real -index 0 [lsort -integer -index 1 $ranked]]
+    set free [lmap entry $ranked {
+        if {[lindex $entry 1] in $chosen} continue
+        lindex $entry 1
+    }]
+    if {[llength $free] < 2} {
+        error "$caller: the table leaves [llength $free] phase codes besides $fixed, 2 needed"
+    }
+    return [concat $chosen [lindex $free 0] [lindex $free end]]
+}
+
+# transducer gain in dB of an output amplitude into the load, against the
+# EMF amplitude of a source of the same impedance
+proc measure::transducer_db {output emf} {
+    set output [Number measure::transducer_db "output amplitude" $output]
+    set emf [Number measure::transducer_db "source EMF" $emf]
+    if {$output <= 0.0 || $emf <= 0.0} {
+        error "measure::transducer_db: amplitudes must be positive, got $output and $emf"
+    }
+    return [expr {20.0 * log10(2.0 * $output / $emf)}]
+}
+
+# phases unwrapped in ascending order of their codes, returned in the order
+# given and taken against the phase of the given code
+proc measure::phases_against {codes phases_deg reference} {
+    set caller measure::phases_against
+    set phases [Numbers $caller phases $phases_deg]
+    if {[catch {llength $codes} count] || $count != [llength $phases]} {
+        error "$caller: codes and phases differ in length"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "$caller: code '$code' is not an integer"
+        }
+    }
+    if {[llength [lsort -unique -integer $codes]] != $count} {
+        error "$caller: a code is given twice in {$codes}"
+    }
+    set at [lsearch -exact -integer $codes $reference]
+    if {$at < 0} {
+        error "$caller: reference code $reference is not among {$codes}"
+    }
+    set order [lsort -integer -indices $codes]
+    set sorted [unwrap [lmap index $order {lindex $phases $index}]]
+    set result $phases
+    foreach index $order value $sorted {
+        lset result $index $value
+    }
+    set zero [lindex $result $at]
+    return [lmap value $result {expr {$value - $zero}}]
+}
+
+# Figures of a stepped transient with two bursts a dwell against the AC
+# S21 at the same points. Gains in dB, phases in degrees, one each a point.
+# The phase of the large burst at the end of each dwell is compared with the
+# AC phase, both against phase code 0.
+proc measure::burst_figures {codes ac_db ac_deg small_db large_db large_deg} {
+    set caller measure::burst_figures
+    set count [llength $codes]
+    foreach name {ac_db ac_deg small_db large_db large_deg} {
+        set $name [Numbers $caller $name [set $name] 2]
+        if {[llength [set $name]] != $count} {
+            error "$caller: $name holds [llength [set $name]] values for $count points"
+        }
+    }
+    set ac_relative [phases_against $codes $ac_deg 0]
+    set large_relative [phases_against $codes $large_deg 0]
+    set small_signal {}
+    set compression {}
+    foreach ac $ac_db small $small_db large $large_db {
+        lappend small_signal [expr {abs($small - $ac)}]
+        lappend compression [expr {abs($small - $large)}]
+    }
+    return [dict create \
+        small_signal_error [highest $small_signal] \
+        compression [highest $compression] \
+        spread [spread $large_db] \
+        phase_error [phase_change $ac_relative $large_relative] \
+        ac_relative $ac_relative large_relative $large_relative]
+}

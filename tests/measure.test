@@ -480,4 +480,105 @@ test phase_change-5 "garbled" -body {
     measure::phase_change {1 2} {1 y}
 } -returnCodes error -match glob -result "*not a number*"
 
+# trim_points
+
+test trim_points-1 "lowest and highest gain codes after the fixed codes" -body {
+    measure::trim_points {4 3 1 5 9 7 2 4} {0 7 3}
+} -result {0 7 3 2 4}
+
+test trim_points-2 "a fixed code passes the choice on, at either end" -body {
+    list [measure::trim_points {1 3 4 6 2} {0 4}] [measure::trim_points {5 3 4 2 8} {0 4}]
+} -result {{0 4 1 3} {0 4 3 2}}
+
+test trim_points-3 "ties go to the lower phase code at the bottom, the higher at the top" -body {
+    measure::trim_points {5 2 2 7 7 5} {0}
+} -result {0 1 4}
+
+test trim_points-4 "too few codes left" -body {
+    measure::trim_points {1 2 3} {0 2}
+} -returnCodes error -match glob -result "*leaves 1 phase codes*"
+
+test trim_points-5 "fixed code outside the table" -body {
+    measure::trim_points {1 2 3 4} {0 4}
+} -returnCodes error -match glob -result "*'4' is not one of the table's 4 codes*"
+
+test trim_points-6 "garbled gain code" -body {
+    measure::trim_points {1 2 x 4} {0}
+} -returnCodes error -match glob -result "*not a number*"
+
+test trim_points-7 "fixed code twice" -body {
+    measure::trim_points {1 2 3 4 5} {0 0}
+} -returnCodes error -match glob -result "*given twice*"
+
+# transducer_db
+
+test transducer_db-1 "half the EMF into a matched load is 0 dB" -body {
+    list [measure::transducer_db 3.16e-3 6.32e-3] [measure::transducer_db 63.2e-3 63.2e-3] [measure::transducer_db 15.8e-3 63.2e-3]
+} -match near -result {0 6.020599913 -6.020599913}
+
+test transducer_db-2 "no output" -body {
+    measure::transducer_db 0 6.32e-3
+} -returnCodes error -match glob -result "*must be positive*"
+
+test transducer_db-3 "garbled" -body {
+    measure::transducer_db 1e-3 nan
+} -returnCodes error -match glob -result "*not a number*"
+
+# phases_against
+
+test phases_against-1 "unwrapped in code order, against the reference code" -body {
+    measure::phases_against {0 63 32 10 50} {170 -20 80 130 10} 0
+} -match near -result {0 -190 -90 -40 -160}
+
+test phases_against-2 "reference in the middle of the list" -body {
+    measure::phases_against {63 0 32} {10 -170 100} 0
+} -match near -result {-180 0 -90}
+
+test phases_against-3 "reference code missing" -body {
+    measure::phases_against {1 2} {0 10} 0
+} -returnCodes error -match glob -result "*reference code 0 is not among*"
+
+test phases_against-4 "code given twice" -body {
+    measure::phases_against {0 1 1} {0 10 20} 0
+} -returnCodes error -match glob -result "*given twice*"
+
+test phases_against-5 "unequal lists" -body {
+    measure::phases_against {0 1 2} {0 10} 0
+} -returnCodes error -match glob -result "*differ in length*"
+
+# burst_figures
+
+proc bursts {name} {
+    set columns [lrepeat 6 {}]
+    foreach row [measure::read_columns [file join $::cases $name] 6] {
+        for {set column 0} {$column < 6} {incr column} {
+            lset columns $column [concat [lindex $columns $column] [lindex $row $column]]
+        }
+    }
+    lset columns 0 [lmap code [lindex $columns 0] {expr {int($code)}}]
+    return [measure::burst_figures {*}$columns]
+}
+
+test burst_figures-1 "five points, worst of each figure at a different point" -body {
+    set figures [bursts bursts_good.txt]
+    lmap key {small_signal_error compression spread phase_error} {dict get $figures $key}
+} -match near -result {0.06 0.45 0.8 1.5}
+
+test burst_figures-2 "relative phases, unwrapped across 180 degrees" -body {
+    dict get [bursts bursts_good.txt] large_relative
+} -match near -result {0 -181.5 -90.5 -41.5 -160.7}
+
+test burst_figures-3 "the same points in the other order" -body {
+    set figures [bursts bursts_reversed.txt]
+    lmap key {small_signal_error compression spread phase_error} {dict get $figures $key}
+} -match near -result {0.06 0.45 0.8 1.5}
+
+test burst_figures-4 "garbled row" -body {
+    bursts bursts_garbled.txt
+} -returnCodes error -match glob -result "*not a number*"
+
+test burst_figures-5 "a point short" -body {
+    measure::burst_figures {0 63 32} {1 2 3} {0 10 20} {1 2 3} {1 2 3} {0 5}
+} -returnCodes error -match glob -result "*large_deg holds 2 values for 3 points*"
+
 cleanupTests

@@ -17,16 +17,14 @@ set dwell [expr {6 * $tau_slow_cold}]
 set load_end 200e-9
 
 # Two bursts end each dwell, -40 dBm and then -20 dBm available from 50 ohm,
-# and the last five cycles of each are measured. The -40 dBm output settles
-# within 0.01 dB 1 ns after its burst starts and the -20 dBm output within
-# 0.03 dB 1.5 ns after the step (tt), so each window follows 2 ns of burst.
+# and the last five cycles of each are measured. At tt the output is within
+# 0.01 dB (-40 dBm) and 0.02 dB (-20 dBm) of its final level 2 ns into each
+# burst.
 set emf_small 6.32e-3
 set emf_large 63.2e-3
 set cycles 5
 set window [expr {$cycles / $carrier}]
-set settle 2e-9
-set burst_small [expr {$settle + $window}]
-set burst_large [expr {$settle + $window}]
+set burst [expr {2e-9 + $window}]
 
 # full trim, then phase codes 0, 63, 32 and the trim's lowest and highest gain codes
 set table [trim::table]
@@ -36,13 +34,12 @@ set codes [lmap phase $phases {lindex $gains $phase}]
 set points [lmap phase $phases code $codes {list $phase $code}]
 set count [llength $points]
 
-set starts [list 0]
+set starts {}
 set ends {}
-for {set index 1} {$index <= $count} {incr index} {
-    lappend starts [expr {$load_end + $index * $dwell}]
-    lappend ends [expr {$load_end + $index * $dwell}]
+for {set index 0} {$index < $count} {incr index} {
+    lappend starts [expr {$index == 0 ? 0.0 : $load_end + $index * $dwell}]
+    lappend ends [expr {$load_end + ($index + 1) * $dwell}]
 }
-set starts [lrange $starts 0 end-1]
 
 # AC S21 at the same points
 set ac_db {}
@@ -73,8 +70,7 @@ append body "vdd vdd 0 \{vdd\}\n"
 # carrier of stepped EMF from a 50 ohm source into a 50 ohm load
 set envelope {}
 foreach end $ends {
-    lappend envelope [expr {$end - $burst_large - $burst_small}] $emf_small \
-        [expr {$end - $burst_large}] $emf_large $end 0
+    lappend envelope [expr {$end - 2 * $burst}] $emf_small [expr {$end - $burst}] $emf_large $end 0
 }
 append body "venv env 0 [pwl $envelope]\n"
 append body "bsrc src 0 v = v(env) * sin(6.283185307 * [format %.6g $carrier] * time)\n"
@@ -174,7 +170,7 @@ set large_deg {}
 set read_back {}
 set wells {}
 foreach phase $phases end $ends {
-    lassign [measure::demod $times $output $carrier [expr {$end - $burst_large - $window}] $cycles] amplitude degrees
+    lassign [measure::demod $times $output $carrier [expr {$end - $burst - $window}] $cycles] amplitude degrees
     lappend small_db [measure::transducer_db $amplitude $emf_small]
     lappend small_deg $degrees
     set start [expr {$end - $window}]

@@ -2261,17 +2261,347 @@ Slack printed without its last digit
 Whole-circuit benches
 ---------------------
 
+The ``tran`` bench runs the whole circuit with ``gain_lut`` in the loop
+through d_cosim. It trims all 64 phase codes as ``calibrate`` does
+(``trim::table``), resets the table, writes five entries through the write
+port and steps the phase code through five calibrated points, each for the
+5.4 us dwell. The points are phase codes 0, 63 and 32, then the phase code
+with the lowest and the one with the highest calibrated gain code. Phase
+codes rank by gain code and then by phase code, and where the lowest or
+the highest is already one of 0, 63 and 32 the next one in that ranking is
+taken, so five distinct points remain. The step from 63 to 32 drives
+vtune down to mid-rail, so the charge of both ladders' banks leaves
+through the DAC.
+
+Each dwell ends with a -40 dBm burst followed at once by a -20 dBm burst
+(6.32 and 63.2 mV EMF from 50 ohm into 50 ohm, 100 ps edges). Each burst
+lasts 2 ns plus five carrier cycles, and the last five cycles are
+demodulated. The gain is 20 log(2 V_out / V_EMF), which equals S21 for a
+matched source and load. The bench takes the AC S21 at the same five
+points (``spicerun::sp_sweep`` at 2.45 GHz) and prints the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - project row
+   * - ``lut_codes_match``
+     - 1 when the gain code pins carry the written entries in every dwell
+     - ``lut_codes_match``
+   * - ``phase_span_deg``
+     - phase at -20 dBm of code 63 against code 0
+     - ``function_phase``
+   * - ``gain_spread_db``
+     - peak-to-peak -20 dBm gain over codes 0, 32 and 63
+     - ``function_gain``
+   * - ``small_signal_error_db``
+     - largest abs(-40 dBm gain less AC S21)
+     - ``tran_small_signal``
+   * - ``compression_db``
+     - largest abs(-40 dBm gain less -20 dBm gain) in one dwell
+     - ``tran_compression``
+   * - ``output_spread_db``
+     - peak-to-peak -20 dBm gain over the five points
+     - ``tran_output_spread``
+   * - ``phase_error_deg``
+     - largest abs(-20 dBm phase less AC phase), both against code 0
+     - ``tran_phase_tracking``
+
+Phases are unwrapped in order of phase code before they are taken against
+code 0, because the span passes 180 degrees. The small-signal row is the
+bench's check on its own time step and demodulation.
+
+The transient asks for ``tran 50n`` with a 50 ns ceiling and reltol 1e-3.
+The error control takes about 26 steps a carrier cycle under the bursts,
+and the dwells are limited by the error control too, not by the ceiling.
+At tt the -40 dBm output settles within 0.01 dB 2 ns into its burst and
+the -20 dBm output within 0.02 dB 2 ns after the step (2-cycle windows
+slid in 0.5 ns steps over the bursts of the first run). The demodulation integrates on the
+simulator's own time points. Interpolating the output onto a fine grid
+first reads about 0.05 dB low at this step, which is the loss of linear
+interpolation at 26 points a cycle.
+
+The five points at tt and slow_cold (``tran``, commit eb9ea3b, schematic
+ladders and DAC, extracted core) are given below.
+
+.. list-table:: tran at tt
+   :header-rows: 1
+
+   * - phase code
+     - gain code
+     - AC S21
+     - -40 dBm
+     - -20 dBm
+     - AC phase
+     - -40 dBm phase
+     - -20 dBm phase
+     - n-well bias
+   * - 0
+     - 2
+     - -0.203 dB
+     - -0.236 dB
+     - -0.676 dB
+     - 0
+     - 0
+     - 0
+     - 1.413 V
+   * - 63
+     - 8
+     - 0.059 dB
+     - 0.047 dB
+     - -0.232 dB
+     - -202.67 deg
+     - -203.59 deg
+     - -203.34 deg
+     - 1.436 V
+   * - 32
+     - 9
+     - 0.112 dB
+     - 0.040 dB
+     - 0.228 dB
+     - -96.42 deg
+     - -99.23 deg
+     - -99.69 deg
+     - 1.388 V
+   * - 1
+     - 3
+     - 0.225 dB
+     - 0.180 dB
+     - -0.279 dB
+     - -2.87 deg
+     - -4.11 deg
+     - -4.18 deg
+     - 1.382 V
+   * - 46
+     - 10
+     - 0.139 dB
+     - 0.136 dB
+     - -0.159 dB
+     - -143.65 deg
+     - -144.00 deg
+     - -143.69 deg
+     - 1.409 V
+
+.. list-table:: tran at slow_cold
+   :header-rows: 1
+
+   * - phase code
+     - gain code
+     - AC S21
+     - -40 dBm
+     - -20 dBm
+     - AC phase
+     - -40 dBm phase
+     - -20 dBm phase
+     - n-well bias
+   * - 0
+     - 0
+     - 2.576 dB
+     - 2.530 dB
+     - 1.810 dB
+     - 0
+     - 0
+     - 0
+     - 1.491 V
+   * - 63
+     - 6
+     - 2.719 dB
+     - 2.699 dB
+     - 2.180 dB
+     - -213.47 deg
+     - -214.40 deg
+     - -214.35 deg
+     - 1.511 V
+   * - 32
+     - 6
+     - 2.421 dB
+     - 2.321 dB
+     - 2.160 dB
+     - -106.32 deg
+     - -110.17 deg
+     - -111.26 deg
+     - 1.479 V
+   * - 1
+     - 0
+     - 2.549 dB
+     - 2.495 dB
+     - 1.768 dB
+     - -2.50 deg
+     - -3.47 deg
+     - -3.59 deg
+     - 1.468 V
+   * - 44
+     - 9
+     - 2.735 dB
+     - 2.726 dB
+     - 2.353 dB
+     - -150.80 deg
+     - -150.62 deg
+     - -151.07 deg
+     - 1.490 V
+
+.. list-table:: tran figures
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+   * - ``phase_span_deg``
+     - 203.34 deg
+     - 214.35 deg
+   * - ``gain_spread_db``
+     - 0.904 dB
+     - 0.370 dB
+   * - ``small_signal_error_db``
+     - 0.072 dB
+     - 0.100 dB
+   * - ``compression_db``
+     - 0.459 dB
+     - 0.727 dB
+   * - ``output_spread_db``
+     - 0.904 dB
+     - 0.585 dB
+   * - ``phase_error_deg``
+     - 3.27 deg
+     - 4.94 deg
+   * - user time of ``signoff sim``
+     - 460 s
+     - 544 s
+
+The compression is that of the amplifier's lowest stage currents (gain
+codes 0 to 10). The phase row is missed at code 32 at both corners. That
+dwell follows the step from 63, and vwell is still 25 mV (tt) and 12 mV
+(slow_cold) below its operating point at its end, with the ladders' own
+wells a further 20 kohm and 157 pF behind it (see below). At code 32 the
+-40 dBm burst also reads 2.8 and 3.9 degrees and 0.07 and 0.10 dB off
+the AC result, so the small-signal row is met at slow_cold by 0.0001 dB.
+At the other four points the -40 dBm burst reads within 0.045 dB (tt)
+and 0.054 dB (slow_cold) of AC, like the 0.03 to 0.04 dB that the review of
+the reworked plan found at reltol 1e-4.
+
+At slow_cold the -20 dBm output still rises by about 0.02 dB a
+nanosecond through its window (2-cycle windows slid over the bursts),
+and a 12 ns tone at code 0 read 1.85 dB in the review of the reworked
+design against 1.81 dB here. The compression at slow_cold may therefore read up to about
+0.05 dB high against a longer burst.
+
+The user times were taken on a shared machine under a load of about 7 on
+8 cores, where the earlier bench (codes 0, 32 and 63, 12 ns bursts with
+10 cycles measured, a 10 ns ceiling) took 488 s at tt in the same hour.
+The first cut of this bench, with 10 cycles measured and the 10 ns
+ceiling, took 648 s at tt and gave the same figures within 0.01 dB and
+0.03 degrees. The 50 ns ceiling and five cycles brought it to 460 s.
+At the header's reltol of 1e-4 the earlier bench took about twice as long.
+
 Transient step held at tstep
    The first ``tran`` run asked for ``tran 20p`` over 16.4 us and had not
    finished after five minutes, because ngspice never steps further than
-   tstep. The bench now asks for ``tran 10n`` with a 10 ns ceiling, and the
-   error control shortens the step under the carrier bursts. At the
-   header's reltol of 1e-4 the bench took 4 min 34 s at tt and its phase
-   span agreed with the AC result of ``calibrate`` within 0.05 degrees. It
-   now sets reltol to 1e-3 for its own run, takes about 2 min at tt, and
-   reads 0.6 degrees more span than the AC result (142.37 against 141.74
-   degrees at tt), which is the phase error of the trapezoidal rule at
-   about 50 steps a carrier cycle.
+   tstep. Since then tstep equals the ceiling, and the error control
+   shortens the step under the carrier bursts. At the header's reltol of
+   1e-4 the three-point bench took 4 min 34 s at tt and its phase span
+   agreed with the AC result of ``calibrate`` within 0.05 degrees. At
+   reltol 1e-3 it took about 2 min and read 0.6 degrees more span than the
+   AC result (142.37 against 141.74 degrees at tt), which is the phase
+   error of the trapezoidal rule at about 26 steps a carrier cycle. The
+   five-point bench reads 0.67 degrees more span than AC at tt.
+
+Downward steps of vtune
+   ``vtune_settle`` steps the phase code 0 to 63, 63 to 0, 0 to 32, 32 to
+   63 and 63 to 32, each for 20 us, and ``settle_us`` is the worse of the
+   slowest upward and the slowest downward step, each the last exit from a
+   10 mV band on either side of the level at the end of its 20 us. The
+   downward steps are the slower ones, because the charge of both ladders'
+   banks leaves through the switch tree into the string. Steps from 63 to
+   codes 0, 8, 16, 20, 24, 28, 32, 36, 40, 44, 48 and 56 at slow_cold
+   (one-off deck ``down`` with the bench's circuit, 10 us a step) settled
+   in 3.15 us to code 0 and in 1.09 to 2.16 us to the others (1.84 us to
+   code 32), so 63 to 0 is the worst downward step. The step from 63 to
+   32, which ``tran`` takes, is kept beside it. With the band on both
+   sides the 0 to 32 step at tt reads 0.57 us against 0.40 us with the
+   upper edge alone, because vtune overshoots there.
+
+   .. list-table:: vtune_settle, commit eb9ea3b
+      :header-rows: 1
+
+      * - figure
+        - slow_cold
+        - tt
+        - fast_hot
+      * - slowest upward step
+        - 1.37 us (0 to 32)
+        - 1.21 us (0 to 63)
+        - 0.48 us (0 to 63)
+      * - slowest downward step, ``settle_us``
+        - 3.07 us (63 to 0)
+        - 2.37 us (63 to 0)
+        - 1.93 us (63 to 0)
+      * - step 63 to 32
+        - 1.82 us
+        - 1.41 us
+        - 1.17 us
+      * - ``well_shift_mv``
+        - 36.2 mV
+        - 42.2 mV
+        - 48.1 mV
+      * - user time of ``signoff sim``
+        - 82 s
+        - 83 s
+        - 86 s
+
+   The three-step bench took 54 s at tt in the same hour, on the shared
+   machine described above.
+
+N-well bias pulled down by the downward steps
+   Every downward step of vtune also pulls the n-well bias down, and the
+   wells then recover through their bias path (20 kohm into 157 pF a
+   ladder, behind the DAC's own 20 kohm). At tt vwell fell from 1.418 to
+   1.146 V within 1 us of the step from 63 to 32 and was still 42 mV low
+   5.4 us later (one-off copy of ``vtune_settle`` that saves vwell).
+   ``well_shift_mv`` is the largest difference between vwell and its
+   operating point one dwell (5.4 us) after each step. No row holds it.
+   This is the 2.8 to 3.3 degrees that ``tran`` reads at code 32 against
+   the AC result, and vtune itself creeps by about 4 mV over the 20 us
+   after that step as the wells recover. The path inside the DAC was not
+   traced further.
+
+Timestep too small at slow_cold
+   A 12 ns whole-circuit transient at slow_cold, phase code 41 and gain
+   code 9, with a 2.45 GHz tone of 63.2 mV EMF from 50 ohm (a sine source
+   from 0 s), tmax 2 ps and the header's reltol of 1e-4, stopped at
+   5.25 ns with "Timestep too small" and "trouble with node
+   xdut.xdac.selb0". ngspice names the first node in its own order that
+   misses the convergence test, and selb0 rests at 0 V, where the test is
+   the 1 uV of vntol. With the bit-0 buffer four times wider the same
+   deck stopped at 1.98 ns at node p1, and with vntol at 1 mV (a
+   diagnostic run only) it stopped at the same time at the branch of
+   ``vprobe`` in the last section of the output ladder. The DAC only
+   reports the failure.
+
+   The cause is the channel-loss element ``bchannel``. It takes the bank's
+   conductance from i(vprobe), and the probe bank sits on a copy of vtune.
+   vtune carries about 0.5 mV of carrier ripple under the tone, so the
+   probe's displacement current, about 5 uA at its peak in the largest
+   bank, exceeds its 1.4 to 3.2 uA of conduction, and i(vprobe) changed sign 135 to 146 times in the first
+   2 ns (the run that stopped at 1.98 ns, with every vprobe current
+   saved). The element's abs() then has a corner on every carrier cycle.
+   Once the step is cut, the displacement current grows as 1/step, so a
+   shorter step makes the corner sharper and the step falls to its
+   minimum. The same deck ran the whole 12 ns with the probe fed through
+   a 10 ns low-pass (``efollow`` copying vtune into 1 kohm and 10 pF,
+   ``eprobe`` copying the filtered node), and also with a fixed 10 mS
+   element in place of ``bchannel``. With the wider buffer, a probe
+   current frozen at its operating point (1.0639e-8 A a finger) also
+   passed 1.98 ns. The tone into both ladders and the DAC alone, with no
+   amplifier, ran 12 ns without a failure, with the input ladder alone as
+   well.
+
+   The low-pass probe is the fix, and it leaves the AC results as they
+   are, because the return node carries no DC. It belongs in
+   ``cells/ladder.spice``, which this change leaves alone, so the failure
+   is still open in the committed design. The ripple seen by the probe
+   also modulates the element's conductance at the carrier in every
+   transient, so the -20 dBm gains of ``tran`` carry it too.
 
 Shunt resistance as a convergence aid
    The varactor's inner nodes (then zero-area channel nodes, now the

@@ -2317,13 +2317,15 @@ The error control takes about 26 steps a carrier cycle under the bursts,
 and the dwells are limited by the error control too, not by the ceiling.
 At tt the -40 dBm output settles within 0.01 dB 2 ns into its burst and
 the -20 dBm output within 0.02 dB 2 ns after the step (2-cycle windows
-slid in 0.5 ns steps over the bursts of the first run). The demodulation integrates on the
-simulator's own time points. Interpolating the output onto a fine grid
-first reads about 0.05 dB low at this step, which is the loss of linear
-interpolation at 26 points a cycle.
+slid in 0.5 ns steps over the bursts of the first run). The demodulation
+integrates on the simulator's own time points. Interpolating the output
+onto a fine grid first reads about 0.05 dB low at this step, which is the
+loss of linear interpolation at 26 points a cycle.
 
-The five points at tt and slow_cold (``tran``, commit eb9ea3b, schematic
-ladders and DAC, extracted core) are given below.
+The five points at tt and slow_cold are given below (``tran``, commit
+eb9ea3b, schematic ladders and DAC, extracted core). The fast_hot run is
+of commit 96dee2b, whose bench differs only in how it names the burst
+length.
 
 .. list-table:: tran at tt
    :header-rows: 1
@@ -2447,43 +2449,58 @@ ladders and DAC, extracted core) are given below.
    * - figure
      - tt
      - slow_cold
+     - fast_hot
    * - ``phase_span_deg``
      - 203.34 deg
      - 214.35 deg
+     - 185.58 deg
    * - ``gain_spread_db``
      - 0.904 dB
      - 0.370 dB
+     - 0.497 dB
    * - ``small_signal_error_db``
      - 0.072 dB
      - 0.100 dB
+     - 0.042 dB
    * - ``compression_db``
      - 0.459 dB
      - 0.727 dB
+     - 0.419 dB
    * - ``output_spread_db``
      - 0.904 dB
      - 0.585 dB
+     - 0.558 dB
    * - ``phase_error_deg``
      - 3.27 deg
      - 4.94 deg
+     - 1.74 deg
+   * - ``lut_codes_match``
+     - 1
+     - 1
+     - 1
    * - user time of ``signoff sim``
      - 460 s
      - 544 s
+     - 489 s
+
+At fast_hot the points are phase codes 0, 63, 32, 1 and 48 at gain codes
+3, 8, 10, 3 and 10, and every row is met.
 
 The compression is that of the amplifier's lowest stage currents (gain
-codes 0 to 10). The phase row is missed at code 32 at both corners. That
-dwell follows the step from 63, and vwell is still 25 mV (tt) and 12 mV
-(slow_cold) below its operating point at its end, with the ladders' own
+codes 0 to 10). The phase row is missed at code 32 at tt and slow_cold.
+That dwell follows the step from 63, and vwell is still 25 mV (tt) and
+12 mV (slow_cold) below its operating point at its end, with the ladders' own
 wells a further 20 kohm and 157 pF behind it (see below). At code 32 the
--40 dBm burst also reads 2.8 and 3.9 degrees and 0.07 and 0.10 dB off
-the AC result, so the small-signal row is met at slow_cold by 0.0001 dB.
-At the other four points the -40 dBm burst reads within 0.045 dB (tt)
-and 0.054 dB (slow_cold) of AC, like the 0.03 to 0.04 dB that the review of
+-40 dBm burst also reads 2.8 and 3.9 degrees and 0.07 and 0.10 dB off the
+AC result, so the small-signal row is met at slow_cold by 0.0001 dB. At
+the other four points the -40 dBm burst reads within 0.045 dB (tt) and
+0.054 dB (slow_cold) of AC, like the 0.03 to 0.04 dB that the review of
 the reworked plan found at reltol 1e-4.
 
-At slow_cold the -20 dBm output still rises by about 0.02 dB a
-nanosecond through its window (2-cycle windows slid over the bursts),
-and a 12 ns tone at code 0 read 1.85 dB in the review of the reworked
-design against 1.81 dB here. The compression at slow_cold may therefore read up to about
+At slow_cold the -20 dBm output still rises by about 0.02 dB a nanosecond
+through its window (2-cycle windows slid over the bursts), and a 12 ns
+tone at code 0 read 1.85 dB in the review of the reworked design against
+1.81 dB here. The compression at slow_cold may therefore read up to about
 0.05 dB high against a longer burst.
 
 The user times were taken on a shared machine under a load of about 7 on
@@ -2559,22 +2576,23 @@ N-well bias pulled down by the downward steps
    1.146 V within 1 us of the step from 63 to 32 and was still 42 mV low
    5.4 us later (one-off copy of ``vtune_settle`` that saves vwell).
    ``well_shift_mv`` is the largest difference between vwell and its
-   operating point one dwell (5.4 us) after each step. No row holds it.
-   This is the 2.8 to 3.3 degrees that ``tran`` reads at code 32 against
-   the AC result, and vtune itself creeps by about 4 mV over the 20 us
-   after that step as the wells recover. The path inside the DAC was not
-   traced further.
+   operating point one dwell (5.4 us) after each step. No row holds it. It
+   is the likely cause of the phase error that ``tran`` reads at code 32,
+   which follows the step from 63, and vtune itself creeps by about 4 mV
+   over the 20 us after that step as the wells recover. The path inside
+   the DAC was not traced further.
 
 Timestep too small at slow_cold
    A 12 ns whole-circuit transient at slow_cold, phase code 41 and gain
    code 9, with a 2.45 GHz tone of 63.2 mV EMF from 50 ohm (a sine source
-   from 0 s), tmax 2 ps and the header's reltol of 1e-4, stopped at
-   5.25 ns with "Timestep too small" and "trouble with node
-   xdut.xdac.selb0". ngspice names the first node in its own order that
-   misses the convergence test, and selb0 rests at 0 V, where the test is
-   the 1 uV of vntol. With the bit-0 buffer four times wider the same
-   deck stopped at 1.98 ns at node p1, and with vntol at 1 mV (a
-   diagnostic run only) it stopped at the same time at the branch of
+   from 0 s), tmax 2 ps and the header's reltol of 1e-4, stopped at 5.25
+   ns with "Timestep too small" and "trouble with node xdut.xdac.selb0".
+   The deck of the review stopped at the same node at 0.77 ns, and the
+   time moves with any change of the deck. ngspice names the first node in
+   its own order that misses the convergence test, and selb0 rests at 0 V,
+   where the test is the 1 uV of vntol. With the bit-0 buffer four times
+   wider the same deck stopped at 1.98 ns at node p1, and with vntol at 1
+   mV (a diagnostic run only) it stopped at the same time at the branch of
    ``vprobe`` in the last section of the output ladder. The DAC only
    reports the failure.
 
@@ -2582,26 +2600,34 @@ Timestep too small at slow_cold
    conductance from i(vprobe), and the probe bank sits on a copy of vtune.
    vtune carries about 0.5 mV of carrier ripple under the tone, so the
    probe's displacement current, about 5 uA at its peak in the largest
-   bank, exceeds its 1.4 to 3.2 uA of conduction, and i(vprobe) changed sign 135 to 146 times in the first
-   2 ns (the run that stopped at 1.98 ns, with every vprobe current
-   saved). The element's abs() then has a corner on every carrier cycle.
-   Once the step is cut, the displacement current grows as 1/step, so a
-   shorter step makes the corner sharper and the step falls to its
-   minimum. The same deck ran the whole 12 ns with the probe fed through
-   a 10 ns low-pass (``efollow`` copying vtune into 1 kohm and 10 pF,
-   ``eprobe`` copying the filtered node), and also with a fixed 10 mS
-   element in place of ``bchannel``. With the wider buffer, a probe
-   current frozen at its operating point (1.0639e-8 A a finger) also
-   passed 1.98 ns. The tone into both ladders and the DAC alone, with no
-   amplifier, ran 12 ns without a failure, with the input ladder alone as
-   well.
+   bank, exceeds its 1.4 to 3.2 uA of conduction, and i(vprobe) changed
+   sign 135 to 146 times in the first 2 ns (the run that stopped at 1.98
+   ns, with every vprobe current saved). The element's abs() then has a
+   corner on every carrier cycle. Once the step is cut, the displacement
+   current grows as 1/step, so a shorter step makes the corner sharper and
+   the step falls to its minimum. The same deck ran the whole 12 ns with
+   the probe fed through a 10 ns low-pass (``efollow`` copying vtune into
+   1 kohm and 10 pF, ``eprobe`` copying the filtered node), and also with
+   a fixed 10 mS element in place of ``bchannel``. With the wider buffer,
+   a probe current frozen at its operating point (1.0639e-8 A a finger)
+   also passed 1.98 ns. Without the amplifier, the DAC and both ladders
+   ran 12 ns without a failure, with the tone into one ladder and into
+   both.
 
    The low-pass probe is the fix, and it leaves the AC results as they
    are, because the return node carries no DC. It belongs in
    ``cells/ladder.spice``, which this change leaves alone, so the failure
    is still open in the committed design. The ripple seen by the probe
    also modulates the element's conductance at the carrier in every
-   transient, so the -20 dBm gains of ``tran`` carry it too.
+   transient, which shows in ``tran``. With the low-pass probe (a scratch
+   copy of the configuration, bench of commit 96dee2b, tt) the -20 dBm
+   gain at code 32 reads -0.243 dB against 0.228 dB, so the 0.19 dB of
+   apparent expansion there was the element. ``gain_spread_db`` falls
+   from 0.904 to 0.447 dB, ``output_spread_db`` from 0.904 to 0.539 dB,
+   ``phase_error_deg`` from 3.27 to 2.56 degrees, and ``compression_db``
+   reads 0.473 dB against 0.459 dB. The other points move by 0.02 dB or
+   less, the -40 dBm gains by 0.003 dB or less, and the run took 375 s
+   against 460 s.
 
 Shunt resistance as a convergence aid
    The varactor's inner nodes (then zero-area channel nodes, now the

@@ -2497,11 +2497,15 @@ the other four points the -40 dBm burst reads within 0.045 dB (tt) and
 0.054 dB (slow_cold) of AC, like the 0.03 to 0.04 dB that the review of
 the reworked plan found at reltol 1e-4.
 
-At slow_cold the -20 dBm output still rises by about 0.02 dB a nanosecond
-through its window (2-cycle windows slid over the bursts), and a 12 ns
-tone at code 0 read 1.85 dB in the review of the reworked design against
-1.81 dB here. The compression at slow_cold may therefore read up to about
-0.05 dB high against a longer burst.
+At slow_cold the -20 dBm output still moves by about 0.02 dB a
+nanosecond through its window (2-cycle windows slid over the bursts). A
+run with 6 ns ahead of each window in place of 2 ns (a scratch copy of
+the bench, slow_cold) moved the -20 dBm gains by 0.041 dB at most and
+the -40 dBm gains by 0.004 dB at most, ``compression_db`` from 0.727 to
+0.707 dB and ``output_spread_db`` from 0.585 to 0.523 dB, and took 708 s
+against 544 s. A 12 ns tone at code 0 read 1.85 dB in the review of the
+reworked design, against 1.81 dB here and 1.83 dB with the longer
+bursts.
 
 The user times were taken on a shared machine under a load of about 7 on
 8 cores, where the earlier bench (codes 0, 32 and 63, 12 ns bursts with
@@ -2627,7 +2631,13 @@ Timestep too small at slow_cold
    ``phase_error_deg`` from 3.27 to 2.56 degrees, and ``compression_db``
    reads 0.473 dB against 0.459 dB. The other points move by 0.02 dB or
    less, the -40 dBm gains by 0.003 dB or less, and the run took 375 s
-   against 460 s.
+   against 460 s. At slow_cold the same change takes code 32 at -20 dBm
+   from 2.160 to 1.772 dB and code 44 from 2.353 to 2.208 dB.
+   ``compression_db`` reads 0.734 against 0.727 dB, ``output_spread_db``
+   0.444 against 0.585 dB, ``phase_error_deg`` 4.10 against 4.94
+   degrees, and ``small_signal_error_db`` 0.131 against 0.100 dB, because
+   the -40 dBm gain at code 32 reads 0.031 dB lower. That run took 420 s
+   against 544 s.
 
 Shunt resistance as a convergence aid
    The varactor's inner nodes (then zero-area channel nodes, now the

@@ -2639,6 +2639,10 @@ Timestep too small at slow_cold
    the -40 dBm gain at code 32 reads 0.031 dB lower. That run took 420 s
    against 544 s.
 
+   With the low-pass probe, ``varactor`` and ``window`` at slow_cold print
+   the same figures as without it, and ``vtune_settle`` gives a
+   ``settle_us`` of 3.0705 against 3.0703 us.
+
 Shunt resistance as a convergence aid
    The varactor's inner nodes (then zero-area channel nodes, now the
    islands of the stack) are held only by the channel's sub-threshold

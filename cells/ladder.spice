@@ -36,10 +36,19 @@ xdecap source vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(48*length*fingers)} l={sqrt
 * inversion and to zero with the channel off, where 1e-3 gk keeps it finite.
 * The probe takes vtune through eprobe so that its own capacitance loads
 * neither vtune nor the phase DAC.
+*
+* The probe follows vtune through a 10 ns low-pass. Under a carrier, vtune
+* ripples by about 0.5 mV, and the probe's displacement current then
+* outgrew its conduction and flipped the sign of i(vprobe) every cycle, so
+* the abs() below cut the transient's step to nothing. The filter is
+* noiseless because it stands for no loss of the circuit.
 .subckt ladder_shunt line vtune vdd vss fingers=40 length=0.15
 xgate line gate sky130_fd_pr__res_generic_po w={3*length*fingers} l=2
 xbank gate vtune vdd return ladder_varactor fingers={fingers} length={length}
-eprobe bias vss vtune vss 1
+efollow follow vss vtune vss 1
+rfollow follow slow 1k noisy=0
+cfollow slow vss 10p
+eprobe bias vss slow vss 1
 xprobe vss probe bias vdd ladder_fingers fingers={fingers} length={length}
 vprobe bias probe 1m
 bchannel return vss i={v(return,vss)*12*pwr(abs(i(vprobe))/1m + 1e-7*fingers/length/length, 2)/(abs(i(vprobe))/1m + 1e-10*fingers/length/length)}
@@ -86,7 +95,7 @@ x12 n11 hi vtune bank_well vss ladder_cell fingers=130
 * the whole circuit by 0.019 dB in S11 and S22 at tt, with 80 pF by 0.013 dB
 * at slow_cold, so the decap is 157 pF.
 xbleed n6 vss vss sky130_fd_pr__res_high_po w=0.35 l=60  $ 60 kohm holds the gates at 0 V
-xisolation well bank_well vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kohm
+xisolation well bank_well vss sky130_fd_pr__res_high_po w=0.35 l=2  $ 2 kohm
 xwell bank_well vss sky130_fd_pr__cap_mim_m3_1 w=280 l=280  $ 0.4 ohm at 2.45 GHz
 .nodeset v(bank_well)=1.35
 .ends ladder

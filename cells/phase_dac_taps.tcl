@@ -111,6 +111,11 @@ puts $out "
 * can cancel where the C-V is flat. The offset, 0.14 V at slow_cold, keeps
 * every p+ diffusion reverse biased and leaves the top driver 0.22 V at
 * 1.71 V. Each ladder holds its own wells at RF ground.
+*
+* A downward step of vtune pulls the lift node and both ladders' wells
+* down for about a microsecond. Through 20 kohm here and in each ladder the
+* wells were still 40 to 60 mV low at the end of a 5.4 us dwell, worth 2 to
+* 3 degrees at the centre codes, so both resistors are 2 kohm.
 "
 set node lift
 for {set i 1} {$i <= $lift_units} {incr i} {
@@ -118,7 +123,7 @@ for {set i 1} {$i <= $lift_units} {incr i} {
     puts $out "xlift${i}a $node $next vss $unit\nxlift${i}b $node $next vss $unit"
     set node $next
 }
-puts $out "xfilter lift vwell vss sky130_fd_pr__res_high_po w=0.35 l=20  \$ 20 kohm
+puts $out "xfilter lift vwell vss sky130_fd_pr__res_high_po w=0.35 l=2  \$ 2 kohm
 xwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * start-up, off once the large replica carries current

@@ -46,9 +46,9 @@ xl3d m3d s3do ind_q10 l={ldrain}
 vmeter3d m3d s3d dc 0
 
 * gate-poly resistance, as in the top level; the stage is seen from the line through it
-xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.42
 
 .control
 save vdd s2gm s2d xdut.vbias vmeter1d#branch vmeter2g#branch vmeter2d#branch vmeter3d#branch

@@ -19,7 +19,8 @@ xp2 b b_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 * reference, V_GS of xnref over xrref, held by the loop through xnloop. The
 * loop pfets and xnloop are low-threshold because a regular pfet's V_SG of
 * 1.35 V and the 0.74 V of xnref leave no headroom at slow_cold and 1.71 V.
-xrref x vss vss sky130_fd_pr__res_high_po w=0.69 l=128
+* 92 um sets 4.1 mA a stage at code 31 at tt, 23 mW for the whole circuit.
+xrref x vss vss sky130_fd_pr__res_high_po w=0.69 l=92
 xnref y x vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=37.16 ps=51.74
 xnloop z y x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=37.16 ps=51.74
 xpdiode z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=74.32 ps=103.48
@@ -47,9 +48,9 @@ xbuf2 g2 b2_n b2 vdd vss bias_dac_buffer
 xbuf3 g3 b3_n b3 vdd vss bias_dac_buffer
 xbuf4 g4 b4_n b4 vdd vss bias_dac_buffer
 
-* base segment, on switches held closed to match the steered units. 28 units
-* put code 0 at 47 % of the code-31 DAC current, which leaves the gain range
-* near 8 dB at fast_hot, where the stages' g_m flattens with current.
+* base segment, on switches held closed to match the steered units. 22 units
+* put code 0 at 42 % of the code-31 DAC current, so that the gain at code 0
+* stays below the trim target at slow_cold.
 xbase0 vbp vss vdd rd vss vdd bias_dac_unit
 xbase1 vbp vss vdd rd vss vdd bias_dac_unit
 xbase2 vbp vss vdd rd vss vdd bias_dac_unit
@@ -72,12 +73,6 @@ xbase18 vbp vss vdd rd vss vdd bias_dac_unit
 xbase19 vbp vss vdd rd vss vdd bias_dac_unit
 xbase20 vbp vss vdd rd vss vdd bias_dac_unit
 xbase21 vbp vss vdd rd vss vdd bias_dac_unit
-xbase22 vbp vss vdd rd vss vdd bias_dac_unit
-xbase23 vbp vss vdd rd vss vdd bias_dac_unit
-xbase24 vbp vss vdd rd vss vdd bias_dac_unit
-xbase25 vbp vss vdd rd vss vdd bias_dac_unit
-xbase26 vbp vss vdd rd vss vdd bias_dac_unit
-xbase27 vbp vss vdd rd vss vdd bias_dac_unit
 
 * bit 0
 xbit0_0 vbp b0_n b0 rd vss vdd bias_dac_unit
@@ -120,11 +115,11 @@ xbit4_13 vbp b4_n b4 rd vss vdd bias_dac_unit
 xbit4_14 vbp b4_n b4 rd vss vdd bias_dac_unit
 xbit4_15 vbp b4_n b4 rd vss vdd bias_dac_unit
 
-* output mirror. xpcascode holds the drain of xrep, 4 of a stage's 80
-* fingers, a fixed drop below vdd, so that it moves with the stage drains
-* and their channel-length modulation cancels in the ratio. The one part in
-* 16 that xpcascode passes sets vbias in xnload.
-xrep rd vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* output mirror. xpcascode holds the drain of xrep, a 20th of a stage's
+* width at the same length, a fixed drop below vdd, so that it moves with the
+* stage drains and their channel-length modulation cancels in the ratio. The
+* one part in 16 that xpcascode passes sets vbias in xnload.
+xrep rd vbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
 xpcascode vbias vcg rd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnload vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -2,8 +2,10 @@
 
 * one common-source stage with its line terminations and bias feed
 .subckt da_stage g gt dt d vbias vdd vss
-* 80 fingers of 2 um give 33 mS at 3.2 mA and keep the gate poly short
-xamp d g vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.18 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
+* 64 fingers of 2/0.25 um. A lower g_m per mA than 80 fingers of 0.18 um puts
+* the trimmed gain codes at more current, so they compress less at -20 dBm,
+* and the longer channel keeps more g_m at fast_hot for the top of the range.
+xamp d g vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=64 ad=18.56 as=19.14 pd=146.56 ps=151.14
 
 * gate line termination
 xrgt1 gt bias vss sky130_fd_pr__res_high_po w=5.73 l=2.24

@@ -1,10 +1,11 @@
 * amplifier core and its line inductors
 .subckt da_amplifier ain aout gc0 gc1 gc2 gc3 gc4 vdd vss
 * Z^2 C / 2 each for 100 ohm lines on the extracted core at gain code 31 (stage
-* bench, tt) is 1.92 nH on the gate line (329 fF at the gate pin, 55 fF at its
-* end pins) and 1.20 nH on the drain line (216 fF and 24 fF). They are rounded
+* bench, tt) is 1.91 nH on the gate line (326 fF at the gate pin, 55 fF at its
+* end pins) and 1.07 nH on the drain line (191 fF and 24 fF). They are rounded
 * up to 2.0 and 1.3 nH, which also tunes out part of the 12 ohm reactance of
-* the coupling caps and gave the best S11 and S22 of the da bench at tt.
+* the coupling caps and gave the best S22 of the da bench at tt (-22.2 dB
+* against -19.6 dB at 1.1 nH).
 xda ain aout gc0 gc1 gc2 gc3 gc4
 + s1gi s1g s1gt s1dt s1d s1do
 + s2gi s2g s2gt s2dt s2d s2do
@@ -24,11 +25,11 @@ xl3d s3d s3do ind_q10 l=1.3n
 
 * Gate-poly resistance, a model element with no drawn device, because the
 * kit's cards have rgatemod = 0. Each 2 um finger is contacted at one end, so
-* it has 48 * 2 / (3 * 0.18) = 178 ohm, and 80 fingers in parallel give
-* 2.2 ohm, here 0.046 squares of the kit's 48 ohm/sq poly.
-xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
+* it has 48 * 2 / (3 * 0.25) = 128 ohm, and 64 fingers in parallel give
+* 2.0 ohm, here 0.042 squares of the kit's 48 ohm/sq poly.
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.42
 .ends da_amplifier
 
 * phase shifter of one 2.4 GHz array element

@@ -58,7 +58,9 @@ proc place {cell name x y {orient 0}} {
 
 # device sizes, as in the schematic
 
-set amp [device sky130_fd_pr__nfet_01v8 w 2 l 0.18 nf 20 m 4 viagb 100]
+set amp_fingers 16
+set amp_pitch 0.54
+set amp [device sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf $amp_fingers m 4 viagb 100]
 set amp_rows {-4.635 -1.545 1.545 4.635}
 set gate_rows {{-6.025 -5.795} {-3.475 -2.705} {-0.385 0.385} {2.705 3.475} {5.795 6.025}}
 
@@ -137,10 +139,10 @@ coupling xcout cout s3do out
 # the drain line, all on the top edge; the bias decap below them
 
 proc stage {k} {
-    global left top amp amp_rows gate_rows rgt rgt_w rgt_l rgt_n rdt rdt_w rdt_l rdt_n riso decap decap_pitch
+    global left top amp amp_fingers amp_pitch amp_rows gate_rows rgt rgt_w rgt_l rgt_n rdt rdt_w rdt_l rdt_n riso decap decap_pitch
     set x $left($k)
 
-    # transistor: 4 rows of 20 fingers, sources on met2 in the even columns,
+    # transistor: 4 rows of 16 fingers, sources on met2 in the even columns,
     # drains on met3 in the odd ones. The drains ride a layer above the
     # sources to keep the drain node's capacitance to vss and to the gate low.
     set tx [expr {$x + 26}]
@@ -153,8 +155,8 @@ proc stage {k} {
     rect m1 [expr {$tx - 5.7}] [expr {$ty + 5.795}] [expr {$tx + 5.7}] [expr {$ty + 6.6}]
     rect m1 [expr {$tx - 5.7}] [expr {$ty - 6.025}] [expr {$tx - 5.1}] [expr {$ty + 10.6}]
     rect m1 [expr {$tx + 5.1}] [expr {$ty - 6.025}] [expr {$tx + 5.7}] [expr {$ty + 6.6}]
-    for {set i 0} {$i <= 20} {incr i} {
-        set sx [expr {$tx - 4.8 + 0.48 * $i}]
+    for {set i 0} {$i <= $amp_fingers} {incr i} {
+        set sx [expr {$tx + ($i - $amp_fingers / 2.0) * $amp_pitch}]
         foreach row $amp_rows {
             set y [expr {$ty + $row}]
             rect m1 [expr {$sx - 0.13}] [expr {$y - 0.96}] [expr {$sx + 0.13}] [expr {$y + 0.96}]
@@ -179,7 +181,7 @@ proc stage {k} {
 
     # sources and the tap ring down to the vss plane of the decaps
     rect m2 [expr {$tx - 4.93}] [expr {$ty - 8.9}] [expr {$tx + 4.93}] [expr {$ty - 6.2}]
-    via via1 [expr {$tx - 5.0}] [expr {$ty - 6.55}] [expr {$tx + 5.0}] [expr {$ty - 6.29}]
+    via via1 [expr {$tx - 4.5}] [expr {$ty - 6.55}] [expr {$tx + 4.5}] [expr {$ty - 6.29}]
     via via2 [expr {$tx - 4.8}] [expr {$ty - 8.8}] [expr {$tx + 4.8}] [expr {$ty - 6.7}]
     rect m3 [expr {$tx - 4.86}] [expr {$top - 31}] [expr {$tx + 4.86}] [expr {$ty - 6.64}]
 
@@ -317,13 +319,13 @@ load da_core
 # units of this map (top row first). R reference, B base, 0 to 4 the code
 # bits, D dummy. Every group is point-symmetric about the bit-0 unit.
 set dac_map {
-    B4DBR3B42BD
-    4BR3B4BD1B4
+    D4DBR3B42BD
+    4DR3B4BD1B4
     BR3B4DB24BR
-    3BD4B0B4DB3
+    3BD4D0D4DB3
     RB42BD4B3RB
-    4B1DB4B3RB4
-    DB24B3RBD4B
+    4B1DB4B3RD4
+    DB24B3RBD4D
 }
 set array_x 338.0
 set array_y 3.8
@@ -604,8 +606,8 @@ proc mos_source_ring {name net} {
 
 set column 457.0
 
-# reference resistor, 8 legs of 16.03 um, both ends at the bottom
-set leg 16.03
+# reference resistor, 8 legs of 11.53 um, both ends at the bottom
+set leg 11.53
 set rref [device sky130_fd_pr__res_high_po_0p69 w 0.69 l $leg nx 8 snake 1]
 set rx [expr {$column + 5.0}]
 set ry 21.7
@@ -658,7 +660,7 @@ mos_gate xnload vbias -1
 mos_strips xnload 1 vbias 0
 mos_source_ring xnload vss
 
-mos xrep sky130_fd_pr__nfet_01v8 2 0.18 4 [expr {$column + 2.0}] 82.5
+mos xrep sky130_fd_pr__nfet_01v8 1.6 0.25 4 [expr {$column + 2.0}] 82.5
 mos_gate xrep vbias
 mos_gate xrep vbias -1
 mos_strips xrep 0 vss 0.5

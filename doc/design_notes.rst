@@ -167,9 +167,9 @@ array, its base segment and its code bits are unchanged. The current falls
 where the nfet threshold and the poly resistance fall together, so a stage
 draws 17 % more at fast_hot than at tt in place of 40 %.
 
-The DAC output no longer goes into a diode. It goes into xrep, 4 of a
-stage's 80 fingers, whose drain xpcascode holds a fixed drop below vdd, so
-that it moves with the stage drains. xpcascode passes about one part in 16
+The DAC output no longer goes into a diode. It goes into xrep, a 20th of
+a stage's width at the same channel length, whose drain xpcascode holds a
+fixed drop below vdd, so that it moves with the stage drains. xpcascode passes about one part in 16
 of the DAC current into xnload, which sets vbias for the three stages.
 
 A start-up branch (xpstart, xnsense, xnstart) pulls the loop's pfet gate
@@ -190,7 +190,7 @@ channel's vbias line is fed from the new column.
      - role
    * - xrref
      - res_high_po
-     - 0.69/128
+     - 0.69/92
      - sets the current with V_GS of xnref
    * - xnref, xnmirror
      - nfet_01v8
@@ -210,7 +210,7 @@ channel's vbias line is fed from the new column.
      - start-up
    * - xrep
      - nfet_01v8
-     - 8/0.18, 4 fingers
+     - 6.4/0.25, 4 fingers
      - replica of the stages
    * - xpcascode, xpgen, xngen
      - pfet_01v8_lvt, nfet_01v8
@@ -310,7 +310,9 @@ Channel-length modulation of the copies
      - 1.1 %
      - 3.635, 4.440 mA
 
-The change is taken against the current at 1.80 V.
+The change is taken against the current at 1.80 V. This table and the
+next are of the 80-finger stages of 0.18 um and the 28-unit base (commit
+58f99a2). The stages were resized for linearity later (below).
 
 .. list-table:: Amplifier core at the corner's own supply, extracted
    :header-rows: 1
@@ -392,6 +394,392 @@ Start-up
    * - fast_hot
      - 10.7 us
      - 10.7 us
+
+Linearity of the calibrated points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each stage is 64 fingers of 2/0.25 um, and the bias replica xrep is four
+fingers of 1.6/0.25 um, so that the mirror ratio stays 20. The base
+segment is 22 units and the reference resistor xrref is 92 um long. The
+trim still sets every phase code to the gain code whose S21 is nearest the
+trim target, so the g_m of a calibrated point is fixed by the ladders' loss,
+and the sizing only sets the current that this g_m costs. At -20 dBm and
+0 dB overall the last stage swings about 1.3 mA peak, half of it into the
+output ladder, and the first two stages swing nearly as much, so the
+compression falls as the current at the calibrated g_m rises.
+
+The gain that the amplifier must supply between 100 ohm ports is the
+ladder pair's loss. It was taken from the ladders' two-ports that the
+``calibrate`` runs of commit 58f99a2 store, cascaded with the amplifier's
+by a one-off script on the trim's own procedures (``cascade`` and ``trim``
+packages).
+
+.. list-table:: Ladder pair loss at 2.45 GHz, least and largest over the phase codes
+   :header-rows: 1
+
+   * - corner
+     - least
+     - largest
+   * - tt
+     - 4.08 dB
+     - 6.87 dB
+   * - slow_cold
+     - 3.90 dB
+     - 7.53 dB
+   * - fast_hot
+     - 4.31 dB
+     - 6.50 dB
+
+Two corners bound the sizing. At slow_cold the g_m per mA is highest, so
+the point of least loss draws the least current and compresses most. At
+fast_hot the g_m per mA is lowest and flattens at high current, and gain
+code 31 must still reach the largest loss, or the trim target falls below
+0 dB. The current at code 31 is held by the power row at tt. A stage with a
+lower g_m per mA raises the current at slow_cold's calibrated points and
+lowers the gain of fast_hot's code 31 together, and the base segment only
+moves code 0 within that range. Channels of 0.25 um keep about 1.3 dB more gain at fast_hot
+than 0.18 um channels of the same W/L at equal gain at slow_cold, because
+they saturate less in velocity.
+
+The candidates were compared on the schematic with a one-off deck of the
+amplifier alone between its lines and 100 ohm ports, driven at -21 dBm
+available (about -20 dBm less the input ladder's loss) at the lowest
+calibrated gain code of slow_cold. On the design before, that deck gave
+0.78 dB at slow_cold and 0.42 dB at tt, against 0.75 dB (-20 against
+-40 dBm at phase/gain code 7/0) and 0.45 dB (against AC at 0/2) in the
+whole-circuit runs of the design review's finding J2. The gains are S21 at
+100 ohm of the same one-off decks, on the schematic.
+
+.. list-table:: Candidates, schematic, amplifier alone
+   :header-rows: 1
+
+   * - stage, base, xrref
+     - S21 at code 0, slow_cold
+     - S21 at code 31, fast_hot
+     - compression at slow_cold
+     - kept or why not
+   * - 80 x 2/0.18 um, 28, 128 um (before)
+     - 7.35 dB
+     - 10.89 dB
+     - 0.78 dB
+     - trim target clamped to +2.6 dB at slow_cold, compression
+   * - 80 x 1.4/0.18 um, 28, 104 um
+     - 6.41 dB
+     - 6.47 dB
+     - 0.59 dB
+     - target still clamped at slow_cold
+   * - 80 x 1.2/0.18 um, 28, 104 um
+     - 4.23 dB
+     - 3.46 dB
+     - 0.44 dB
+     - 3 dB short of the largest loss at fast_hot
+   * - 80 x 1.0/0.18 um, 28, 128 um
+     - -1.27 dB
+     - -2.28 dB
+     - 0.29 dB (code 20)
+     - 8.8 dB short at fast_hot
+   * - 80 x 1.6/0.25 um, 28, 104 um
+     - 4.35 dB
+     - 4.89 dB
+     - 0.43 dB
+     - 1.6 dB short at fast_hot
+   * - 64 x 2/0.25 um, 22, 96 um
+     - 3.86 dB
+     - 5.23 dB
+     - 0.46 dB
+     - target -1.25 dB at fast_hot, supply replay near -2 dB
+   * - 64 x 2/0.25 um, 22, 90 um
+     - 4.74 dB
+     - 5.97 dB
+     - 0.48 dB
+     - 23.5 mW at tt, 2 % under the power row
+   * - 64 x 2/0.25 um, 22, 92 um
+     - 4.45 dB
+     - 5.72 dB
+     - 0.46 dB
+     - kept
+   * - 68 x 2/0.25 um, 20, 92 um
+     - 3.67 dB
+     - 6.34 dB
+     - not run
+     - 6 % less current at the slow_cold point
+   * - 72 x 2/0.25 um, 18, 92 um
+     - 2.61 dB
+     - 6.84 dB
+     - not run
+     - 11 % less current at the slow_cold point
+
+The kept sizing trims to 0 dB at tt and to 0.12 dB at slow_cold, where
+gain code 0 is just above the least loss, and at fast_hot its trim target
+is the level that every phase code reaches, -0.97 dB. The 68 and 72-finger
+stages would reach 0 dB at fast_hot, but the compression at slow_cold falls
+with about the 1.4th power of the current at the calibrated point (0.43 dB
+at 1.9 mA and 0.29 dB at 2.5 mA in the one-off decks), which would put
+them at about 0.50 and 0.54 dB against the kept sizing's 0.46 dB.
+
+Compression measured
+   ``compression`` (``benches/compression.sp``) simulates the whole
+   circuit at fixed codes given with ``--at``: a 2.45 GHz carrier from
+   50 ohm into 50 ohm, 12 ns at tmax 2 ps and reltol 1e-4, demodulated over
+   the last 16 cycles, first at -40 and then at -20 dBm. The points are those of the lowest and highest
+   calibrated gain codes and phase codes 0, 32 and 63, from the trim of
+   the extracted core at commit fb56a34 (the codes that ``calibrate``
+   chooses).
+
+   .. list-table:: Compression of calibrated points, whole circuit with the extracted core, ``compression``, commit fb56a34
+      :header-rows: 1
+
+      * - corner
+        - phase/gain code
+        - gain at -40 dBm
+        - gain at -20 dBm
+        - compression
+        - HD2 at -20 dBm
+        - AM-PM
+      * - tt
+        - 0/11
+        - 0.13 dB
+        - -0.17 dB
+        - 0.30 dB
+        - -28.7 dBc
+        - -0.06 deg
+      * - tt
+        - 32/19
+        - -0.01 dB
+        - 0.32 dB
+        - -0.34 dB
+        - -23.8 dBc
+        - -1.26 deg
+      * - tt
+        - 40/21
+        - -0.01 dB
+        - 0.25 dB
+        - -0.26 dB
+        - -24.8 dBc
+        - -0.94 deg
+      * - tt
+        - 63/18
+        - -0.03 dB
+        - -0.18 dB
+        - 0.15 dB
+        - -30.1 dBc
+        - -0.04 deg
+      * - slow_cold
+        - 0/0
+        - 0.09 dB
+        - -0.37 dB
+        - 0.46 dB
+        - -25.6 dBc
+        - -0.20 deg
+      * - slow_cold
+        - 32/6
+        - 0.17 dB
+        - 0.39 dB
+        - -0.21 dB
+        - -21.6 dBc
+        - -1.53 deg
+      * - slow_cold
+        - 40/8
+        - 0.04 dB
+        - 0.24 dB
+        - -0.20 dB
+        - -24.1 dBc
+        - -1.37 deg
+      * - slow_cold
+        - 63/5
+        - -0.07 dB
+        - -0.34 dB
+        - 0.28 dB
+        - -26.9 dBc
+        - -0.12 deg
+      * - fast_hot
+        - 0/20
+        - -0.94 dB
+        - -1.17 dB
+        - 0.24 dB
+        - -30.1 dBc
+        - -0.01 deg
+      * - fast_hot
+        - 32/30
+        - -0.95 dB
+        - -0.82 dB
+        - -0.13 dB
+        - -26.9 dBc
+        - -0.54 deg
+      * - fast_hot
+        - 40/31
+        - -0.97 dB
+        - -0.72 dB
+        - -0.24 dB
+        - -26.3 dBc
+        - -0.67 deg
+      * - fast_hot
+        - 63/28
+        - -0.97 dB
+        - -1.07 dB
+        - 0.09 dB
+        - -32.1 dBc
+        - -0.01 deg
+
+   The largest compression is at the points of least ladder loss, which
+   sit at the lowest calibrated gain codes. At the middle phase codes the
+   gain rises with the drive by about 0.2 dB and the phase moves by 1 to
+   1.5 deg at -20 dBm. The amplifier alone compressed at every point tried
+   with the one-off deck above, though that deck was run at the lowest
+   calibrated codes only. The expansion is therefore most likely the
+   varactor ladders' at the steep part of their C-V, and it was there
+   before the resizing (phase code 40 at slow_cold read 2.85 dB at -20 dBm
+   against 2.68 dB in AC in the design review's finding J2). It was not
+   traced further. The output at -20 dBm spreads over these points by
+   0.50 dB at tt, 0.75 dB at slow_cold and 0.45 dB at fast_hot. A point
+   took 8 to 16 CPU-min (``/usr/bin/time``).
+
+Other rows with the resized stages
+   The rows that the sizing can move were run one bench at one corner at a
+   time, at the corner where each is tightest, on the extracted core of
+   commit fb56a34. The grid bench was not run, because it starts four
+   ngspice processes at once. Its amplifier part is covered by ``da``
+   (phase change across gain codes of the amplifier alone) and the
+   calibrated points' return loss by ``calibrate``. The DNL over mismatch
+   samples (``signoff/da_core.toml``) and the model bench were not run.
+
+   .. list-table:: Rows the sizing can move, extracted core
+      :header-rows: 1
+
+      * - figure
+        - bench, corner
+        - before
+        - now (commit fb56a34)
+        - limit
+      * - lowest calibrated S21
+        - ``calibrate``, tt, slow_cold, fast_hot
+        - -0.21, 2.34, -0.18 dB
+        - -0.15, -0.13, -1.09 dB
+        - at least -2 dB
+      * - calibrated S21 spread
+        - ``calibrate``, same
+        - 0.43, 0.47, 0.35 dB
+        - 0.31, 0.52, 0.22 dB
+        - at most 1.0 dB
+      * - gain overlap
+        - ``calibrate``, same
+        - 6.45, 5.79, 5.57 dB
+        - 6.87, 5.70, 8.08 dB
+        - at least 0 dB
+      * - lowest S21 in the supply replay
+        - ``calibrate``, same
+        - -0.41, 2.71, -0.81 dB
+        - -0.36, 0.36, -1.45 dB
+        - at least -2 dB
+      * - phase change in the supply replay
+        - ``calibrate``, same
+        - 0.19, 0.36, 0.37 deg
+        - 0.13, 0.31, 0.20 deg
+        - at most 3 deg
+      * - worst return loss of the calibrated points, 2.40 to 2.50 GHz
+        - ``calibrate``, same
+        -
+        - -14.3, -13.5, -13.4 dB
+        - at most -9 dB (S11, S22)
+      * - trim target
+        - ``calibrate``, same
+        - 0, 2.58, 0 dB
+        - 0, 0.12, -0.97 dB
+        -
+      * - calibrated gain codes
+        - ``calibrate``, same
+        - 2 to 10, 0 to 9, not kept
+        - 11 to 21, 0 to 8, 20 to 31
+        -
+      * - amplifier S21 at gain codes 0 and 31
+        - ``da``, same
+        - 2.87, 12.33; 6.46, 16.03; 2.97, 10.89 dB
+        - -0.84, 9.05; 3.97, 13.48; -4.79, 5.68 dB
+        -
+      * - amplifier phase change across gain codes
+        - ``da``, same
+        - 1.15, 1.15, 1.59 deg
+        - 0.49, 0.38, 0.82 deg
+        - at most 6 deg (whole circuit)
+      * - power at gain code 31
+        - ``power``, tt
+        - 19.4 mW
+        - 22.8 mW
+        - at most 24 mW
+      * - termination density at gain code 31
+        - ``dnl``, fast_hot
+        - 77.8 uA/um
+        - 81.4 uA/um
+        - at most 100 uA/um
+      * - bias DAC DNL, nominal and worst of 30 samples
+        - ``dnl``, fast_hot
+        - 0.112, 0.150 LSB
+        - 0.025, 0.171 LSB
+        - at most 0.5 LSB
+      * - least mu
+        - ``stability``, slow_cold
+        - 1.0003
+        - 1.0006
+        - at least 1
+      * - bias start-up, -40 and 85 C
+        - ``bias_startup``, slow_cold
+        - 11.6, 11.1 us
+        - 11.7, 10.8 us
+        - at most 15 us
+      * - noise figure, worst of six code pairs
+        - ``noise``, tt
+        - 14.1 dB
+        - 16.7 dB
+        - stretch, at most 8 dB
+      * - stage current at gain codes 0 and 31
+        - ``dnl``, fast_hot
+        - 2.20, 4.01 mA
+        - 1.80, 4.20 mA
+        -
+
+   The figures before are those of the CI run of 85e735c, whose design is
+   that of 58f99a2, except the ``da`` figures and the calibrated codes at
+   slow_cold, which come from runs of 58f99a2 made here (the ``calibrate``
+   run at fast_hot on 58f99a2 was stopped after its trim). The da_core
+   configuration passes DRC and LVS (``signoff run
+   signoff/da_core.toml --only drc,lvs``) at commit fb56a34, with the
+   reference resistor extracted at 91.97 um.
+
+The trade
+   Against the design before (CI run of 85e735c and the design review's
+   runs), the worst compression falls from 0.79 to 0.46 dB at slow_cold
+   and from 0.45 to 0.30 dB at tt. The power at gain code 31 at tt rises
+   from 19.4 to 22.8 mW, because the shorter reference resistor must give
+   the narrower g_m per mA enough current at code 31 for fast_hot. The gain
+   overlap rises at tt and fast_hot, since the shorter base segment widens
+   the range downward. The calibrated spread falls at tt and fast_hot,
+   since the calibrated codes now lie where a code moves S21 by about
+   0.3 dB against about 0.5 dB near code 0, and rises from 0.47 to 0.52 dB
+   at slow_cold, whose calibrated codes are still 0 to 8. The lowest S21 at fast_hot
+   falls from -0.18 to -1.09 dB and its supply replay from -0.81 to
+   -1.45 dB, because the trim target there is -0.97 dB (below). The noise
+   bench's figure at tt rises from 14.1 to 16.7 dB. Its worst code pair is
+   at gain code 0, where the amplifier now has 3.7 dB less gain (``da`` at
+   tt). The calibrated points run at more current than before, but no
+   bench takes the noise figure at them, so their own figure was not
+   measured.
+
+Compression deck without its carrier frequency
+   The first runs of ``compression`` defined the carrier frequency as a
+   vector of the operating-point plot, which the transient's plot cannot
+   see, so every demodulated figure was void and the deck ended on an error
+   after 12 CPU-min a point. The frequency is now written into each
+   expression.
+
+Trim target below 0 dB at fast_hot
+   With the power row capping the current at code 31 and the width set by
+   slow_cold, S21 at gain code 31 at fast_hot is 0.8 dB short of the
+   largest ladder loss, so the trim target there is -0.97 dB, the level
+   that every phase code reaches. The S21 and supply replay rows hold with
+   0.9 and 0.55 dB to spare. This is open. A ladder pair with less loss
+   spread at fast_hot, or a bias whose current at fast_hot rises further
+   against tt, would bring it back to 0 dB.
+
 
 Ladders and phase DAC
 ---------------------

@@ -641,7 +641,8 @@ Other rows with the resized stages
    ngspice processes at once. Its amplifier part is covered by ``da``
    (phase change across gain codes of the amplifier alone) and the
    calibrated points' return loss by ``calibrate``. The DNL over mismatch
-   samples (``signoff/da_core.toml``) and the model bench were not run.
+   samples of ``signoff/da_core.toml`` was not run, and the ``dnl`` bench's
+   30 samples at fast_hot stand for it.
 
    .. list-table:: Rows the sizing can move, extracted core
       :header-rows: 1
@@ -736,6 +737,16 @@ Other rows with the resized stages
         - 2.20, 4.01 mA
         - 1.80, 4.20 mA
         -
+      * - model against transistors at 2.45 GHz, phase and S21
+        - ``model``, fast_hot
+        - 0.290 deg, 0.060 dB
+        - 0.296 deg, 0.025 dB
+        - at most 8 deg, 0.5 dB
+      * - the same at 2.40 and 2.50 GHz
+        - ``model``, fast_hot
+        - 0.543 deg, 0.109 dB
+        - 0.558 deg, 0.073 dB
+        - at most 8 deg, 0.5 dB
 
    The figures before are those of the CI run of 85e735c, whose design is
    that of 58f99a2, except the ``da`` figures and the calibrated codes at

@@ -39,7 +39,7 @@ table: rtl layout model
 # behavioural model
 VA_MODULES := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: model model-records replay-temperature
+.PHONY: model model-records replay-temperature linearity-records
 
 model: $(VA_MODULES)
 
@@ -79,6 +79,33 @@ replay-temperature: rtl layout model
 	$(SIGNOFF) sim records/model.toml temperature --corner tt > build/records/temperature.txt 2>&1; \
 	    echo "exit $$?" >> build/records/temperature.txt
 	cat build/records/temperature.txt
+
+# Linearity records, run once outside CI on the whole circuit at each
+# corner: the trim of phase codes 0, 32 and 63, then a compression sweep and
+# a two-tone run at each, and at slow_cold the fixed case. The run folder is
+# copied out after each corner because the next one clears it. A failed run
+# keeps its log, and the report lists it.
+LINEARITY_CORNERS := tt slow_cold fast_hot
+LINEARITY_PHASES ?= 0 32 63
+LINEARITY_RUN := build/signoff/linearity.sim.linearity/spec/linearity
+
+linearity-records: rtl layout model
+	mkdir -p build/linearity
+	git rev-parse --short HEAD > build/linearity/commit.txt
+	git status --porcelain --untracked-files=no | grep -q . && echo dirty >> build/linearity/commit.txt; \
+	    echo "$(LINEARITY_PHASES)" > build/linearity/phases.txt
+	for corner in $(LINEARITY_CORNERS); do \
+	    out=build/linearity/$$corner; \
+	    rm -rf $$out; mkdir -p $$out; \
+	    LINEARITY_PHASES="$(LINEARITY_PHASES)" /usr/bin/time -f "user %U system %S wall %e" -o $$out/time.txt \
+	        $(SIGNOFF) sim records/linearity.toml linearity --corner $$corner > $$out/linearity.txt 2>&1; \
+	    echo "exit $$?" >> $$out/linearity.txt; \
+	    for file in $(LINEARITY_RUN)/$$corner/*.csv $(LINEARITY_RUN)/$$corner/*.log \
+	        $(LINEARITY_RUN)/$$corner/*.sp $(LINEARITY_RUN)/$$corner/summary.txt; do \
+	        test -f $$file && cp $$file $$out/; \
+	    done; \
+	done; true
+	tclsh records/linearity_report.tcl build/linearity doc/linearity_records.rst
 
 # Crossings of the supply, temperature and process ranges, run once outside
 # CI. Each bench loops over the corners because its run folder is shared.

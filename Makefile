@@ -93,7 +93,7 @@ linearity-records: rtl layout model
 	mkdir -p build/linearity
 	git rev-parse --short HEAD > build/linearity/commit.txt
 	git status --porcelain --untracked-files=no | grep -q . && echo dirty >> build/linearity/commit.txt; \
-	    echo "$(LINEARITY_PHASES)" > build/linearity/phases.txt
+	    echo 'make linearity-records LINEARITY_CORNERS="$(LINEARITY_CORNERS)" LINEARITY_PHASES="$(LINEARITY_PHASES)"' > build/linearity/command.txt
 	for corner in $(LINEARITY_CORNERS); do \
 	    out=build/linearity/$$corner; \
 	    rm -rf $$out; mkdir -p $$out; \

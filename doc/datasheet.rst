@@ -490,6 +490,73 @@ worst is 14.1 dB at tt, 11.7 dB at slow_cold and 14.7 dB at fast_hot
 ahead of the amplifier, so the noise figure is the ladder's loss plus the
 amplifier's own noise figure at that gain code.
 
+Linearity
+---------
+
+The phase shifter works on small signals, and its calibration holds S21
+flat in the small-signal limit. Its large-signal behaviour is recorded
+outside CI in the Linearity records (``make linearity-records``), on the
+whole circuit with da_core from its extraction and the ladders and the
+phase DAC as schematics, between a 50 ohm source and a 50 ohm load. Every
+level is the source's available power. The records cover phase codes 0, 32
+and 63 at tt, slow_cold and fast_hot, each code at the gain code that the
+bench's own trim of these three codes picks at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - input 1 dB compression point (P1dB)
+     - A 2.45 GHz tone is stepped from -40 to -5 dBm in one transient. Each
+       step settles and is demodulated over its last three carrier cycles.
+       The gain at -40 dBm is the small-signal reference, and the point is
+       interpolated between the steps against the input power.
+   * - input third-order intercept (IIP3)
+     - Two equal tones at 2.40 and 2.50 GHz, at -35 and then -30 dBm a
+       tone, with the tones and the third-order products at 2.30 and
+       2.60 GHz read over one whole 10 ns period at each level. IIP3 is the
+       tone's input level plus half the distance from the output tone to
+       its product, at -35 dBm, on the worse side. The products must rise
+       about 3 dB per dB from -35 to -30 dBm for the figure to hold.
+   * - AM-PM
+     - The change of the output phase from -40 dBm to the input P1dB, in
+       the same transient as the compression.
+
+The figures of the design described in this manual are given in the
+Linearity records, which name the commit and the command that made them.
+The table below is filled from that document once it holds a run on every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - run
+   * - input P1dB, lowest of phase codes 0, 32 and 63
+     - Linearity records
+     - Linearity records
+     - Linearity records
+     - linearity records, extracted core
+   * - output P1dB, lowest of the same codes
+     - Linearity records
+     - Linearity records
+     - Linearity records
+     - linearity records, extracted core
+   * - IIP3, lowest of the same codes
+     - Linearity records
+     - Linearity records
+     - Linearity records
+     - linearity records, extracted core
+   * - AM-PM at the input P1dB, largest of the same codes
+     - Linearity records
+     - Linearity records
+     - Linearity records
+     - linearity records, extracted core
+
 Stability and start-up
 ----------------------
 

@@ -1,12 +1,15 @@
 Design review
 =============
 
-Each finding below is a fault found in the plan before design work began,
-by hand calculation from the kit's model cards, with its failing case. A
-second reading of the plan added the cases in the second table. The last
-column names the test or run that covers each one. A row whose part is not
-built yet names the row or fault that will cover it, and that part stands
-in ``signoff/pending``.
+Each table below holds the findings of one review, each with its failing
+case, its severity, its fix and the test or run that covers it. The plan
+was reviewed by hand calculation from the kit's model cards before design
+work began, and a second reading of it added the cases of the second
+table. Later reviews read the first cut of the whole circuit, the built
+design, the plan of the rework, the reworked design (J1 to J7) and the plan
+made from those findings (K1 to K5). A fix that is not in place yet is
+written as planned, and its row names the part of the rework that will
+cover it.
 
 Plan review
 -----------
@@ -356,3 +359,244 @@ stepped transient), which is not built yet. Their rows come with it.
        the phase DAC are drawn last.
      - The order of the work: this part is schematic, the banks and the
        phase DAC are drawn in a later part.
+
+Review of the reworked design
+-----------------------------
+
+The reworked design at a1be357 was read and simulated by a reader who had
+no part in it, with decks of its own on the sign-off netlists of a clean
+clone (schematic ladders and phase DAC, extracted da_core), beside a CI run
+of the same commit on a clean clone that passed in 19 min 24 s of wall
+time and 97.7 CPU-min, with both configurations at SIGNOFF PASS, 48 of 48
+rows and 4 of 4 faults. J2, J4 and J7 were run again and agree with the
+reader's figures. J3's corrected time constant was checked with an RC
+model, and J5's loop gain was run again at tt (48.1 deg at 8.2 MHz),
+slow_cold (54.4 deg) and fast_hot with half the loop capacitor (22.1 deg).
+J3 to J6 are answered by later parts of the rework, which are not built
+yet, and their rows come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - J1
+     - On a fresh clone ``bash .ci/setup && make table`` stopped at once
+       (exit 2), because the whole-circuit configuration loads the model's
+       OSDI files and ``make table`` built only the RTL and the layout. CI
+       never saw it, since ``make test`` builds the model first. With the
+       model built first the table printed in 91 s of wall time and
+       3.1 CPU-min.
+     - blocks the user's first step
+     - ``make table`` builds everything that its bench loads, the model
+       included, and CI runs the README's main command on its clean
+       checkout before ``make test``.
+     - ``make table`` builds the model it loads, and CI runs it on its
+       clean checkout before ``make test``.
+   * - J2
+     - Whole-circuit transients at fixed codes (12 ns, a 2.45 GHz tone from
+       50 ohm, tmax 2 ps, reltol 1e-4) read the slow_cold table's points
+       0/0, 7/0, 40/9 and 50/8 (phase/gain code) at 1.85, 1.55, 2.85 and
+       2.50 dB at -20 dBm, against 2.58, 2.34, 2.68 and 2.76 dB in AC, a
+       spread of 1.31 dB against 0.42 dB. At 7/0 the gain is 2.30 dB at
+       -40 dBm, with HD2 at -21 dBc and 0.9 deg of AM-PM. At tt the point
+       0/2 reads -0.65 against -0.20 dB, and the ``tran`` bench's 0.91 dB
+       output spread is this compression. The 0 dB trim target puts every
+       phase code on gain codes 0 to 10, where the stages run at their
+       lowest currents.
+     - blocks the flatness at the bench's own drive
+     - Planned: calibrated points at a higher stage current or a lower
+       drive per stage, chosen against the noise figure and the power, and
+       a linearity bench at five calibrated points with rows on compression
+       and spread.
+     - The ``tran`` bench's five calibrated points with its compression,
+       output-spread, small-signal and phase rows, the amplifier's change
+       recorded in the design notes (section "Amplifier and bias DAC"),
+       and the linearity records (``make linearity-records``), which hold
+       the input 1 dB compression point, IIP3 and AM-PM at phase codes 0,
+       32 and 63 at the three corners.
+   * - J3
+     - Each ladder's wells take the n-well bias through 20 kohm into
+       157 pF, and the phase DAC's own 20 kohm feeds both ladders, so the
+       wells charge through about 30 kohm into 314 pF, 9.4 us. An RC model
+       of the path with its source ramped to 1.44 V in 10 us comes within
+       35 mV at 41 us and within 5 mV at 59 us. The window_startup row runs
+       the phase DAC alone with 5 pF on vwell, so no bench loads the well
+       path, and the standby plan holds vtune but not the wells.
+     - blocks the planned wake-up
+     - Planned: window_startup loaded with both ladders' wells, the phase
+       DAC's filter resistor and the ladders' resistors sized together, the
+       wells held with vtune in standby, and a power-up bench of the phase
+       path.
+     - The loaded start-up row, the power-up record and then the wake-up
+       row, which come with the parts of the rework on the well path, the
+       window under mismatch and the steps, and on standby. Neither is
+       built yet.
+   * - J4
+     - The channel-loss element is a B-source, which ngspice treats as
+       noiseless. One input ladder between a noiseless 50 ohm source and a
+       100 ohm load at tt reads 2.47 dB in .noise at 0.8 V against 3.22 dB
+       of 1/G_A, 2.65 against 3.25 dB at 0.9 V, 2.74 against 3.05 dB at
+       1.0 V, and 2.01 against 2.04 dB at 0.6 V with the channel nearly
+       off. In the whole circuit at slow_cold, phase code 40 and gain code
+       6, the noise figure moves from 11.27 to 11.39 dB with the channel's
+       noise restored.
+     - the noise figure reads optimistic
+     - Planned: the element makes the thermal noise 4kTG of its
+       conductance, and a row holds the ladder's own noise figure.
+     - A ladder-noise row at every corner, which comes with the part of
+       the rework on the noise figure and the loops, not built yet.
+   * - J5
+     - The window reference, broken at the top driver's gate by voltage and
+       current injection with both ladders on vtune and the well bias, has
+       a phase margin at code 0 of 48 deg at tt (8.2 MHz), 49 deg at
+       fast_hot, 51 deg at fast_hot and 1.71 V and 54 deg at slow_cold,
+       and of 85 to 90 deg at codes 32, 33 and 63. With half of its 3.6 pF
+       loop capacitor the margin is 22 to 28 deg, where a 100 mV limit
+       cycle was seen. The bias DAC's output mirror (106 to 134 deg) and
+       the V_GS/R reference (99 deg or more) are sound, but no bench shows
+       any of the three loops.
+     - thin margin, stability not shown
+     - Planned: more phase margin in the window loop, and loop-gain rows on
+       all three loops.
+     - Loop-gain rows at every corner and at -40 and 85 C, which come with
+       the part of the rework on the noise figure and the loops, not built
+       yet.
+   * - J6
+     - The RMS error of the calibrated phases against even steps is 3.27,
+       2.07 and 5.00 deg at tt, slow_cold and fast_hot, against mean steps
+       of 3.22, 3.39 and 2.93 deg, because the taps were not fitted again
+       after the wells moved to their own bias.
+     - RMS phase error above the mean step
+     - Planned: the taps fitted again over the three corners, and a row on
+       the RMS error.
+     - ``calibrate`` at every corner, with the part of the rework on the
+       well path, the window under mismatch and the steps, not built yet.
+   * - J7
+     - A whole-circuit transient at slow_cold, phase code 41 and gain code
+       9, with a -20 dBm tone, tmax 2 ps and reltol 1e-4, stops at 0.77 ns
+       with "Timestep too small" at node xdut.xdac.selb0. The same deck
+       runs at the other points tried.
+     - blocks linearity runs
+     - Planned: the cause found in the circuit or its models and fixed
+       there. No tolerance is loosened to get past it.
+     - The cause and the fix in the design notes (section "Whole-circuit
+       benches"), and the fixed case in the linearity records, which
+       records whether that run reaches 12 ns and its output level, or
+       where and why it stops.
+
+Review of the plan after J1 to J7
+---------------------------------
+
+The four parts of the rework planned from J1 to J7 (linearity and noise,
+loops and steps, standby, and the drawn banks and phase DAC) and the
+architecture's section "The reworked design and what it still needs" were
+read by a reader who had no part in them, with the requirements, the built
+design and the figures of the latest CI run, by reading, hand calculation
+and small decks. The plan was then fixed. The fixes below are planned
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - CI takes 97.7 CPU-min. The README's main command adds 3.1, five
+       whole-circuit linearity transients a corner at 4 min 10 s each add
+       62.5, the window bench under 30 mismatch samples at three corners
+       13.4, a -40 dBm self-check transient a corner 12.5, three loop-gain
+       benches with both ladders about 5, a wake-up transient about 5 and
+       a standby fault rerun about 5. That is at least 204 CPU-min against
+       the 200 CPU-min budget, and about 219 if ``tran`` moves to reltol
+       1e-4.
+     - blocks CI
+     - Planned: the linearity points come from ``tran``'s one transient a
+       corner, with two more dwells at the trim's lowest and highest gain
+       codes and a -40 dBm burst ahead of each -20 dBm burst. The standby
+       current is measured in a short deck of its own, so that its fault
+       reruns only that deck. Each part of the rework brings the CI time
+       table up to date before it lands. The stepped compression, two-tone
+       and AM-PM sweeps stay outside CI in the linearity records.
+     - The ``tran`` bench carries the linearity measurement in one
+       transient a corner, and the README's bench table gives each bench's
+       CPU time.
+   * - K2
+     - An extraction writes one device a finger, so the 24 bank instances
+       of the netlist, each a ten-finger row with m, would become 5,040
+       BSIM4 instances. One 300-finger bank at tt, 4 ns at tmax 2 ps, takes
+       8.12 s of CPU as 300 instances against 0.33 s as one, which adds 6.6
+       to 24 CPU-min to a 12 ns whole-circuit transient and takes the
+       planned benches past 400 CPU-min. One instance a finger also repeats
+       the card's fixed 50 ohm body network 300 times. At vtune 0.30 V the
+       bank's Q rises from 483 to 3,400 and C from 318.7 to 327.4 fF, the
+       ratio falls from 2.488 to 2.426, and fast_hot's 184.8 deg range
+       scales to about 180 deg.
+     - blocks CI, moves the range
+     - Planned: the whole-circuit benches keep the banks written one
+       instance a row. A configuration of the drawn banks judges each one
+       against that schematic, with rows on C and Q at every code and
+       corner, and the whole-circuit netlist takes each bank's extracted
+       wiring capacitance as its wire load. A timed whole-circuit transient
+       with extracted banks may change this choice.
+     - The part of the rework on the drawn banks and phase DAC, not built
+       yet.
+   * - K3
+     - The window headroom (vdd less the n-well bias) is 0.219 V at
+       slow_cold and 1.71 V against its 0.2 V row. Over 60 mismatch
+       instances of the window reference at slow_cold, with its resistor
+       chains replaced by ideal resistors of the same totals (which
+       reproduce the nominal levels within 0.1 mV), the mean is 0.224 V,
+       the sigma 30 mV and the least 0.145 V, and 12 of 60 fall under
+       0.2 V (9 of the first 30). The spread comes from the window top. The
+       well margin's sigma is 5.7 mV against 37 mV of margin, and the
+       centre-tracking row at fast_hot has 21 mV of margin against about
+       9 mV of sigma.
+     - blocks a planned row
+     - Planned: margin by design before the mismatch rows are added, with
+       about 0.29 V of nominal headroom, or less spread from larger
+       replicas and mirrors or a wider replica difference. No limit moves.
+     - The window rows under mismatch, which come with the part of the
+       rework on the well path, the window under mismatch and the steps,
+       not built yet.
+   * - K4
+     - A passive network at temperature T, read with the source at 290 K,
+       has F = 1 + (1/G_A - 1) T / 290 K, which equals its available loss
+       only near 290 K. For the ladder's 3.1 to 3.3 dB near threshold, a
+       correctly noisy element reads about 0.46 dB under 1/G_A at slow_cold
+       and 0.51 dB over it at fast_hot. A resistive pad of 3.90 dB between
+       noiseless terminations reads 3.36, 3.99 and 4.46 dB at -40, 27 and
+       85 C.
+     - blocks a planned row
+     - Planned: the ladder-noise row compares the figure with
+       1 + (1/G_A - 1) T / 290 K at the corner's temperature. The noiseless
+       element still fails that row by up to about 0.8 dB.
+     - The ladder-noise row at every corner, which comes with the part of
+       the rework on the noise figure and the loops, not built yet.
+   * - K5
+     - 20 kohm into 157 pF is 3.1 us, not the 3.1 ms first written in J3.
+       With the phase DAC's filter resistor the path is 9.4 us, and with
+       both ladders' wells on it the window's start-up to within 5 mV takes
+       43 to 59 us against the 15 us row, which runs the phase DAC with
+       nothing on vwell. The phase moves with the wells by 0.028 deg/mV at
+       code 0, 0.057 deg/mV at the centre code and 0.0045 deg/mV at code 63
+       (one ladder pair, tt), so a power-up record at codes 0 and 63 alone
+       misses the sensitive codes. Driving the wells from 0 V again takes
+       about 25 us to come within 35 mV, and without the filter resistor
+       314 pF sits on the loop's lift node, about 4.5 us to slew at 100 uA.
+     - misdirects the standby plan
+     - J3 is corrected. Planned: window_startup loaded with both ladders'
+       wells, the filter resistor and the ladders' resistors sized
+       together, the wells held in standby, and a power-up record that
+       includes a mid code.
+     - The loaded start-up row and the power-up record, which come with
+       the parts of the rework on the well path, the window under mismatch
+       and the steps, and on standby, not built yet.

@@ -79,8 +79,10 @@ proc linearity::Sorted {caller inputs others} {
 
 # Input 1 dB compression point from a sweep of available input power against
 # output power, both in dBm, in any order. The gain at the lowest level is
-# the small-signal reference, and the point is interpolated linearly in dB
-# between the last level above and the first below it.
+# the small-signal reference. Between the last level above the point and the
+# first below it, the gain in dB is interpolated against the input power in
+# mW, in which a third-order compression grows almost linearly; in dBm the
+# same 3 dB steps read the point 0.15 dB low.
 proc linearity::compression {inputs outputs} {
     set caller linearity::compression
     set pairs [Sorted $caller $inputs $outputs]
@@ -93,7 +95,8 @@ proc linearity::compression {inputs outputs} {
         set gain0 [expr {$out0 - $in0}]
         set gain1 [expr {$out1 - $in1}]
         if {$gain1 <= $target} {
-            set level [expr {$in0 + ($target - $gain0) * ($in1 - $in0) / ($gain1 - $gain0)}]
+            set power [Between $in0 $in1 [expr {($target - $gain0) / ($gain1 - $gain0)}]]
+            set level [expr {10.0 * log10($power)}]
             return [dict create input_dbm $level output_dbm [expr {$level + $target}] gain_db $reference]
         }
         set previous $pair
@@ -103,8 +106,16 @@ proc linearity::compression {inputs outputs} {
         $caller [expr {$reference - ($out1 - $in1)}] $in1]
 }
 
+# power in mW at a fraction of the way from one level in dBm to another
+proc linearity::Between {low high fraction} {
+    set low [expr {pow(10.0, $low / 10.0)}]
+    set high [expr {pow(10.0, $high / 10.0)}]
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
 # phase change of the output from the lowest level to a given input level,
-# interpolated in dB; the phases are unwrapped in the order of the levels
+# interpolated against the input power in mW as for the compression; the
+# phases are unwrapped in the order of the levels
 proc linearity::am_pm {inputs phases_deg level} {
     set caller linearity::am_pm
     set pairs [Sorted $caller $inputs $phases_deg]
@@ -119,7 +130,9 @@ proc linearity::am_pm {inputs phases_deg level} {
     if {$level < [lindex $levels 0] || $level > [lindex $levels end]} {
         error "$caller: level $level dBm lies outside the sweep ([lindex $levels 0] to [lindex $levels end] dBm)"
     }
-    return [expr {[measure::Interpolate $levels $phases $level] - [lindex $phases 0]}]
+    set powers [lmap value $levels {expr {pow(10.0, $value / 10.0)}}]
+    set power [expr {pow(10.0, $level / 10.0)}]
+    return [expr {[measure::Interpolate $powers $phases $power] - [lindex $phases 0]}]
 }
 
 # Third-order intercept from one two-tone level: the available power of

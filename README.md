@@ -78,6 +78,8 @@ The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in t
 
 The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code, and is compared with the transistors at 2.40, 2.45 and 2.50 GHz. `make model-records` (run once, outside CI, on the stacked-varactor design before the rework, and not yet made again) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
 
+`make linearity-records` (outside CI) records the large-signal behaviour of the whole circuit as transistors in `doc/linearity_records.rst`. At each corner its bench trims phase codes 0, 32 and 63, then measures at each code, at its trimmed gain code, the input 1 dB compression point and the AM-PM up to it from a 2.45 GHz tone stepped from -40 to -5 dBm in one transient, and the IIP3 from two tones at 2.40 and 2.50 GHz at two levels. At slow_cold it also runs one fixed case (phase code 41, gain code 9, -20 dBm, 12 ns at tmax 2 ps and reltol 1e-4) and records whether it reaches 12 ns. It runs up to four ngspice processes at a time, and a failed run is listed in the records with its log. The target has been tried on this design at slow_cold and phase code 32 only, and is run in full once on the final design.
+
 All four planted faults are caught in the same run:
 
 | fault | what it breaks | caught by |
@@ -122,10 +124,10 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of CI, and the generator of `doc/crossings.rst` |
 | model/ | Verilog-A ladder cell and amplifier stage of the behavioural model, compiled with OpenVAF by `make model` |
-| records/ | configuration of the records kept out of CI: the model records with their bench and the generator of `doc/model_records.rst`, and the replay of the tt table at -40 and 85 C |
+| records/ | configuration of the records kept out of CI: the model records with their bench and the generator of `doc/model_records.rst`, the replay of the tt table at -40 and 85 C, and the linearity records (`make linearity-records`) with their bench and the generator of `doc/linearity_records.rst` |
 | tests/ | tcltest unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | plots/ | generator of the datasheet's curves (`make plots RUN=<sign-off run folder>`): a Tcl reduction of the run data and a gnuplot script |
-| doc/ | datasheet and its curves, design review table, design notes, crossings record, model records, picture of the drawn core |
+| doc/ | datasheet and its curves, design review tables, design notes, crossings record, model records, linearity records, picture of the drawn core |
 
 ## Benches
 
@@ -154,4 +156,4 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 
 The whole CI run (`bash .ci/run` in a clean clone of 85e735c with an empty HOME, `CI=true`) took 19 min 23 s of wall time and 94 min of CPU (90.3 min user and 4.2 min system) on 8 cores, within the 200 CPU-min budget and about 47 minutes of wall time on a 2-core machine at that CPU time. signoff/da_core.toml took about 3.5 min of it. In signoff/phase_shifter.toml the rows took 10 min 22 s and the three planted faults 6 min 14 s, most of it the model bench rerun at three corners under the varactor fault. The grid, formed from cascaded two-ports, takes about half a CPU-minute a corner in place of the 19 minutes of its whole-circuit sweep. At fast_hot most whole-circuit operating points still fall back to gmin stepping because of the bias DAC's 0.15 um code buffers, which makes calibrate there about four times as long as at tt (12.9 against 3.0 CPU-min in single runs of the same design, design notes).
 
-The dwell of the transient is six slow_cold time constants of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner (0.87 us measured at slow_cold in the same CI run).
+The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.37 us at tt, 3.07 us at slow_cold and 1.93 us at fast_hot in the same CI run, where the time constant measured at slow_cold is 0.87 us.

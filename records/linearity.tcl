@@ -25,16 +25,21 @@ foreach phase $phases {
 set carrier 2.45e9
 set levels {-40 -30 -26 -23 -20 -17 -14 -11 -8 -5}
 set first_settle 2e-9
-set settle 1e-9
+set settle 1.5e-9
 set window [expr {3 / $carrier}]
 set edge 100e-12
 
-# two tones 100 MHz apart, so that every tone and product completes whole
-# cycles in 10 ns
+# Two tones 100 MHz apart, so that every tone and product completes whole
+# cycles in 10 ns. At slow_cold and phase code 32 the products rose 3 dB per
+# dB from -45 to -40 dBm but 4 dB per dB from -40 to -35 dBm. Read 2 ns
+# after the operating point they still moved by several dB, so the first
+# level settles for 3 ns and the second for 2.5 ns after its step.
 set tones {2.40e9 2.50e9}
 set products {2.30e9 2.40e9 2.50e9 2.60e9}
 set period 10e-9
-set tone_levels {-35 -30}
+set tone_levels {-45 -40}
+set tone_settle 3e-9
+set tone_step_settle 2.5e-9
 
 # tmax of 5 ps reads the fundamental within 0.03 dB and 0.2 deg of 2 ps at
 # a third of the CPU time
@@ -100,7 +105,7 @@ foreach level $levels {
 set sweep_amplitudes [lmap level $levels {linearity::source_amplitude $level}]
 
 # schedule of the two tones
-set tone_ends [list [expr {$first_settle + $period}] [expr {2 * ($first_settle + $period)}]]
+set tone_ends [list [expr {$tone_settle + $period}] [expr {$tone_settle + $tone_step_settle + 2 * $period}]]
 set tone_amplitudes [lmap level $tone_levels {linearity::source_amplitude $level}]
 
 set decks {}
@@ -140,6 +145,17 @@ if {$corner eq "slow_cold"} {
     lappend runs [dict create run case phase [dict get $case phase] gain [dict get $case gain] name $name data $data]
 }
 
+proc read_log {path} {
+    set log [file rootname $path].log
+    if {![file isfile $log]} {
+        return ""
+    }
+    set in [open $log]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # Decks side by side, at most four at a time. Each one is judged alone, so
 # that a failed run keeps its reason and does not void the others.
 proc start_next {} {
@@ -170,6 +186,10 @@ proc finish {channel path} {
     set status 1
     regexp {exit (\d+)} $::output($channel) -> status
     if {[catch {spicerun::Check $path $status "child process exited abnormally"} text]} {
+        # a stopped transient also prints a later error; the step failure is the cause
+        if {[regexp -line {(?i)^.*timestep too small.*$} [read_log $path] line]} {
+            set text "[file tail $path]: [string trim $line]"
+        }
         dict set outcome $path [list failed [lindex [split $text \n] 0]]
     } else {
         dict set outcome $path [list ran $text]
@@ -194,16 +214,6 @@ proc cpu_seconds {text} {
     return -
 }
 
-proc read_log {path} {
-    set log [file rootname $path].log
-    if {![file isfile $log]} {
-        return ""
-    }
-    set in [open $log]
-    set text [read $in]
-    close $in
-    return $text
-}
 
 # level and phase at each step of the sweep
 proc compression {data} {

@@ -197,18 +197,19 @@ paragraph "Each corner simulates the whole circuit as in the sign-off run\
     two transients at each phase code, at the trimmed gain code, with a\
     tmax of 5 ps. The compression transient steps the available power of\
     a 2.45 GHz tone through -40, -30, -26, -23, -20, -17, -14, -11, -8 and\
-    -5 dBm. Each step settles for 1 ns (2 ns at the first) and is read\
+    -5 dBm. Each step settles for 1.5 ns (2 ns at the first) and is read\
     over its last three carrier cycles. The gain at -40 dBm is the\
     small-signal reference, and the input 1 dB compression point and the\
     phase change up to it (AM-PM) are interpolated between the steps\
     against the input power in mW. The drift is the largest change of the\
     output between the last three cycles of a step and the three before.\
-    The two-tone transient drives 2.40 and 2.50 GHz at -35 and then -30 dBm\
-    a tone and reads the tones and the third-order products at 2.30 and\
-    2.60 GHz over a whole 10 ns period at each level. IIP3 is the input\
-    level plus half the distance from the tone to its product, the lower\
-    of the two sides, at -35 dBm, and the slopes from -35 to -30 dBm show\
-    whether the products still rise 3 dB per dB."
+    The two-tone transient drives 2.40 and 2.50 GHz at -45 and then -40 dBm\
+    a tone, settles for 3 ns and 2.5 ns, and reads the tones and the\
+    third-order products at 2.30 and 2.60 GHz over a whole 10 ns period at\
+    each level. IIP3 is the input level plus half the distance from the\
+    tone to its product, the lower of the two sides, at -45 dBm. The slopes\
+    from -45 to -40 dBm show whether the products rise 3 dB per dB there;\
+    where they do not, the IIP3 beside them does not hold."
 
 heading "Runs" -
 set rows {}
@@ -219,7 +220,7 @@ foreach corner $corners {
         continue
     }
     if {[dict get $record note] ne ""} {
-        lappend rows [list $corner - - - "failed ([dict get $record status])" - [dict get $record note]]
+        lappend rows [list $corner bench - - "failed, bench [dict get $record status]" - [dict get $record note]]
     }
     foreach run [dict get $record runs] {
         set reason [expr {[dict exists $run reason] ? [dict get $run reason] : ""}]
@@ -320,9 +321,13 @@ foreach corner $corners {
         compression transient."
     set rows {}
     foreach level [lsort -real [dict keys $table]] {
-        set row [list $level]
+        set row [list [format %g $level]]
         foreach phase $columns {
-            lappend row [expr {[dict exists $table $level $phase] ? [dict get $table $level $phase] : "-"}]
+            if {[dict exists $table $level $phase]} {
+                lappend row [dict get $table $level $phase]
+            } else {
+                lappend row -
+            }
         }
         lappend rows $row
     }

@@ -228,9 +228,9 @@ foreach corner $corners {
             [dict get $run status] [value $run cpu_s 0] $reason]
     }
 }
-paragraph "Every run of every corner, with the CPU time that ngspice reports for\
-    its analysis. A failed run keeps its log in build/linearity/CORNER."
-puts $out [rst_table {corner run "phase code" "gain code" status "ngspice CPU (s)" reason} $rows]
+paragraph "Every run of every corner, with the analysis time that ngspice reports for\
+    it. A failed run keeps its log in build/linearity/CORNER."
+puts $out [rst_table {corner run "phase code" "gain code" status "ngspice analysis (s)" reason} $rows]
 puts $out ""
 
 set rows {}
@@ -349,7 +349,7 @@ foreach run [dict get $records slow_cold runs] {
     set reason [expr {[dict exists $run reason] ? [dict get $run reason] : ""}]
     set rows [list [list [dict get $run status] [expr {[value $run reached 0] eq "1" ? "yes" : "no"}] \
         [value $run stop_ns 3] [value $run output_dbm 2] [value $run cpu_s 0]]]
-    puts $out [rst_table {status "reached 12 ns" "last time point (ns)" "output (dBm)" "ngspice CPU (s)"} $rows]
+    puts $out [rst_table {status "reached 12 ns" "last time point (ns)" "output (dBm)" "ngspice analysis (s)"} $rows]
     puts $out ""
     if {$reason ne ""} {
         paragraph "The run stopped with: ``[string map {`` `} $reason]``"

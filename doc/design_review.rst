@@ -487,7 +487,9 @@ yet, and their rows come with them.
      - The cause and the fix in the design notes (section "Whole-circuit
        benches"), and the fixed case in the linearity records, which
        records whether that run reaches 12 ns and its output level, or
-       where and why it stops.
+       where and why it stops. On the design of this review the records'
+       own deck of the case stops at 11.37 ns with the same message at the
+       same node (slow_cold, commit 0755d77).
 
 Review of the plan after J1 to J7
 ---------------------------------

@@ -169,7 +169,10 @@ foreach corner $corners {
         set note "the bench ended with $status after all of its runs"
         incr failures
     }
-    set time [first_line [file join $here time.txt]]
+    set time ""
+    if {[file isfile [file join $here time.txt]]} {
+        set time [slurp [file join $here time.txt]]
+    }
     dict set records $corner [dict create status $status runs $runs note $note time $time]
 }
 
@@ -285,7 +288,7 @@ foreach corner $corners {
 if {[llength $rows]} {
     paragraph "Levels are available input power and output power into 50 ohm.\
         A dash is a run that failed or was not made."
-    puts $out [rst_table {corner "phase code" "gain code" "gain (dB)" "input P1dB (dBm)" "output P1dB (dBm)" \
+    puts $out [rst_table {corner "phase code" "gain code" "gain at -40 dBm (dB)" "input P1dB (dBm)" "output P1dB (dBm)" \
         "AM-PM (deg)" "drift (dB)" "IIP3 (dBm)" "OIP3 (dBm)" "product slope" "tone slope"} $rows]
     puts $out ""
 } else {
@@ -365,6 +368,6 @@ if {!$found} {
 close $out
 
 if {$failures} {
-    puts stderr "linearity records: $failures runs failed or are missing; see $output"
+    puts stderr "linearity records: failed or missing runs: $failures; see $output"
     exit 1
 }

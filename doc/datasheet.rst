@@ -513,12 +513,12 @@ bench's own trim of these three codes picks at that corner.
        The gain at -40 dBm is the small-signal reference, and the point is
        interpolated between the steps against the input power.
    * - input third-order intercept (IIP3)
-     - Two equal tones at 2.40 and 2.50 GHz, at -35 and then -30 dBm a
+     - Two equal tones at 2.40 and 2.50 GHz, at -45 and then -40 dBm a
        tone, with the tones and the third-order products at 2.30 and
        2.60 GHz read over one whole 10 ns period at each level. IIP3 is the
        tone's input level plus half the distance from the output tone to
-       its product, at -35 dBm, on the worse side. The products must rise
-       about 3 dB per dB from -35 to -30 dBm for the figure to hold.
+       its product, at -45 dBm, on the worse side. The products must rise
+       about 3 dB per dB from -45 to -40 dBm for the figure to hold.
    * - AM-PM
      - The change of the output phase from -40 dBm to the input P1dB, in
        the same transient as the compression.

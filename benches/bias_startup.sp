@@ -38,9 +38,9 @@ xl3d m3d s3do ind_q10 l={ldrain}
 vmeter3 m3d s3d dc 0
 
 * gate-poly resistance, as in the top level
-xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.46
-xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.46
+xrg1 s1gm s1g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg2 s2gm s2g sky130_fd_pr__res_generic_po w=10 l=0.42
+xrg3 s3gm s3g sky130_fd_pr__res_generic_po w=10 l=0.42
 
 .control
 save vmeter1#branch vmeter2#branch vmeter3#branch

@@ -213,7 +213,7 @@ proc plotdata::dwell_phases {times output carrier ends cycles} {
 # tran bench: vtune at least a spacing apart, and the phase at each dwell end
 proc plotdata::tran {data deck spacing cycles} {
     lassign [dwells $deck] carrier dwells
-    set rows [measure::read_columns $data 14]
+    set rows [measure::read_columns $data 16]
     set times {}
     set output {}
     set trace {}

@@ -52,9 +52,10 @@ proc reduce {} {
         plotdata::write [file join $out match_tt_${phase}_$gain.dat] $rows
     }
 
-    # vtune and phase across the tran bench's code steps
+    # vtune and phase across the tran bench's code steps, over the five cycles
+    # that the bench demodulates at the end of each -20 dBm burst
     foreach corner $corners {
-        set result [plotdata::tran [file join [folder tran $corner] tran.data] [file join [folder tran $corner] tran.sp] 20e-9 10]
+        set result [plotdata::tran [file join [folder tran $corner] tran.data] [file join [folder tran $corner] tran.sp] 20e-9 5]
         plotdata::write [file join $out vtune_$corner.dat] [lmap row [dict get $result trace] {
             list [expr {[lindex $row 0] * 1e6}] [lindex $row 1]
         }]

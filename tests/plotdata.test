@@ -26,7 +26,7 @@ customMatch near {within 0}
 customMatch degrees {within 0.01}
 
 # 12 ns carrier bursts at given phases, each closing a dwell, with vtune
-# rising 10 mV every 100 ns
+# rising 10 mV every 100 ns and the n-well bias at 1.4 V
 proc tran_rows {carrier ends phases_deg} {
     set pi [expr {acos(-1.0)}]
     set rows {}
@@ -35,13 +35,13 @@ proc tran_rows {carrier ends phases_deg} {
         set burst [expr {$end - 12e-9}]
         while {$tick * 10e-9 < $burst} {
             set t [expr {$tick * 10e-9}]
-            lappend rows [list $t 0.0 $t [expr {$t * 1e5}] $t 0 $t 0 $t 0 $t 0 $t 0]
+            lappend rows [list $t 0.0 $t [expr {$t * 1e5}] $t 1.4 $t 0 $t 0 $t 0 $t 0 $t 0]
             incr tick
         }
         for {set step 0} {$step <= 600} {incr step} {
             set t [expr {$burst + $step * 12e-9 / 600}]
             set value [expr {0.03 * cos(2 * $pi * $carrier * $t + $phase * $pi / 180)}]
-            lappend rows [list $t $value $t [expr {$t * 1e5}] $t 0 $t 0 $t 0 $t 0 $t 0]
+            lappend rows [list $t $value $t [expr {$t * 1e5}] $t 1.4 $t 0 $t 0 $t 0 $t 0 $t 0]
         }
         set tick [expr {int(ceil($end / 10e-9)) + 1}]
     }

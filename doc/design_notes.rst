@@ -3018,9 +3018,9 @@ Timestep too small at slow_cold
    both.
 
    The low-pass probe is the fix, and it leaves the AC results as they
-   are, because the return node carries no DC. It belongs in
-   ``cells/ladder.spice``, which this change leaves alone, so the failure
-   is still open in the committed design. The ripple seen by the probe
+   are, because the return node carries no DC. ``ladder_shunt`` now feeds
+   the probe from vtune through ``efollow``, a noiseless 1 kohm and 10 pF
+   and ``eprobe``. The ripple seen by the probe
    also modulates the element's conductance at the carrier in every
    transient, which shows in ``tran``. With the low-pass probe (a scratch
    copy of the configuration, bench of commit 96dee2b, tt) the -20 dBm
@@ -3041,6 +3041,61 @@ Timestep too small at slow_cold
    With the low-pass probe, ``varactor`` and ``window`` at slow_cold print
    the same figures as without it, and ``vtune_settle`` gives a
    ``settle_us`` of 3.0705 against 3.0703 us.
+
+Phase at the end of a dwell after a downward step
+   The step from 63 to 32 leaves code 32 short of its settled state at the
+   end of the 5.4 us dwell, so ``tran_phase_tracking`` (at most 2 degrees)
+   and ``tran_small_signal`` (at most 0.1 dB) are missed at code 32 at
+   slow_cold. The charge that leaves both ladders' banks enters the string
+   at the selected tap, the window reference's loop cuts the top driver to
+   hold the centre, and the lift node falls by about 0.6 V for about a
+   microsecond. The wells, which hang from the lift node, and the
+   replicas' wells with them, then recover for several microseconds, and
+   vtune creeps up with them. Three changes were tried, each in ``tran`` at
+   slow_cold with the worst point at code 32.
+
+   .. list-table:: Attempts on the phase after the step from 63 to 32, ``tran`` at slow_cold
+      :header-rows: 1
+
+      * - attempt
+        - phase error
+        - -40 dBm gain less AC
+        - kept
+      * - none (commit eb9ea3b)
+        - 4.94 deg
+        - 0.100 dB
+        -
+      * - low-pass probe of the channel-loss element (scratch copy of
+          commit 96dee2b)
+        - 4.10 deg
+        - 0.131 dB
+        - yes, it also removes the convergence failure above
+      * - both 2 kohm in the well path, the phase DAC's filter and each
+          ladder's isolation, in place of 20 kohm (commit 96aa6af)
+        - 3.36 deg
+        - 0.105 dB
+        - yes
+      * - loop capacitor doubled to 7.2 pF, on top of the above
+          (one-off copy of ``vtune_settle`` that saves the wells)
+        - not run in ``tran``. The ladders' wells were 25 mV low at the
+          end of the dwell against 22 mV without it
+        -
+        - no
+
+   With 2 kohm the ladders' wells dip deeper (to 1.18 V against 1.34 V
+   after the step from 63 to 0 at tt) but recover with a time constant of
+   about 1.9 us in place of about 10 us. At the end of the dwell after 63
+   to 32 they are 22 mV low at slow_cold and 14 mV low at tt, against
+   about 40 mV with 20 kohm, and vtune is 1.5 mV low at slow_cold. At
+   0.057 degrees a mV of well bias and about half a degree a mV of vtune
+   near the centre code, that is the 3 degrees that remain. With the
+   resized amplifier (commit db1d9e9) the phase error is 3.12 degrees and
+   the -40 dBm gain 0.114 dB off at slow_cold, and 1.34 degrees and
+   0.049 dB at tt. The ``window``, ``window_startup`` and ``vtune_settle``
+   rows hold at slow_cold with 2 kohm. Both rows stay in
+   ``signoff/pending`` until the window reference no longer drags the
+   wells when the banks return their charge, which the loop's own margin
+   and the sizing of the well path with its loaded start-up take up next.
 
 Shunt resistance as a convergence aid
    The varactor's inner nodes (then zero-area channel nodes, now the

@@ -128,7 +128,7 @@ Electrical characteristics
 
 The figures come from the sign-off run in CI (``signoff run
 signoff/phase_shifter.toml`` in ``.ci/run`` on a clean clone of commit
-85e735c), at three corners. The model, logic and flow figures below come
+41b557c), at three corners. The model, logic and flow figures below come
 from the same run. tt is the typical process at 1.80 V and 27 C. slow_cold is the
 slow process with high resistance and capacitance at 1.71 V and -40 C.
 fast_hot is the fast process with low resistance and capacitance at
@@ -151,27 +151,27 @@ temperature.
      - run
    * - calibrated phase range at 2.45 GHz
      - at least 90 deg (stretch 180)
-     - 202.7 deg
-     - 213.5 deg
-     - 184.8 deg
+     - 203.1 deg
+     - 214.0 deg
+     - 185.1 deg
      - calibrate, extracted core
    * - lowest calibrated S21
      - at least -2 dB
-     - -0.21 dB
-     - 2.34 dB
-     - -0.18 dB
+     - -0.15 dB
+     - -0.13 dB
+     - -1.09 dB
      - calibrate, extracted core
    * - calibrated S21 spread
      - at most 1.0 dB
-     - 0.43 dB
-     - 0.47 dB
-     - 0.35 dB
+     - 0.31 dB
+     - 0.52 dB
+     - 0.22 dB
      - calibrate, extracted core
    * - gain overlap (lowest S21 at gain code 31 less highest at code 0)
      - at least 0 dB
-     - 6.45 dB
-     - 5.79 dB
-     - 5.57 dB
+     - 6.87 dB
+     - 5.70 dB
+     - 8.08 dB
      - calibrate, extracted core
    * - phase monotonic in code
      - 1
@@ -182,80 +182,80 @@ temperature.
    * - largest calibrated phase step over the mean step
      - at most 2
      - 1.30
-     - 1.32
-     - 1.52
+     - 1.31
+     - 1.51
      - calibrate, extracted core
    * - mean calibrated phase step
      -
      - 3.22 deg
-     - 3.39 deg
-     - 2.93 deg
+     - 3.40 deg
+     - 2.94 deg
      - calibrate, extracted core
    * - RMS error of the calibrated phases against even steps
      -
-     - 3.27 deg
-     - 2.07 deg
-     - 5.00 deg
+     - 3.20 deg
+     - 2.09 deg
+     - 4.96 deg
      - calibrate, extracted core
    * - lowest S21, the table replayed at the other supply ends
      - at least -2 dB
-     - -0.41 dB
-     - 2.71 dB
-     - -0.81 dB
+     - -0.36 dB
+     - 0.36 dB
+     - -1.45 dB
      - calibrate, extracted core
    * - S21 spread in that replay
      - at most 1.0 dB
-     - 0.43 dB
-     - 0.47 dB
-     - 0.35 dB
+     - 0.31 dB
+     - 0.52 dB
+     - 0.21 dB
      - calibrate, extracted core
    * - largest phase change at any code in that replay
      - at most 3 deg
-     - 0.19 deg
-     - 0.36 deg
-     - 0.37 deg
+     - 0.13 deg
+     - 0.31 deg
+     - 0.20 deg
      - calibrate, extracted core
    * - phase change across gain codes
      - at most 6 deg
-     - 1.52 deg
-     - 1.57 deg
-     - 1.85 deg
+     - 0.74 deg
+     - 0.61 deg
+     - 1.07 deg
      - grid, extracted core
    * - worst S11, 2.40 to 2.50 GHz
      - at most -9 dB
-     - -14.1 dB
-     - -13.4 dB
      - -14.3 dB
+     - -13.4 dB
+     - -14.4 dB
      - grid, extracted core
    * - worst S22, 2.40 to 2.50 GHz
      - at most -9 dB
-     - -13.2 dB
-     - -13.1 dB
-     - -12.2 dB
+     - -14.3 dB
+     - -13.9 dB
+     - -13.3 dB
      - grid, extracted core
    * - grid's cascade against the whole circuit, S21 phase
      - at most 0.05 deg
-     - 0.0060 deg
-     - 0.0063 deg
-     - 0.0056 deg
+     - 0.0004 deg
+     - 0.0025 deg
+     - 0.0003 deg
      - grid, extracted core
    * - grid's cascade against the whole circuit, S11 and S22
      - at most 0.01 dB
-     - 0.0029 dB
-     - 0.0068 dB
-     - 0.0034 dB
+     - 0.0001 dB
+     - 0.0004 dB
+     - 0.0001 dB
      - grid, extracted core
    * - phase span, one transient with the table in the loop
      - at least 90 deg
-     - 203.4 deg
-     - 214.5 deg
-     - 185.6 deg
+     - 204.0 deg
+     - 215.0 deg
+     - 186.1 deg
      - tran, extracted core
    * - output spread over codes 0, 32, 63 in that transient
      - at most 1.0 dB
-     - 0.91 dB
-     - 0.42 dB
-     - 0.52 dB
+     - 0.04 dB
+     - 0.17 dB
+     - 0.13 dB
      - tran, extracted core
    * - gain codes read back on the pins equal the trim
      - 1
@@ -263,17 +263,41 @@ temperature.
      - 1
      - 1
      - tran, extracted core
+   * - -40 dBm burst against AC S21, five calibrated points
+     - within 0.1 dB
+     - 0.049 dB
+     - 0.114 dB (pending)
+     - 0.025 dB
+     - tran, extracted core
+   * - compression, -20 dBm against -40 dBm burst, five calibrated points
+     - at most 0.5 dB
+     - 0.33 dB
+     - 0.48 dB
+     - 0.26 dB
+     - tran, extracted core
+   * - output spread at -20 dBm over the five points
+     - at most 1.0 dB
+     - 0.17 dB
+     - 0.39 dB
+     - 0.27 dB
+     - tran, extracted core
+   * - phase at the end of each dwell against AC, five points
+     - within 2 deg
+     - 1.34 deg
+     - 3.12 deg (pending)
+     - 0.93 deg
+     - tran, extracted core
    * - bias DAC DNL, nominal
      - at most 0.5 LSB
-     - 0.075 LSB
-     - 0.070 LSB
-     - 0.112 LSB
+     - 0.040 LSB
+     - 0.052 LSB
+     - 0.025 LSB
      - dnl, extracted core
    * - drain termination current density at gain code 31
      - at most 100 uA/um
-     - 66.1 uA/um
-     - 61.8 uA/um
-     - 77.8 uA/um
+     - 78.7 uA/um
+     - 77.5 uA/um
+     - 81.4 uA/um
      - dnl, extracted core
    * - bias reference started after a 10 us supply ramp, -40 and 85 C
      - 1
@@ -283,33 +307,33 @@ temperature.
      - bias_startup, extracted core
    * - bias start-up time, -40 and 85 C
      - at most 15 us
-     - 10.7, 10.9 us
-     - 11.6, 11.1 us
-     - 10.7, 10.7 us
+     - 10.5, 10.7 us
+     - 11.7, 10.8 us
+     - 10.5, 10.5 us
      - bias_startup, extracted core
    * - supply power at gain code 31
      - at most 24 mW
-     - 19.4 mW
+     - 22.8 mW
      -
      -
      - power, extracted core
    * - least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire
      - at least 1
-     - 1.0005
-     - 1.0003
-     - 1.0005
+     - 1.0009
+     - 1.0007
+     - 1.0010
      - stability, extracted core
    * - noise figure at 2.45 GHz (estimate from .noise, source at 290 K)
      - stretch, at most 8 dB
-     - 14.1 dB
-     - 11.7 dB
-     - 14.7 dB
+     - 16.7 dB
+     - 13.3 dB
+     - 19.8 dB
      - noise, extracted core
    * - vtune settling within 10 mV, worst step
      - at most the 5.4 us dwell
      - 2.37 us
-     - 3.07 us
-     - 1.93 us
+     - 3.05 us
+     - 2.31 us
      - vtune_settle, schematic
    * - window centre less the varactor's C-V midpoint
      - within 50 mV
@@ -343,9 +367,9 @@ temperature.
      - window_startup, schematic
    * - window start-up time, -40 and 85 C
      - at most 15 us
-     - 8.73, 8.39 us
-     - 9.58, 9.38 us
-     - 7.89, 6.94 us
+     - 8.95, 8.64 us
+     - 9.81, 9.66 us
+     - 7.89, 6.79 us
      - window_startup, schematic
    * - varactor capacitance monotonic in code
      - 1
@@ -356,7 +380,7 @@ temperature.
    * - bank capacitance change with 1 uV on a diffusion
      - at most 0.1 fF
      - 0.007 fF
-     - 0.012 fF
+     - 0.009 fF
      - 0.007 fF
      - varactor_branch, schematic
    * - gain codes on the analog pins, gain_lut in d_cosim
@@ -368,45 +392,45 @@ temperature.
    * - largest phase difference, model against transistors, codes 0, 32, 63 at 2.45 GHz
      - at most 8 deg
      - 0.245 deg
-     - 0.230 deg
-     - 0.290 deg
+     - 0.224 deg
+     - 0.291 deg
      - model, extracted core and model
    * - largest S21 difference, same codes at 2.45 GHz
      - at most 0.5 dB
-     - 0.040 dB
-     - 0.038 dB
-     - 0.060 dB
+     - 0.024 dB
+     - 0.024 dB
+     - 0.024 dB
      - model, extracted core and model
    * - largest phase difference at 2.40 and 2.50 GHz
      - at most 8 deg
-     - 0.467 deg
-     - 0.428 deg
-     - 0.543 deg
+     - 0.473 deg
+     - 0.431 deg
+     - 0.554 deg
      - model, extracted core and model
    * - largest S21 difference at 2.40 and 2.50 GHz
      - at most 0.5 dB
-     - 0.095 dB
-     - 0.095 dB
-     - 0.109 dB
+     - 0.078 dB
+     - 0.082 dB
+     - 0.073 dB
      - model, extracted core and model
    * - phase range of the model alone
      - at least 90 deg
-     - 202.4 deg
-     - 213.3 deg
-     - 184.6 deg
+     - 202.9 deg
+     - 213.8 deg
+     - 184.9 deg
      - model, model
    * - bias DAC DNL, worst of 30 fixed-seed mismatch samples
      - at most 0.5 LSB
-     - 0.141 LSB
-     - 0.153 LSB
-     - 0.150 LSB
+     - 0.192 LSB
+     - 0.221 LSB
+     - 0.171 LSB
      - dnl, extracted core (slow_cold and fast_hot in
        ``signoff/da_core.toml``)
    * - calibration target
      -
      - 0 dB
-     - 2.58 dB
-     - 0 dB
+     - 0.12 dB
+     - -0.97 dB
      - calibrate, extracted core
 
 Calibration
@@ -421,7 +445,9 @@ measures S21 at 2.45 GHz at every phase code and each gain code it needs:
    phase codes.
 2. Take as the target the highest S21 at gain code 0, but not less than
    0 dB, and not more than the lowest S21 at gain code 31. The gain overlap
-   above is the room between those two bounds.
+   above is the room between those two bounds. At fast_hot gain code 31
+   does not reach 0 dB at the phase code of largest loss, so the target
+   there is that code's S21 at gain code 31, -0.97 dB in the sign-off run.
 3. For each phase code, find by binary search the smallest gain code whose
    S21 reaches the target, and keep that code or the one below, whichever
    lies nearer the target.
@@ -454,41 +480,56 @@ Phase settling time
 The phase code is not registered. A code step changes the phase DAC's tap,
 and vtune then charges the varactor banks' local decaps through the string
 and the switch tree. vtune settles within 10 mV after the worst code step
-(from 63 to 0 at every corner) in 2.37 us at tt, 3.07 us at slow_cold and
-1.93 us at fast_hot (vtune_settle, schematic), with a time constant of
-0.56, 0.87 and 0.43 us. The gain code from gain_lut follows the phase code
-at once, so the gain settles with the phase.
+(from 63 to 0 at every corner, a downward step, in which the banks' charge
+returns through the string) in 2.37 us at tt, 3.05 us at slow_cold and
+2.31 us at fast_hot (vtune_settle, schematic), with a time constant of
+0.46, 0.77 and 0.34 us. The worst upward step settles in 1.10 to 1.21 us.
+The gain code from gain_lut follows the phase code at once, so the gain
+settles with the phase.
+
+A downward step also pulls the varactors' n-well bias down, because the
+window reference's loop answers the returned charge by cutting the top
+driver. The wells then recover with a time constant of about 2 us, and
+vtune creeps with them. At the end of a 5.4 us dwell after the step from
+63 to 32 the phase at code 32 is still 3.1 deg from its settled value at
+slow_cold and 1.3 deg at tt, against the project's 2 deg (tran, extracted
+core). This row stands in the pending list.
 
 Where the taps are densest, one code is two half units of the string,
 about 6 mV at slow_cold, for a phase step of up to 4.5 deg, so 10 mV of
 residual vtune there is worth several degrees. This is a calculation from
 the string's levels (window bench) and the largest calibrated step, not a
-simulation. The transient bench steps the phase code through 0, 32 and 63
+simulation. The transient bench steps the phase code through 0, 63, 32
+and the two phase codes with the lowest and highest calibrated gain codes,
 with a dwell of 5.4 us, and its phase span agrees with the calibrated range
-within 1.0 deg at every corner, and its phase at code 32 within 0.2 deg
-(tran, extracted core).
+within 1.0 deg at every corner (tran, extracted core).
 
 Power
 -----
 
 The three stages draw almost all of the current. At gain code 31 the
-circuit takes 19.4 mW at tt (power, extracted core, supply current averaged
-over a 20 ns transient). The stage current at gain code 31 is 18 % higher at
-fast_hot than at tt (4.01 against 3.41 mA), where the core takes 23.2 mW, and
-it changes by 0.8 to 1.9 % over 1.71 to 1.89 V (dnl, extracted core, one-off
-runs at both supply ends, design notes). At gain code 0 the stages run at
-about 53 % of their full current. The phase DAC draws 88 to 138 uA. The
-logic draws no static power beyond leakage.
+circuit takes 22.8 mW at tt (power, extracted core, supply current averaged
+over a 20 ns transient). The stage current at gain code 31 is 4.06 mA at tt,
+4.00 mA at slow_cold and 4.20 mA at fast_hot, where the core takes 24.4 mW
+at 1.89 V (dnl, extracted core). The power row holds at tt only, as the
+specification states it. At gain code 0 the stages run at 1.79 to 1.81 mA,
+about 44 % of their full current. The calibrated gain codes lie between 0
+and 31 and draw between those two currents. The phase DAC draws 88 to
+138 uA. The logic draws no static power beyond leakage.
 
 Noise
 -----
 
 The noise figure at 2.45 GHz is an estimate from ngspice's .noise with the
 source at 290 K, at phase codes 0, 32 and 63 and gain codes 0 and 31. Its
-worst is 14.1 dB at tt, 11.7 dB at slow_cold and 14.7 dB at fast_hot
-(noise, extracted core). The input ladder's loss of up to about 3.7 dB comes
-ahead of the amplifier, so the noise figure is the ladder's loss plus the
-amplifier's own noise figure at that gain code.
+worst is 16.7 dB at tt, 13.3 dB at slow_cold and 19.8 dB at fast_hot
+(noise, extracted core), each at gain code 0. The input ladder's loss of up
+to about 3.7 dB comes ahead of the amplifier, so the noise figure is the
+ladder's loss plus the amplifier's own noise figure at that gain code. The
+stages resized for linearity at -20 dBm have less gain at gain code 0 than
+before (14.1, 11.7 and 14.7 dB with the earlier stages), and the design
+notes record that trade. The channel-loss element of the varactors is
+noiseless, so these figures read somewhat low.
 
 Linearity
 ---------
@@ -694,8 +735,8 @@ capacitance no longer follows vdd either.
    * - largest calibrated phase step over the mean step
      - at most 2
      - 1.30
-     - 1.32
-     - 1.52
+     - 1.31
+     - 1.51
      - calibrate, extracted core
    * - RMS and peak error against evenly spaced phases
      -
@@ -722,7 +763,7 @@ Typical curves
 The curves are generated by ``make plots RUN=<run folder>``
 (``plots/datasheet.tcl`` and ``plots/datasheet.gp``) from the run folders
 of a sign-off run, and each names its source in its footer. Those in this
-manual were drawn from the CI sign-off run of commit 85e735c, extracted
+manual were drawn from the CI sign-off run of commit 41b557c, extracted
 core.
 
 .. image:: phase_vs_code.png
@@ -840,33 +881,33 @@ transistors at phase codes 0, 32 and 63, each at its calibrated gain code.
      - run
    * - largest phase difference, model against transistors, 2.45 GHz
      - at most 8 deg
-     - 0.25 deg
-     - 0.23 deg
+     - 0.24 deg
+     - 0.22 deg
      - 0.29 deg
      - model, extracted core and model
    * - largest S21 difference, model against transistors, 2.45 GHz
      - at most 0.5 dB
-     - 0.040 dB
-     - 0.038 dB
-     - 0.060 dB
+     - 0.024 dB
+     - 0.024 dB
+     - 0.024 dB
      - model, extracted core and model
    * - largest phase difference at 2.40 and 2.50 GHz
      - at most 8 deg
-     - 0.47 deg
-     - 0.43 deg
-     - 0.54 deg
+     - 0.473 deg
+     - 0.431 deg
+     - 0.554 deg
      - model, extracted core and model
    * - largest S21 difference at 2.40 and 2.50 GHz
      - at most 0.5 dB
-     - 0.095 dB
-     - 0.095 dB
-     - 0.109 dB
+     - 0.078 dB
+     - 0.082 dB
+     - 0.073 dB
      - model, extracted core and model
    * - phase range of the model alone, codes 0 to 63
      - at least 90 deg
-     - 202.4 deg
-     - 213.3 deg
-     - 184.6 deg
+     - 202.9 deg
+     - 213.8 deg
+     - 184.9 deg
      - model, model
 
 The model holds each bank's G and each stage's parameters at their
@@ -881,8 +922,11 @@ made again.
 Unmet rows
 ----------
 
-Every binding row of the specification and every project row is met at
-tt, slow_cold and fast_hot. One stretch row is not, and gates nothing.
+Every binding row of the specification is met at tt, slow_cold and
+fast_hot. Two project rows of the transient bench are missed at slow_cold
+after three recorded attempts (design notes, "Phase at the end of a dwell
+after a downward step") and stand in the pending list, and one stretch row
+is missed and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -892,12 +936,24 @@ tt, slow_cold and fast_hot. One stretch row is not, and gates nothing.
      - best
      - worst
      - run
+   * - phase at the end of each dwell against AC, five points
+     - within 2 deg
+     - 0.93 deg (fast_hot)
+     - 3.12 deg (slow_cold)
+     - tran, extracted core
+   * - -40 dBm burst against AC S21, five points
+     - within 0.1 dB
+     - 0.025 dB (fast_hot)
+     - 0.114 dB (slow_cold)
+     - tran, extracted core
    * - noise figure at 2.45 GHz
      - at most 8 dB
-     - 11.7 dB (slow_cold)
-     - 14.7 dB (fast_hot)
+     - 13.3 dB (slow_cold)
+     - 19.8 dB (fast_hot)
      - noise, extracted core
 
-The noise figure follows the input ladder's loss of up to about 3.7 dB
-ahead of the amplifier, whose stages run at about half of their full
-current at the low gain codes.
+Both transient rows are missed at code 32, which the bench reaches by a
+downward step from 63. The wells are still recovering from that step at the
+end of the dwell. The noise figure follows the input ladder's loss of up
+to about 3.7 dB ahead of the amplifier, and its worst case is at gain
+code 0, where the resized stages have the least gain.

@@ -3309,16 +3309,18 @@ in Magic's full rules, to LVS against ``cells/da_core.spice``, and to the
 DNL row on a C-only extraction. ``make png`` renders ``doc/da_core.png``
 from the GDS with ``layout/render.py``.
 
-The core is 443 x 172.5 um (76,418 um2), of which the 48 MIM squares take
-41,076 um2. The 20 RF pins sit on the top edge, so that the line inductors
+The core is 489.9 x 172.5 um (84,510 um2), of which the 48 MIM squares
+take 41,076 um2. The 20 RF pins sit on the top edge, so that the line inductors
 of the level above reach them directly: each coupling capacitor is a column
 of three squares with both plates pinned at the top, and each stage has its
-gate termination, transistor (four rows of 20 fingers, gate straps on met1,
+gate termination, transistor (four rows of 16 fingers of 2/0.25 um, gate straps on met1,
 sources on met2, drains on met3) and drain termination in one row under its
 pins, with the six bias decap squares below. A channel under the stages
 carries vbias (met1), vdd (met2) and vss (met3) across the core. Below it
-lie the 18 vdd decap squares and the bias DAC, whose 67 units fill an 11 x 7
-common-centroid map inside a ring of dummies, 117 units in all. Every group
+lie the 18 vdd decap squares and the bias DAC, whose 61 units fill an 11 x 7
+common-centroid map with 16 dummies inside a ring of dummies, 117 units in
+all. Six of the map's places held base units until the base segment went
+from 28 to 22 units, and they are dummies now, in point-symmetric pairs. Every group
 of units (reference, base and each bit) is point-symmetric about the bit-0
 unit, and each unit has its own n-tap under its vdd rail. Each row of units
 carries twelve met2 tracks, and a unit joins the tracks of its group by
@@ -3328,11 +3330,14 @@ letters of the map in the script, so a fault that halves bit 3 turns two
 point-symmetric pairs of them into ``D`` and drops ``xbit3_4`` to
 ``xbit3_7`` from ``cells/bias_dac.spice``.
 
-The extraction (``signoff extract signoff/da_core.toml da_core``) gives
-8,159 fF of wiring capacitance in all, most of it on the decap plates. The
-line pins carry the following capacitance, the same for each stage within
-1.4 fF, and the line inductors of the level above must take it into the
-100 ohm lines.
+The extraction gives 8,479 fF of wiring capacitance in all (``signoff run
+signoff/da_core.toml`` in the CI run of 41b557c), most of it on the decap
+plates. The line pins carried the following capacitance in the extraction
+of the 80-finger stages of 0.18 um, the same for each stage within 1.4 fF.
+This table was not taken again for the 64-finger stages. Their gate pin
+carries 326 fF and their drain pin 191 fF at gain code 31 in the ``stage``
+bench, against 329 and 216 fF before, and the line inductors of the level
+above take that into the 100 ohm lines.
 
 =========== ============ ================================================
 pin         to vss (fF)  to other nets (fF)
@@ -3348,14 +3353,15 @@ out         50.1         243.2 to s3do, 2.3 to vdd
 =========== ============ ================================================
 
 The extracted block meets the DNL row at every corner (``signoff run
-signoff/da_core.toml``, 30 fixed-seed samples at each corner).
+signoff/da_core.toml`` in the CI run of 41b557c, 30 fixed-seed samples at
+each corner).
 
 =========== ================== =================
 corner      worst DNL (LSB)    mean DNL (LSB)
 =========== ================== =================
-tt          0.154              0.115
-slow_cold   0.177              0.123
-fast_hot    0.189              0.152
+tt          0.192              0.071
+slow_cold   0.221              0.084
+fast_hot    0.171              0.059
 =========== ================== =================
 
 Inner units far from an n-tap

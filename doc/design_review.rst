@@ -409,16 +409,20 @@ yet, and their rows come with them.
        phase code on gain codes 0 to 10, where the stages run at their
        lowest currents.
      - blocks the flatness at the bench's own drive
-     - Planned: calibrated points at a higher stage current or a lower
-       drive per stage, chosen against the noise figure and the power, and
-       a linearity bench at five calibrated points with rows on compression
-       and spread.
-     - The ``tran`` bench's five calibrated points with its compression,
-       output-spread, small-signal and phase rows, the amplifier's change
-       recorded in the design notes (section "Amplifier and bias DAC"),
-       and the linearity records (``make linearity-records``), which hold
-       the input 1 dB compression point, IIP3 and AM-PM at phase codes 0,
-       32 and 63 at the three corners.
+     - Each stage is 64 fingers of 2/0.25 um in place of 80 of 2/0.18 um,
+       with the bias replica scaled to keep its ratio, a base segment of 22
+       units and a 92 um reference resistor, so that the calibrated points
+       draw more current for the same g_m. The trim target at fast_hot
+       falls to -0.97 dB, the power at gain code 31 rises to 22.8 mW at tt
+       and the stretch noise figure gets worse (design notes, "Linearity of
+       the calibrated points").
+     - The ``tran`` bench's five calibrated points in the CI run of
+       41b557c: compression at most 0.33, 0.48 and 0.26 dB and an output
+       spread of 0.17, 0.39 and 0.27 dB at tt, slow_cold and fast_hot. The
+       small-signal and phase rows are missed at code 32 at slow_cold and
+       stand in ``signoff/pending`` (J3). The linearity records
+       (``make linearity-records``) hold the input 1 dB compression point,
+       IIP3 and AM-PM at phase codes 0, 32 and 63 at the three corners.
    * - J3
      - Each ladder's wells take the n-well bias through 20 kohm into
        157 pF, and the phase DAC's own 20 kohm feeds both ladders, so the
@@ -435,7 +439,12 @@ yet, and their rows come with them.
      - The loaded start-up row, the power-up record and then the wake-up
        row, which come with the parts of the rework on the well path, the
        window under mismatch and the steps, and on standby. Neither is
-       built yet.
+       built yet. The phase DAC's filter and each ladder's isolation
+       resistor are already 2 kohm, because a downward vtune step drags the
+       wells down and through 20 kohm they stayed 40 to 60 mV low at the
+       end of the ``tran`` bench's dwell. The wells are still 22 mV low
+       there at slow_cold, which keeps ``tran_phase_tracking`` and
+       ``tran_small_signal`` in ``signoff/pending``.
    * - J4
      - The channel-loss element is a B-source, which ngspice treats as
        noiseless. One input ladder between a noiseless 50 ohm source and a
@@ -482,14 +491,18 @@ yet, and their rows come with them.
        with "Timestep too small" at node xdut.xdac.selb0. The same deck
        runs at the other points tried.
      - blocks linearity runs
-     - Planned: the cause found in the circuit or its models and fixed
-       there. No tolerance is loosened to get past it.
+     - The cause was the channel-loss element, not the phase DAC. Its probe
+       followed vtune, whose carrier ripple of about 0.5 mV drove more
+       displacement current through the probe than conduction, so the
+       probe current changed sign every cycle and the element's abs() cut
+       the time step to nothing. selb0 is only the first node that ngspice
+       names. The probe now follows vtune through a noiseless 10 ns
+       low-pass. No tolerance was loosened.
      - The cause and the fix in the design notes (section "Whole-circuit
        benches"), and the fixed case in the linearity records, which
-       records whether that run reaches 12 ns and its output level, or
-       where and why it stops. On the design of this review the records'
-       own deck of the case stops at 11.37 ns with the same message at the
-       same node (slow_cold, commit 0755d77).
+       records whether that run reaches 12 ns and its output level. Before
+       the fix the records' own deck of the case stopped at 11.37 ns with
+       the same message at the same node (slow_cold, commit 0755d77).
 
 Review of the plan after J1 to J7
 ---------------------------------

@@ -2914,6 +2914,43 @@ ceiling, took 648 s at tt and gave the same figures within 0.01 dB and
 0.03 degrees. The 50 ns ceiling and five cycles brought it to 460 s.
 At the header's reltol of 1e-4 the earlier bench took about twice as long.
 
+The figures above are of the amplifier before its resizing, with the
+channel element's probe unfiltered and 20 kohm in the well path. With all
+three changes the CI run of 41b557c gives the following, each the worst of
+the five points.
+
+.. list-table:: tran, CI run of 41b557c, extracted core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``compression_db``
+     - 0.329 dB (code 1)
+     - 0.484 dB (code 1)
+     - 0.261 dB (code 1)
+   * - ``output_spread_db``
+     - 0.174 dB
+     - 0.392 dB
+     - 0.265 dB
+   * - ``small_signal_error_db``
+     - 0.049 dB (code 32)
+     - 0.114 dB (code 32)
+     - 0.025 dB
+   * - ``phase_error_deg``
+     - 1.34 deg (code 32)
+     - 3.12 deg (code 32)
+     - 0.93 deg (code 63)
+   * - ``gain_spread_db``
+     - 0.035 dB
+     - 0.175 dB
+     - 0.128 dB
+
+The points with the least current compress most, phase codes 0 and 1 at
+gain code 0 at slow_cold. Code 32 at slow_cold is the subject of the note
+"Phase at the end of a dwell after a downward step" below.
+
 Transient step held at tstep
    The first ``tran`` run asked for ``tran 20p`` over 16.4 us and had not
    finished after five minutes, because ngspice never steps further than

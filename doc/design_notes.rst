@@ -862,7 +862,10 @@ and tends to 1/(12 g) in strong inversion, where it still loads the overlap
 and overstates the channel loss by up to (1 + C_ov/C_inv)^2, about 1.2.
 
 The probe sees vtune, which equals the bank's source-drain level while the
-isolation resistor carries no DC current.
+isolation resistor carries no DC current. It sees vtune through a noiseless
+10 ns low-pass, because the carrier's ripple on vtune otherwise flips the
+sign of the probe current every cycle and stops a transient (section
+"Whole-circuit benches", "Timestep too small at slow_cold").
 
 The ``varactor`` bench compares the simulated Q of the first-section bank
 (300 fingers) with q_channel = 12 g/(omega C), the Q that R_sheet L/(12 W)

@@ -564,10 +564,10 @@ bench's own trim of these three codes picks at that corner.
      - The change of the output phase from -40 dBm to the input P1dB, in
        the same transient as the compression.
 
-The figures of the design described in this manual are given in the
-Linearity records, which name the commit and the command that made them.
-The table below is filled from that document once it holds a run on every
-corner.
+The figures below come from the Linearity records, made by ``make
+linearity-records`` once outside CI at commit 0993612, whose circuit is
+that of the electrical characteristics. The records give every run and
+the compression at each step.
 
 .. list-table::
    :header-rows: 1
@@ -578,25 +578,38 @@ corner.
      - fast_hot
      - run
    * - input P1dB, lowest of phase codes 0, 32 and 63
-     - Linearity records
-     - Linearity records
-     - Linearity records
+     - -13.5 dBm
+     - -15.9 dBm
+     - -11.5 dBm
      - linearity records, extracted core
    * - output P1dB, lowest of the same codes
-     - Linearity records
-     - Linearity records
-     - Linearity records
+     - -14.4 dBm
+     - -16.8 dBm
+     - -13.1 dBm
      - linearity records, extracted core
-   * - IIP3, lowest of the same codes
-     - Linearity records
-     - Linearity records
-     - Linearity records
+   * - compression at -20 dBm, largest of the same codes
+     - 0.30 dB
+     - 0.45 dB
+     - 0.24 dB
      - linearity records, extracted core
    * - AM-PM at the input P1dB, largest of the same codes
-     - Linearity records
-     - Linearity records
-     - Linearity records
+     - -1.5 deg
+     - -1.7 deg
+     - -1.1 deg
      - linearity records, extracted core
+   * - IIP3 read at -45 dBm a tone, lowest of the same codes
+     - -12.4 dBm
+     - -12.9 dBm
+     - -12.6 dBm
+     - linearity records, extracted core
+
+The weakest point at every corner is phase code 0, which sits at the
+lowest calibrated gain code and so at the least stage current. The IIP3
+figures do not hold as intercepts: from -45 to -40 dBm the third-order
+products rise 1.9 to 9.4 dB per dB, not 3, so the two-tone runs are not in
+the cubic region at those levels, and the intercept read at -45 dBm is no
+more than a point on the measured curve. The -20 dBm compression of the
+records' trim agrees with the transient bench's rows within about 0.05 dB.
 
 Stability and start-up
 ----------------------

@@ -82,7 +82,7 @@ The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in t
 
 The Verilog-A model (`model/`) is filled at each corner by the `model` bench from its own simulations of the varactor banks through the phase DAC and of the extracted core against gain code, and is compared with the transistors at 2.40, 2.45 and 2.50 GHz. `make model-records` (run once, outside CI, on the stacked-varactor design before the rework, and not yet made again) calibrates all 64 phase codes on the model and sweeps them from 1 to 5 GHz, against the transistors' calibrate bench, and writes `doc/model_records.rst`. The design notes give the model's equations and characterisation, and the flow's settings and per-corner figures.
 
-`make linearity-records` (outside CI) records the large-signal behaviour of the whole circuit as transistors in `doc/linearity_records.rst`. At each corner its bench trims phase codes 0, 32 and 63, then measures at each code, at its trimmed gain code, the input 1 dB compression point and the AM-PM up to it from a 2.45 GHz tone stepped from -40 to -5 dBm in one transient, and the IIP3 from two tones at 2.40 and 2.50 GHz at two levels. At slow_cold it also runs one fixed case (phase code 41, gain code 9, -20 dBm, 12 ns at tmax 2 ps and reltol 1e-4) and records whether it reaches 12 ns. It runs up to four ngspice processes at a time, and a failed run is listed in the records with its log. The target has been tried on this design at slow_cold and phase code 32 only, and is run in full once on the final design.
+`make linearity-records` (outside CI) records the large-signal behaviour of the whole circuit as transistors in `doc/linearity_records.rst`. At each corner its bench trims phase codes 0, 32 and 63, then measures at each code, at its trimmed gain code, the input 1 dB compression point and the AM-PM up to it from a 2.45 GHz tone stepped from -40 to -5 dBm in one transient, and the IIP3 from two tones at 2.40 and 2.50 GHz at two levels. At slow_cold it also runs one fixed case (phase code 41, gain code 9, -20 dBm, 12 ns at tmax 2 ps and reltol 1e-4) and records whether it reaches 12 ns. It runs up to four ngspice processes at a time, and a failed run is listed in the records with its log. It was run in full once at commit 0993612, whose circuit is that of the results above, in 124 CPU-min and 58 min of wall time: the input 1 dB compression point is -13.5, -15.9 and -11.5 dBm at tt, slow_cold and fast_hot at its weakest code (phase code 0), and the fixed case now reaches 12 ns. Its two-tone products do not rise 3 dB per dB at the levels used, so its IIP3 figures are not intercepts (datasheet, "Linearity").
 
 All four planted faults are caught in the same run:
 

@@ -135,29 +135,29 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Benches
 
-Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run in the clean clone of 85e735c after its CI run, four benches at a time on this project's 8-core machine.
+Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run in the clean clone of 0993612 after its CI run, two benches at a time on this project's 8-core machine, while a second CI run and the linearity records also ran on it. A loaded machine reads somewhat higher user times than an idle one.
 
 | bench | form | what runs | CPU at tt |
 |---|---|---|---|
-| calibrate | Tcl command | one ladder's S-parameters at every phase code and the amplifier's at every gain code, cascaded for every code pair at 2.45 GHz to choose the gain codes, then the 64 calibrated points on the whole circuit at 2.40, 2.45 and 2.50 GHz (which check the cascade), and the same table replayed at the other ends of the supply range | 3 min 2 s (1 min 19 s of wall time) |
-| grid | Tcl command | the same two-ports at five frequencies from 2.40 to 2.50 GHz, cascaded for all 64 x 32 code pairs, checked against seven whole-circuit code pairs | 33 s |
-| tran | Tcl command | its own trim of codes 0, 32 and 63, then one transient with gain_lut in d_cosim: reset, three writes through the write port, phase code stepped 0, 32, 63 with a dwell of 5.4 us, a gated carrier demodulated at the end of each dwell | 4 min 59 s |
-| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 14 s a run, about 7 min for 30 samples |
-| bias_startup | deck | da_core alone, supply ramped from 0 V in 10 us, stage current and start-up time, at -40 and 85 C | 50 s for both temperatures |
-| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 2 min 49 s |
-| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 20 s |
-| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 18 s |
-| varactor | deck | one varactor bank driven through the phase DAC: C and Q at 2.45 GHz at every code, Q against the channel estimate | 13 s |
-| varactor_branch | deck | the same bank with 1 uV between its drain and source at every code of the ideal window | 25 s |
+| calibrate | Tcl command | one ladder's S-parameters at every phase code and the amplifier's at every gain code, cascaded for every code pair at 2.45 GHz to choose the gain codes, then the 64 calibrated points on the whole circuit at 2.40, 2.45 and 2.50 GHz (which check the cascade), and the same table replayed at the other ends of the supply range | 5 min 14 s (4 min 20 s of wall time) |
+| grid | Tcl command | the same two-ports at five frequencies from 2.40 to 2.50 GHz, cascaded for all 64 x 32 code pairs, checked against seven whole-circuit code pairs | 1 min 7 s |
+| tran | Tcl command | its own trim of all 64 phase codes, then one transient with gain_lut in d_cosim: reset, five writes through the write port, phase code stepped 0, 63, 32 and the codes with the lowest and highest calibrated gain code with a dwell of 5.4 us, and at the end of each dwell a -40 dBm burst followed by a -20 dBm burst, demodulated over five cycles each, beside the AC S21 of the same five points | 6 min 8 s |
+| dnl | deck and Tcl post | da_core alone, 32 gain codes, stage currents at the inductor pins | 22 s a run, about 11 min for 30 samples |
+| bias_startup | deck | da_core alone, supply ramped from 0 V in 10 us, stage current and start-up time, at -40 and 85 C | 1 min 51 s for both temperatures |
+| power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 2 min |
+| stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 24 s |
+| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 19 s |
+| varactor | deck | one varactor bank driven through the phase DAC: C and Q at 2.45 GHz at every code, Q against the channel estimate | 22 s |
+| varactor_branch | deck | the same bank with 1 uV between its drain and source at every code of the ideal window | 26 s |
 | window | deck | phase DAC alone: window levels, C-V midpoint of a ten-finger bank, n-well bias and its headroom, both at 1.71 and 1.89 V, supply current | 4 s |
-| window_startup | deck | phase DAC alone, supply ramped from 0 V in 10 us, window levels and n-well bias, at -40 and 85 C | 10 s for both temperatures |
-| vtune_settle | deck | phase_dac driving both ladders, settling after the worst code steps | 19 s |
+| window_startup | deck | phase DAC alone, supply ramped from 0 V in 10 us, window levels and n-well bias, at -40 and 85 C | 16 s for both temperatures |
+| vtune_settle | deck | phase_dac driving both ladders, settling after the code steps 0 to 63, 63 to 0, 0 to 32, 32 to 63 and 63 to 32, the worse of the slowest upward and downward step, and the n-well bias one dwell after each step | 1 min 25 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
-| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points at 2.40, 2.45 and 2.50 GHz | 2 min (1 min 55 s of wall time) |
-| ladder, stage, da, varactor_lengths | decks | block benches run by hand while designing and the record of the gate-length comparison; no row uses them, so signoff does not run them | 15 s, 10 s, 22 s and 13 s |
-| logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 2 s |
+| model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points at 2.40, 2.45 and 2.50 GHz | 2 min 44 s (3 min 30 s of wall time) |
+| ladder, stage, da, varactor_lengths, compression | decks | block benches run by hand while designing, the record of the gate-length comparison, and the whole circuit at fixed codes at -40 and -20 dBm (12 ns at tmax 2 ps); no row uses them, so signoff does not run them | 15 s, 10 s, 22 s and 13 s (before the amplifier was resized), 8 to 16 min a point |
+| logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-The whole CI run (`bash .ci/run` in a clean clone of 85e735c with an empty HOME, `CI=true`) took 19 min 23 s of wall time and 94 min of CPU (90.3 min user and 4.2 min system) on 8 cores, within the 200 CPU-min budget and about 47 minutes of wall time on a 2-core machine at that CPU time. signoff/da_core.toml took about 3.5 min of it. In signoff/phase_shifter.toml the rows took 10 min 22 s and the three planted faults 6 min 14 s, most of it the model bench rerun at three corners under the varactor fault. The grid, formed from cascaded two-ports, takes about half a CPU-minute a corner in place of the 19 minutes of its whole-circuit sweep. At fast_hot most whole-circuit operating points still fall back to gmin stepping because of the bias DAC's 0.15 um code buffers, which makes calibrate there about four times as long as at tt (12.9 against 3.0 CPU-min in single runs of the same design, design notes).
+CITIME
 
-The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.37 us at tt, 3.07 us at slow_cold and 1.93 us at fast_hot in the same CI run, where the time constant measured at slow_cold is 0.87 us.
+The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.37 us at tt, 3.05 us at slow_cold and 2.31 us at fast_hot in the CI run of 41b557c, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.

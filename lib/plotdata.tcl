@@ -194,8 +194,13 @@ proc plotdata::dwells {deck} {
 }
 
 # Output phase at the end of each dwell, measured as the tran bench does over
-# the last whole carrier cycles, unwrapped and relative to the first dwell.
-proc plotdata::dwell_phases {times output carrier ends cycles} {
+# the last whole carrier cycles, relative to the first dwell. With the dwells'
+# phase codes given, the phases are unwrapped in order of phase code, as the
+# bench does, because the steps between dwells can pass 180 degrees.
+proc plotdata::dwell_phases {times output carrier ends cycles {codes {}}} {
+    if {[llength $codes] && [llength $codes] != [llength $ends]} {
+        error "plotdata: [llength $codes] phase codes for [llength $ends] dwells"
+    }
     set phases {}
     foreach end $ends {
         set start [expr {$end - $cycles / $carrier - 1e-9}]
@@ -205,7 +210,15 @@ proc plotdata::dwell_phases {times output carrier ends cycles} {
         }
         lappend phases $degrees
     }
-    set phases [measure::unwrap $phases]
+    if {![llength $codes]} {
+        set phases [measure::unwrap $phases]
+    } else {
+        set order [lsort -integer -indices $codes]
+        set unwrapped [measure::unwrap [lmap index $order {lindex $phases $index}]]
+        foreach index $order degrees $unwrapped {
+            lset phases $index $degrees
+        }
+    }
     set first [lindex $phases 0]
     return [lmap phase $phases {expr {$phase - $first}}]
 }
@@ -232,7 +245,8 @@ proc plotdata::tran {data deck spacing cycles} {
     if {[lindex $times end] < [lindex $ends end] - 1e-12} {
         error "plotdata: $data stops at [lindex $times end] s, before the last dwell ends"
     }
-    set phases [dwell_phases $times $output $carrier $ends $cycles]
+    set codes [lmap dwell $dwells {lindex $dwell 2}]
+    set phases [dwell_phases $times $output $carrier $ends $cycles $codes]
     set result {}
     foreach dwell $dwells phase $phases {
         lappend result [concat $dwell [list $phase]]

@@ -95,7 +95,7 @@ set label 99 source_vtune
 set key font ',8'
 set lmargin 10
 set rmargin 3
-set xrange [0:17]
+set xrange [0:28]
 set xtics 2
 set format x ''
 unset xlabel
@@ -119,10 +119,10 @@ set bmargin 4.5
 set format x '%g'
 set xlabel 'Time (us)'
 set ylabel 'Phase (deg)' offset 0.5,0
-set yrange [-240:30]
-set ytics 50
-set key bottom left Left reverse font ',8' at graph 0.01, graph 0.05 samplen 1 width 2
-plot dwells using 1:(-240):(0):($1 > 0 ? 270 : NaN) with vectors nohead lc rgb '#a0a0a0' dt 2 notitle, \
+set yrange [-300:30]
+set ytics 100
+set key bottom right Left reverse font ',8' at graph 0.99, graph 0.05 samplen 1 width 2
+plot dwells using 1:(-300):(0):($1 > 0 ? 330 : NaN) with vectors nohead lc rgb '#a0a0a0' dt 2 notitle, \
      for [i=1:3] data.'/dwell_'.word(corners, i).'.dat' using 2:4 with points lt i ps 1.1 notitle, \
      NaN with points lc rgb '#404040' pt 7 ps 0.8 title 'output phase at the end of each dwell, relative to code 0'
 unset multiplot

@@ -148,6 +148,15 @@ test dwell_phases-1 "phase falls through -180 degrees and is unwrapped" -body {
     plotdata::dwell_phases [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] 2.45e9 {1e-6 2e-6 3e-6} 10
 } -match degrees -result {0 -110 -210}
 
+test dwell_phases-3 "unwrapped in order of phase code, steps 0, 63, 32 past 180 degrees" -body {
+    set rows [tran_rows 2.45e9 {1e-6 2e-6 3e-6} {10 -193 -86}]
+    plotdata::dwell_phases [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] 2.45e9 {1e-6 2e-6 3e-6} 10 {0 63 32}
+} -match degrees -result {0 -203 -96}
+
+test dwell_phases-4 "codes that do not match the dwells" -body {
+    plotdata::dwell_phases {0 1e-6} {0 0} 2.45e9 {1e-6 2e-6} 10 {0}
+} -returnCodes error -match glob -result "*1 phase codes for 2 dwells*"
+
 test dwell_phases-2 "no carrier in the window" -body {
     plotdata::dwell_phases {0 1e-6 2e-6} {0 0 0} 2.45e9 {1e-6} 10
 } -returnCodes error -match glob -result "*no carrier*"

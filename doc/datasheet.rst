@@ -790,10 +790,10 @@ follows the varactors' threshold and the taps are spaced by their C-V
 .. image:: s21_vs_code.png
    :alt: S21 against phase code before and after calibration at tt
 
-Before calibration S21 follows the ladders' loss, from -1.2 to -4.2 dB at
-gain code 0 and from 8.2 to 5.3 dB at gain code 31, both worst at code 40
+Before calibration S21 follows the ladders' loss, from -4.9 to -7.9 dB at
+gain code 0 and from 5.0 to 2.0 dB at gain code 31, both worst at code 40
 (calibrate's cascade, tt). After calibration it holds the 0 dB target
-within -0.21 to 0.23 dB with gain codes from 2 to 10 (calibrate, tt).
+within -0.15 to 0.16 dB with gain codes from 11 to 21 (calibrate, tt).
 
 .. image:: return_loss.png
    :alt: S11 and S22 against frequency at tt
@@ -809,14 +809,15 @@ supply.
    :alt: vtune and output phase after phase code steps at three corners
 
 vtune and the output phase across the transient bench's code steps from 0
-to 32 and 32 to 63, with gain_lut in the loop (tran). vtune spans each
-corner's own window. The carrier is gated
-on at the end of each dwell only, so the phase is shown at those instants.
+to 63, 63 to 32 and on to the two codes with the lowest and highest
+calibrated gain code, with gain_lut in the loop (tran). vtune spans each
+corner's own window. The carrier is gated on at the end of each dwell only,
+so the phase is shown at those instants, from the -20 dBm burst.
 
 .. image:: bias_dac_dnl.png
    :alt: bias DAC DNL against gain code at three corners
 
-The bias DAC's DNL stays within 0.12 LSB at every corner without mismatch
+The bias DAC's DNL stays within 0.06 LSB at every corner without mismatch
 (dnl, extracted core).
 
 Lookup table

@@ -783,7 +783,7 @@ core.
    :alt: calibrated phase against phase code at three corners
 
 The calibrated phase falls with every code step, and the steps are even
-within 1.30 to 1.52 times the mean at every corner, because the window
+within 1.30 to 1.51 times the mean at every corner, because the window
 follows the varactors' threshold and the taps are spaced by their C-V
 (calibrate).
 

@@ -89,7 +89,7 @@ All four planted faults are caught in the same run:
 | fault | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/da_core_contact.patch` | drops the via that joins the bias DAC's vdd to the core's vdd bus | LVS of da_core |
-| `tests/faults/bias_dac_bit3.patch` | wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike | row `bias_dac_dnl_corners`, 4.73 LSB at tt |
+| `tests/faults/bias_dac_bit3.patch` | wires bit 3 of the bias DAC with four units in place of eight, in the schematic and the layout alike | row `bias_dac_dnl_corners`, 4.73 to 4.74 LSB |
 | `tests/faults/varactor_vdd.patch` | feeds every varactor bank's source and drain from the bank's well pin in place of vtune | row `model_phase_range`, 0.14 to 0.16 deg |
 | `tests/faults/lut_address.patch` | stores each write of gain_lut one address too high | row `logic_bench`, 2,500 mismatches |
 
@@ -158,6 +158,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-CITIME
+The whole CI run (`bash .ci/run` in a clean clone of 41b557c with an empty HOME, `CI=true`) took 37 min 34 s of wall time and 152.6 min of CPU (147.7 min user and 4.9 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 80 minutes. The linearity records and the bench timings above ran on the same machine at the same time, so its wall time is longer than on an idle machine. The main command, `make table`, takes about 5 CPU-min of it. signoff/da_core.toml took about 4.5 min. In signoff/phase_shifter.toml the rows took 20 min 52 s and the three planted faults 9 min 27 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench, which now trims all 64 codes and runs five dwells with two bursts each, is the largest single bench. At fast_hot most whole-circuit operating points still fall back to gmin stepping because of the bias DAC's 0.15 um code buffers, which makes calibrate there about four times as long as at tt (design notes).
 
 The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.37 us at tt, 3.05 us at slow_cold and 2.31 us at fast_hot in the CI run of 41b557c, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.

@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require measure
+package require rst
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh records/linearity_report.tcl RECORDS_FOLDER OUTPUT_RST"
@@ -85,34 +86,6 @@ proc read_csv {path count} {
     return $rows
 }
 
-proc rst_table {header rows} {
-    set widths {}
-    foreach column $header {
-        lappend widths [string length $column]
-    }
-    foreach row $rows {
-        set index 0
-        foreach field $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $field])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {![llength $row]} {
-            lappend lines $rule
-            continue
-        }
-        set fields {}
-        foreach field $row width $widths {
-            lappend fields [format "%-*s" $width $field]
-        }
-        lappend lines [string trimright [join $fields "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
 
 proc heading {text mark} {
     puts $::out $text
@@ -233,7 +206,7 @@ foreach corner $corners {
 }
 paragraph "Every run of every corner, with the analysis time that ngspice reports for\
     it. A failed run keeps its log in build/linearity/CORNER."
-puts $out [rst_table {corner run "phase code" "gain code" status "ngspice analysis (s)" reason} $rows]
+puts $out [rst::table {corner run "phase code" "gain code" status "ngspice analysis (s)" reason} $rows]
 puts $out ""
 
 set rows {}
@@ -251,7 +224,7 @@ foreach corner $corners {
 if {[llength $rows]} {
     paragraph "Each corner's bench as a whole, trim included, from the time of\
         its signoff sim, with at most four ngspice processes side by side."
-    puts $out [rst_table {corner "bench exit" "user (s)" "system (s)" "wall (s)"} $rows]
+    puts $out [rst::table {corner "bench exit" "user (s)" "system (s)" "wall (s)"} $rows]
     puts $out ""
 }
 
@@ -288,7 +261,7 @@ foreach corner $corners {
 if {[llength $rows]} {
     paragraph "Levels are available input power and output power into 50 ohm.\
         A dash is a run that failed or was not made."
-    puts $out [rst_table {corner "phase code" "gain code" "gain at -40 dBm (dB)" "input P1dB (dBm)" "output P1dB (dBm)" \
+    puts $out [rst::table {corner "phase code" "gain code" "gain at -40 dBm (dB)" "input P1dB (dBm)" "output P1dB (dBm)" \
         "AM-PM (deg)" "drift (dB)" "IIP3 (dBm)" "OIP3 (dBm)" "product slope" "tone slope"} $rows]
     puts $out ""
 } else {
@@ -334,7 +307,7 @@ foreach corner $corners {
         }
         lappend rows $row
     }
-    puts $out [rst_table [concat [list "input (dBm)"] [lmap phase $columns {string cat "code " $phase}]] $rows]
+    puts $out [rst::table [concat [list "input (dBm)"] [lmap phase $columns {string cat "code " $phase}]] $rows]
     puts $out ""
 }
 
@@ -352,7 +325,7 @@ foreach run [dict get $records slow_cold runs] {
     set reason [expr {[dict exists $run reason] ? [dict get $run reason] : ""}]
     set rows [list [list [dict get $run status] [expr {[value $run reached 0] eq "1" ? "yes" : "no"}] \
         [value $run stop_ns 3] [value $run output_dbm 2] [value $run cpu_s 0]]]
-    puts $out [rst_table {status "reached 12 ns" "last time point (ns)" "output (dBm)" "ngspice analysis (s)"} $rows]
+    puts $out [rst::table {status "reached 12 ns" "last time point (ns)" "output (dBm)" "ngspice analysis (s)"} $rows]
     puts $out ""
     if {$reason ne ""} {
         paragraph "The run stopped with: ``[string map {`` `} $reason]``"

@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require measure
 package require model
+package require rst
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh records/report.tcl RECORDS_FOLDER"
@@ -36,37 +37,6 @@ proc figure {path name} {
     return -
 }
 
-proc rst_table {header rows} {
-    set widths {}
-    foreach column $header {
-        lappend widths [string length $column]
-    }
-    foreach row $rows {
-        set index 0
-        foreach field $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $field])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set lines [list [join $rule "  "]]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {![llength $row]} {
-            lappend lines [join $rule "  "]
-            continue
-        }
-        set fields {}
-        foreach field $row width $widths {
-            lappend fields [format "%-*s" $width $field]
-        }
-        lappend lines [string trimright [join $fields "  "]]
-    }
-    lappend lines [join $rule "  "]
-    return [join $lines \n]
-}
 
 puts "Model records"
 puts "============="
@@ -90,7 +60,7 @@ foreach corner $corners {
 puts "Runs"
 puts "----"
 puts ""
-puts [rst_table {corner model model_records calibrate} $rows]
+puts [rst::table {corner model model_records calibrate} $rows]
 puts ""
 
 # the model bench's own comparison at codes 0, 32 and 63
@@ -110,7 +80,7 @@ puts ""
 puts "Phase codes 0, 32 and 63 against the transistors, each at its calibrated"
 puts "gain code (\`\`model\`\`, extracted core)."
 puts ""
-puts [rst_table {corner "phase error (deg)" "S21 error (dB)" "model phase range (deg)"} $rows]
+puts [rst::table {corner "phase error (deg)" "S21 error (dB)" "model phase range (deg)"} $rows]
 puts ""
 
 # calibration, model against transistors
@@ -158,7 +128,7 @@ puts "relative to phase code 0 and both are at 2.45 GHz, each at its own"
 puts "calibrated gain code, so a code that differs by one step adds its own"
 puts "S21 step to the S21 error."
 puts ""
-puts [rst_table {corner "codes that differ" "largest code step" "phase error (deg)" "S21 error (dB)" "transistor range (deg)" "model range (deg)"} $rows]
+puts [rst::table {corner "codes that differ" "largest code step" "phase error (deg)" "S21 error (dB)" "transistor range (deg)" "model range (deg)"} $rows]
 puts ""
 
 # band of the model
@@ -198,6 +168,6 @@ foreach corner $corners {
     puts "Each bank's G and each stage's parameters keep their 2.45 GHz values,"
     puts "so away from the band the figures are estimates."
     puts ""
-    puts [rst_table {"frequency (GHz)" "lowest S21 (dB)" "highest S21 (dB)" "phase range (deg)"} $table]
+    puts [rst::table {"frequency (GHz)" "lowest S21 (dB)" "highest S21 (dB)" "phase range (deg)"} $table]
     puts ""
 }

@@ -3124,7 +3124,10 @@ Phase at the end of a dwell after a downward step
 
    With 2 kohm the ladders' wells dip deeper (to 1.18 V against 1.34 V
    after the step from 63 to 0 at tt) but recover with a time constant of
-   about 1.9 us in place of about 10 us. At the end of the dwell after 63
+   about 1.9 us in place of about 10 us (one-off copy of ``vtune_settle``
+   that saves the wells and the lift node, tt and slow_cold, before and
+   after commit 96aa6af; the time constant is read from ``tran`` at
+   slow_cold, commit db1d9e9). At the end of the dwell after 63
    to 32 they are 22 mV low at slow_cold and 14 mV low at tt, against
    about 40 mV with 20 kohm, and vtune is 1.5 mV low at slow_cold. At
    0.057 degrees a mV of well bias and about half a degree a mV of vtune
@@ -3415,6 +3418,17 @@ Switch gate pads below the met1 area
    met1 pad isolated and under the met1.6 area rule (Magic full rules). The
    switches are now generated with ``viagate 0``, without the pad.
 
+Bit-3 fault after the resizing
+   The first CI run of the resized core (clean clone of 0993612) ended on
+   SIGNOFF FAIL because ``tests/faults/bias_dac_bit3.patch`` no longer
+   applied: six base units of the array map had become dummies, so the
+   patch's context lines were stale. The patch now takes the same two
+   point-symmetric pairs of ``3`` from the new map. With it the layout
+   still passes DRC and LVS (``signoff run signoff/da_core.toml --only
+   drc,lvs`` on a patched copy) and the nominal DNL reads 4.73 LSB at tt
+   (``dnl`` on that copy), and the CI run of 41b557c caught it at 4.73 to
+   4.74 LSB at every corner.
+
 Reference mirror tied to vss through the substrate
    LVS (``signoff run signoff/da_core.toml --only lvs``) found that nref and
    nmirror reached vss only through the substrate, because their tap rings
@@ -3519,3 +3533,14 @@ Match with the supply through the bond wire (open)
    these six code pairs, but no bench sweeps every code pair in the band
    with the bond wire, so the rows ``s11`` and ``s22`` are judged with an
    ideal supply.
+
+Phases of the five dwells wrapped (closed)
+   The curves of the first five-point ``tran`` run put the phase at code 63
+   at +155 deg in place of -205 deg, because the plot script unwrapped the
+   dwells' phases in time order (0, 63, 32, 1, 45), where steps pass
+   180 degrees, while the bench unwraps them in order of phase code. The
+   script now unwraps in order of phase code too, reads the sixteen columns
+   of the bench's data, demodulates the five cycles at the end of each
+   -20 dBm burst, and shows all five dwells (``make plots`` on the CI run
+   of 0993612, then of 41b557c).
+

@@ -348,8 +348,12 @@ stepped transient), which is not built yet. Their rows come with it.
      - blocks a new row
      - The transient's phase is held within 2 degrees of calibrate at the
        end of each dwell, with the code stepped 0, 63, 32.
-     - The ``tran`` bench stepped 0, 63, 32 comes with the next part of
-       the rework.
+     - Row ``tran_phase_tracking`` of the ``tran`` bench, stepped 0, 63, 32
+       and two more calibrated points: met at tt (1.34 deg) and fast_hot
+       (0.93 deg) in the CI run of 41b557c, missed at slow_cold (3.12 deg at
+       code 32, after the step from 63) and held in ``signoff/pending``
+       after three recorded attempts (design notes, "Phase at the end of a
+       dwell after a downward step").
    * - H5
      - Drawing the banks before the window and the references exist redoes
        the ladders' sizing, the S11 centring and the noise attempts.
@@ -534,16 +538,16 @@ unless a row says otherwise.
        the 200 CPU-min budget, and about 219 if ``tran`` moves to reltol
        1e-4.
      - blocks CI
-     - Planned: the linearity points come from ``tran``'s one transient a
-       corner, with two more dwells at the trim's lowest and highest gain
-       codes and a -40 dBm burst ahead of each -20 dBm burst. The standby
-       current is measured in a short deck of its own, so that its fault
-       reruns only that deck. Each part of the rework brings the CI time
-       table up to date before it lands. The stepped compression, two-tone
-       and AM-PM sweeps stay outside CI in the linearity records.
-     - The ``tran`` bench carries the linearity measurement in one
-       transient a corner, and the README's bench table gives each bench's
-       CPU time.
+     - The linearity points come from ``tran``'s one transient a corner,
+       with two more dwells at the trim's lowest and highest gain codes and
+       a -40 dBm burst ahead of each -20 dBm burst. The stepped compression,
+       two-tone and AM-PM sweeps stay outside CI in the linearity records.
+       Planned: the standby current is measured in a short deck of its
+       own, so that its fault reruns only that deck, and each part of the
+       rework brings the CI time table up to date before it lands.
+     - The CI run of 41b557c: 152.6 CPU-min for the whole ``.ci/run``, the
+       main command included, and the README's bench table with each
+       bench's CPU time at tt.
    * - K2
      - An extraction writes one device a finger, so the 24 bank instances
        of the netlist, each a ten-finger row with m, would become 5,040

@@ -617,7 +617,7 @@ Stability and start-up
 The whole two-port is unconditionally stable from 10 MHz to 20 GHz at phase
 codes 0, 32 and 63 and gain codes 0 and 31, with the supply fed through a
 bond wire of 1 nH and 0.1 ohm. The least Edwards-Sinsky mu and mu' are
-1.0005 at tt, 1.0003 at slow_cold and 1.0005 at fast_hot (stability,
+1.0009 at tt, 1.0007 at slow_cold and 1.0010 at fast_hot (stability,
 extracted core). The least value lies at 10 MHz, where the DC blocks reflect
 almost all of the signal. The supply decoupling block (15 pF with 6 ohm in
 series) damps the bond wire's resonance with the on-chip decaps, which
@@ -629,9 +629,12 @@ on while the reference node is low, and the phase DAC's window reference,
 whose start-up device pulls the top driver's gate low until the large
 replica carries current. Both were started from a supply ramped from 0 V in
 10 us at -40 and 85 C at every corner. The bias reference settles within
-1 % in 10.7 to 11.6 us (bias_startup, extracted core), and the window and
-the n-well bias settle within 5 mV in 6.9 to 9.6 us with a span of 0.80 to
+1 % in 10.5 to 11.7 us (bias_startup, extracted core), and the window and
+the n-well bias settle within 5 mV in 6.8 to 9.8 us with a span of 0.80 to
 1.09 V (window_startup, schematic, from an initial state of 0 V everywhere).
+That bench loads the n-well bias with the phase DAC's own 5 pF, not with
+both ladders' 314 pF of well decaps behind 2 kohm, so the wells' own
+start-up is not shown yet (pending list).
 The window reference's loop has a 3.6 pF MIM capacitor as its dominant pole;
 with half of it the loop held a limit cycle (design notes).
 

@@ -14,7 +14,7 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 41b557c, at the corner named. A first CI run of 0993612, which differs from it only in the bias DAC fault's patch, gave the same figures and ended on SIGNOFF FAIL because that patch no longer applied to the resized layout. The commits after 41b557c change documents, the datasheet's curves drawn from that run's data with their plot script (which now reads the transient's five dwells) and its tests, a shared table procedure of the record reports, and the pending list. A third CI run on a clean clone of 4f9c68d, which holds all of these but the last two document commits, gave the same figures, ended on the same verdicts with exit 0, and took 28 min 56 s of wall time and 139.4 CPU-min (134.7 user, 4.7 system) on the otherwise idle machine. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and two project rows of the transient at slow_cold stand in `signoff/pending` (below).
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 41b557c, at the corner named. A first CI run of 0993612, which differs from it only in the bias DAC fault's patch, gave the same figures and ended on SIGNOFF FAIL because that patch no longer applied to the resized layout. The commits after 41b557c change documents, the datasheet's curves drawn from that run's data with their plot script (which now reads the transient's five dwells) and its tests, a shared table procedure of the record reports, and the pending list. A third CI run on a clean clone of 4f9c68d, which holds all of these but this sentence, gave the same figures, ended on the same verdicts with exit 0, and took 28 min 56 s of wall time and 139.4 CPU-min (134.7 user, 4.7 system) on the otherwise idle machine. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and two project rows of the transient at slow_cold stand in `signoff/pending` (below).
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|

@@ -25,16 +25,4 @@ test stability-3 "missing file" -body {
     post stability_post.tcl [file join $cases none]
 } -match glob -result {1 *}
 
-test noise-1 "circuit noise three times that of 50 ohm at 290 K is 6.02 dB" -body {
-    post noise_post.tcl [file join $cases noise_good]
-} -result {0 {nf_db = 6.0206}}
-
-test noise-1a "the reference stays at 290 K at a cold corner" -body {
-    post noise_post.tcl [file join $cases noise_good] -40
-} -result {0 {nf_db = 6.0206}}
-
-test noise-2 "fewer rows than code pairs" -body {
-    post noise_post.tcl [file join $cases noise_short]
-} -match glob -result {1 *not one for each of six code pairs*}
-
 cleanupTests

@@ -42,6 +42,14 @@ xdecap source vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(48*length*fingers)} l={sqrt
 * outgrew its conduction and flipped the sign of i(vprobe) every cycle, so
 * the abs() below cut the transient's step to nothing. The filter is
 * noiseless because it stands for no loss of the circuit.
+*
+* ngspice gives a B-source no noise, and the element's conductance G follows
+* the probe, so no resistor of its own value can stand beside it. The
+* short-circuit noise current of rthermal, 4kT/R at the circuit's
+* temperature, flows through vthermal alone, and bthermal injects it into
+* the return scaled by sqrt(G R), which gives the 4kTG of the loss. Neither
+* carries DC or signal current, so the operating point, .ac and .tran are
+* as before.
 .subckt ladder_shunt line vtune vdd vss fingers=40 length=0.15
 xgate line gate sky130_fd_pr__res_generic_po w={3*length*fingers} l=2
 xbank gate vtune vdd return ladder_varactor fingers={fingers} length={length}
@@ -52,6 +60,9 @@ eprobe bias vss slow vss 1
 xprobe vss probe bias vdd ladder_fingers fingers={fingers} length={length}
 vprobe bias probe 1m
 bchannel return vss i={v(return,vss)*12*pwr(abs(i(vprobe))/1m + 1e-7*fingers/length/length, 2)/(abs(i(vprobe))/1m + 1e-10*fingers/length/length)}
+rthermal thermal vss 1k
+vthermal thermal vss 0
+bthermal return vss i={i(vthermal)*sqrt(1e3*12*pwr(abs(i(vprobe))/1m + 1e-7*fingers/length/length, 2)/(abs(i(vprobe))/1m + 1e-10*fingers/length/length))}
 .ends ladder_shunt
 
 * series-L, shunt-varactor cell

@@ -896,6 +896,81 @@ At code 48 the two agree within 36 %. At code 63 the gate poly (Q of about
 near threshold, most of the capacitance is depletion and overlap charge,
 which the formula wrongly puts behind the channel.
 
+Noise of the channel element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice gives a behavioural source no noise, so ``bchannel`` at first
+stood for a loss without its thermal noise. Its conductance G follows the
+probe, so no resistor of its own value can be placed beside it. A fixed
+1 kohm resistor (``rthermal``) is shorted by a 0 V source (``vthermal``),
+and its noise current 4kT/R, at the circuit's temperature, flows in that
+loop alone. A second behavioural source (``bthermal``) puts i(vthermal)
+sqrt(G R) into the decap's return, which has the spectral density 4kTG.
+Neither loop carries DC or signal current, so the operating point, ``.ac``
+and ``.tran`` are those of the noiseless element. The ``varactor`` bench
+at tt (commits a52bfdb and d073300) prints the same C and Q at codes 0, 32,
+48 and 63 to nine digits. At code 16 C moves by 0.004 fF and Q from 67.095
+to 67.131. The ``ladder`` bench's figures agree to their printed digits
+(largest change 4e-6 dB in loss and 6e-5 degrees in phase), and the
+``ladder_noise`` bench's own S-parameters at tt move by at most 1e-4 dB in
+S21, 7e-4 dB in S11 and 0.01 degrees. That is the tolerance of the DC
+solution with three more elements a bank.
+
+The ``ladder_noise`` bench checks the element. One input ladder sits on
+the phase DAC, with the output ladder on the same vtune and well bias as
+in the phase shifter, between a noiseless 50 ohm source and a noiseless
+100 ohm load. At phase codes 0 to 60 in steps of 4 and at 63 it takes
+G_A = abs(S21)^2 / (1 - abs(S22)^2) from S-parameters with port 1 at
+50 ohm and port 2 at 100 ohm, and the noise figure from ``.noise`` with
+the source taken at 290 K. A passive network at temperature T reads
+F = 1 + (1/G_A - 1) T / 290 K, which equals 1/G_A only near 290 K, and
+``ladder_noise_error_db`` is the largest difference between the two in dB
+(project row ``ladder_noise``, at most 0.1 dB).
+
+.. list-table:: ``ladder_noise_error_db``, ``ladder_noise`` bench
+   :header-rows: 1
+
+   * - element
+     - commit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - noiseless
+     - 5e50bc4
+     - 0.771 dB, code 36
+     - 0.818 dB, code 40
+     - 0.738 dB, code 36
+   * - 4kTG
+     - 3889c82
+     - 0.136 dB, code 40
+     - 0.146 dB, code 40
+     - 0.134 dB, code 36
+
+Every figure reads low. At code 0, with the channel off, both elements
+agree with the expected figure within 0.001 dB, so the terminations, the
+phase DAC and the kit's resistors make their noise. The row is missed by
+the remaining shortfall, which is the card's and not the element's.
+
+Quasi-static charge that is not reciprocal
+   A 300-finger bank at 0.832 V (code 36 at tt, vtune and well from ideal
+   sources, scratch decks) gives the same admittance and the same
+   ``.noise`` output to ten digits with the element as with a plain
+   10.07 ohm resistor in its place, so the injected noise is exactly that
+   of G. With the return shorted the bank's noise is within 3 % of
+   4kT Re(Y), but with 10 and 100 ohm in the return it is about 16 and
+   20 % below. The card's transcapacitances at that bias are not
+   reciprocal. The source-drain charge moves with the gate by 423 fF, and
+   the gate charge with the source-drain by 320 fF. The line then loses power in proportion to
+   the product of the two, while the return's noise reaches the line
+   through the gate's 320 fF alone, so it brings about 0.76 of the noise
+   that the loss should make. A real bank at V_DS = 0 is reciprocal, so the
+   ladder's real noise figure is the expected one and the simulated one
+   reads up to 0.15 dB low at codes 28 to 48. Raising the element's noise
+   by 423/320 brought one ladder within 0.04 dB of the expected figure at
+   0.6, 0.832, 1.0 and 1.2 V at tt (scratch deck), but the factor is the
+   card's, varies with bias and would no longer be the element's 4kTG, so
+   it is not applied.
+
 Fixed body network of the card
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -3339,6 +3414,52 @@ Crossings
    ``calibrate`` falls back to gmin stepping, which reaches a solution but
    makes the bench about three times slower than at tt. It is noted, and
    no CI corner is affected.
+
+Noise at the calibrated points
+   The ``noise`` bench is a Tcl command bench. It trims all 64 phase codes
+   as ``tran`` does (``trim::table``) and runs ``.noise`` at 2.45 GHz on
+   the whole circuit between a noiseless 50 ohm source and a noiseless
+   50 ohm load, with the source's noise taken at 290 K. ``nf_db`` is the
+   worst figure at phase codes 0, 32 and 63 at gain codes 0 and 31, as
+   before, and ``nf_calibrated_db`` the worst at the same phase codes each
+   at its own trimmed gain code. The figures below are with the noisy
+   channel element (commit d073300), the earlier ones in parentheses with
+   the noiseless element (commit a52bfdb, 662e468 at tt).
+
+   .. list-table:: ``noise`` bench
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - ``nf_db``
+        - 16.77 dB (16.69)
+        - 13.35 dB (13.27)
+        - 19.88 dB (19.79)
+      * - phase code 0, calibrated
+        - 13.20 dB at gain code 11
+        - 11.99 dB at gain code 0
+        - 14.53 dB at gain code 20
+      * - phase code 32, calibrated
+        - 13.46 dB at gain code 19
+        - 12.23 dB at gain code 6
+        - 14.66 dB at gain code 30
+      * - phase code 63, calibrated
+        - 13.38 dB at gain code 18
+        - 12.23 dB at gain code 5
+        - 14.59 dB at gain code 28
+      * - ``nf_calibrated_db``
+        - 13.46 dB (13.39)
+        - 12.23 dB (12.22)
+        - 14.66 dB (14.60)
+
+   The channel's noise adds at most 0.09 dB, because the amplifier's own
+   noise dominates behind the input ladder. The calibrated points lie 3.3,
+   1.1 and 5.2 dB below ``nf_db``, whose worst pair is at gain code 0. The
+   bench takes 60 s of user time at tt, 60 s at slow_cold and 190 s at
+   fast_hot, where the amplifier's operating points fall back to gmin
+   stepping, against 25 s at tt for the deck it replaced.
 
 Layout
 ------

@@ -963,9 +963,10 @@ Quasi-static charge that is not reciprocal
    the gate charge with the source-drain by 320 fF. The line then loses power in proportion to
    the product of the two, while the return's noise reaches the line
    through the gate's 320 fF alone, so it brings about 0.76 of the noise
-   that the loss should make. A real bank at V_DS = 0 is reciprocal, so the
-   ladder's real noise figure is the expected one and the simulated one
-   reads up to 0.15 dB low at codes 28 to 48. Raising the element's noise
+   that the loss should make. A real bank at V_DS = 0 is reciprocal, so a
+   real ladder's noise figure follows its available gain as the row
+   expects, and the simulated one reads up to 0.15 dB low at codes 28 to
+   48. Raising the element's noise
    by 423/320 brought one ladder within 0.04 dB of the expected figure at
    0.6, 0.832, 1.0 and 1.2 V at tt (scratch deck), but the factor is the
    card's, varies with bias and would no longer be the element's 4kTG, so

@@ -33,6 +33,14 @@ test figure-3 "the worst of six code pairs from a run's data" -body {
     format %.4f [measure::highest [lmap value $values {noise::figure_db $value}]]
 } -result 6.0206
 
+test figure-3a "the source stays at 290 K at a cold corner" -setup {
+    set env(SIGNOFF_TEMP) -40
+} -body {
+    format %.4f [noise::figure_db 1.549944922e-09]
+} -cleanup {
+    unset env(SIGNOFF_TEMP)
+} -result 6.0206
+
 test figure-4 "garbled input noise" -body {
     noise::figure_db abc
 } -returnCodes error -match glob -result "*not a number*"

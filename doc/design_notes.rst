@@ -972,6 +972,93 @@ Quasi-static charge that is not reciprocal
    card's, varies with bias and would no longer be the element's 4kTG, so
    it is not applied.
 
+Source of the asymmetry
+   In scratch copies of the kit's ``pfet_01v8`` card at the same bias,
+   ``xpart`` (0, 0.5 and 1) and ``rbodymod`` (1 and 0) leave every
+   transcapacitance unchanged to ten digits, since source and drain are
+   one node. With ``capmod`` = 1 the asymmetry stays (324 fF against
+   464 fF), and with ``capmod`` = 0 the matrix is reciprocal, although
+   that model puts the whole gate charge on the bulk at this bias. The
+   charge model of ``capmod`` 1 and 2 is therefore the source. With source
+   and drain tied the bank has three terminals, and because its charges
+   sum to zero and depend only on voltage differences, the asymmetric part
+   of its capacitance matrix is one number that shows in every pair. The
+   gate-bulk pair reads 198 fF against 94 fF, the same 103 fF as the
+   gate to source-drain pair. The card is local to the kit's subcircuit,
+   so ``capmod`` cannot be set on the instance.
+
+Two further changes were tried against the row, both in a scratch copy of
+the ``ladder_noise`` bench at commit 3df7b4f that adds control lines
+before every analysis. ngspice 45 does not let a behavioural source read a
+device's operating-point quantity (in a scratch deck ``@m1[gm]`` in a
+B-source expression is taken as a node name and reads 0), so both read the
+bank's capacitances after an ``op`` in the control language and ``alter``
+an element.
+
+Noise scaled by the operating point's ratio
+   Each bank's ``rthermal`` is set to 1 kohm C_gx/C_xg, with C_gx the gate
+   charge's response to the source-drain and C_xg the reverse, read from
+   the bank's own device at each code. The return's noise then reaches the
+   line with the spectral density 4kT Re(Y) of its loss, to the extent
+   that the source-drain couples to the gate alone. The operating point,
+   ``.ac`` and the S-parameters do not change, so the committed bench's
+   S-parameters were used. Every code now reads high, by up to 0.064 dB,
+   so the ratio of that one pair over-corrects, likely because the return
+   also reaches the gate through the bulk and its body network (not
+   checked). The row is met at all three corners, but the scaling sits in
+   the deck's control section and not in the cell, so every other
+   analysis of the ladder would keep the unscaled element. It is not
+   adopted.
+
+Channel element in series with the gate
+   The element moves from the decap's return to the gate, after the gate
+   poly, as a resistor (``rseries``, 4kTR at the circuit's temperature),
+   and the return is grounded. The bank is then a one-port between gate
+   and ground, whose transcapacitances to source-drain and bulk together
+   equal C_gg both ways, so the resistor's own noise reaches the line as
+   the Nyquist noise of its loss whatever the card does. At each code the
+   resistor is set to the return element's first-order series equivalent,
+   R C_gx C_xg (C_d/C_t)^2 / C_eff^2, where R is the return element, C_d
+   the decap, C_t the source-drain node's total capacitance with the decap
+   and C_eff = C_gg - C_gx C_xg / C_t. The row is met at every code of all
+   three corners with the largest error below 0.01 dB. The first-order
+   sizing does not hold the loss, likely because it leaves out the
+   source-drain junctions and the body network (not checked). Against the
+   committed element the ladder's G_A moves by up to 0.11 dB and the phase
+   of S21 by up to 0.84 degrees over the three corners, and one 300-finger
+   bank's Q at a vtune of 0.6 V goes from 85 to 107 at tt (vtune and well
+   from ideal sources, scratch deck). The bank's C and Q are then not
+   today's, and the value needs the operating-point capacitances, which no
+   element in the cell can read. It is not adopted.
+
+.. list-table:: ``ladder_noise_error_db``, ``ladder_noise`` bench and its scratch copies at commit 3df7b4f
+   :header-rows: 1
+
+   * - change
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none (4kTG element)
+     - 0.136 dB, code 40
+     - 0.146 dB, code 40
+     - 0.134 dB, code 36
+   * - noise scaled by C_xg/C_gx
+     - 0.056 dB, code 32, high
+     - 0.046 dB, code 36, high
+     - 0.064 dB, code 28, high
+   * - element in series with the gate
+     - 0.007 dB, code 24
+     - 0.005 dB, code 24
+     - 0.009 dB, code 20
+
+The first row was run by the committed bench through ``signoff sim``
+(26 to 28 s user a corner). The scratch copy with no added lines gives
+the same 0.13627 dB at tt. Its runs took 13 to 14 s user for the noise
+alone and 41 to 44 s with the S-parameters and the per-code ``alter``
+lines. Neither the ``varactor`` nor the ``ladder`` bench was run for the
+two changes, as neither was committed. The cell keeps the 4kTG element,
+and the row stays missed at 0.136, 0.146 and 0.134 dB.
+
 Fixed body network of the card
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

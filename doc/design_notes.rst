@@ -991,45 +991,53 @@ Two further changes were tried against the row, both in a scratch copy of
 the ``ladder_noise`` bench at commit 3df7b4f that adds control lines
 before every analysis. ngspice 45 does not let a behavioural source read a
 device's operating-point quantity (in a scratch deck ``@m1[gm]`` in a
-B-source expression is taken as a node name and reads 0), so both read the
-bank's capacitances after an ``op`` in the control language and ``alter``
-an element.
+B-source expression is taken as a node name and reads 0). Both changes
+therefore run an ``op`` at every code, read each bank's capacitances in
+the control language and ``alter`` an element. The scratch copy with no
+added lines gives the bench's 0.13627 dB at tt.
+
+The transcapacitances that the operating point prints (``cgs``, ``csg``
+and the like) leave out the overlap capacitances, which the card adds in
+``.ac`` and which are reciprocal. On the 300-finger bank at 0.832 V,
+``cgso`` and ``cgdo`` are 44.4 fF each, and ``.ac`` gives 408.6 fF and
+512.0 fF for the two transcapacitances, against 319.7 and 423.2 fF from
+the operating point. Both changes use the totals.
 
 Noise scaled by the operating point's ratio
-   Each bank's ``rthermal`` is set to 1 kohm C_gx/C_xg, with C_gx the gate
-   charge's response to the source-drain and C_xg the reverse, read from
-   the bank's own device at each code. The return's noise then reaches the
-   line with the spectral density 4kT Re(Y) of its loss, to the extent
-   that the source-drain couples to the gate alone. The operating point,
-   ``.ac`` and the S-parameters do not change, so the committed bench's
-   S-parameters were used. Every code now reads high, by up to 0.064 dB,
-   so the ratio of that one pair over-corrects, likely because the return
-   also reaches the gate through the bulk and its body network (not
-   checked). The row is met at all three corners, but the scaling sits in
+   Each bank's ``rthermal`` is set to 1 kohm C_gx/C_xg, with C_gx the
+   gate charge's response to the source-drain and C_xg the reverse. In
+   the quasi-static two-port of gate and source-drain this makes the
+   noise that reaches the line exactly 4kT Re(Y) of the return's loss. On
+   one bank at 0.7, 0.832 and 1.0 V (tt, scratch deck) the whole bank's
+   noise is then within 1.2 % of 4kT Re(Y), against 13 to 16 % below with
+   the 4kTG element. The operating point, ``.ac`` and the S-parameters do
+   not change, so C, Q and the ladder's figures are today's. The row is
+   met at every code of the three corners. The scaling, however, sits in
    the deck's control section and not in the cell, so every other
-   analysis of the ladder would keep the unscaled element. It is not
-   adopted.
+   analysis of the ladder, the ``noise`` bench among them, would keep the
+   4kTG element. It is not adopted. With the operating point's
+   transcapacitances alone the ladder read high by up to 0.064 dB.
 
 Channel element in series with the gate
    The element moves from the decap's return to the gate, after the gate
    poly, as a resistor (``rseries``, 4kTR at the circuit's temperature),
-   and the return is grounded. The bank is then a one-port between gate
-   and ground, whose transcapacitances to source-drain and bulk together
-   equal C_gg both ways, so the resistor's own noise reaches the line as
-   the Nyquist noise of its loss whatever the card does. At each code the
-   resistor is set to the return element's first-order series equivalent,
-   R C_gx C_xg (C_d/C_t)^2 / C_eff^2, where R is the return element, C_d
-   the decap, C_t the source-drain node's total capacitance with the decap
-   and C_eff = C_gg - C_gx C_xg / C_t. The row is met at every code of all
-   three corners with the largest error below 0.01 dB. The first-order
-   sizing does not hold the loss, likely because it leaves out the
-   source-drain junctions and the body network (not checked). Against the
-   committed element the ladder's G_A moves by up to 0.11 dB and the phase
-   of S21 by up to 0.84 degrees over the three corners, and one 300-finger
-   bank's Q at a vtune of 0.6 V goes from 85 to 107 at tt (vtune and well
-   from ideal sources, scratch deck). The bank's C and Q are then not
-   today's, and the value needs the operating-point capacitances, which no
-   element in the cell can read. It is not adopted.
+   and the return is grounded. The bank is then a one-port whose
+   transcapacitances to source-drain and bulk together equal C_gg both
+   ways, so the resistor's own noise reaches the line as the Nyquist noise
+   of its loss whatever the card does. At each code the resistor is set
+   to the return element's first-order series equivalent,
+   R C_gx C_xg (C_d/C_t)^2 / C_eff^2. Here R is the return element, C_d
+   the decap, C_t the source-drain node's total capacitance with the
+   decap, overlap and junctions, and C_eff = C_gg - C_gx C_xg / C_t. On
+   one bank from 0.275 to 1.4 V at tt (scratch deck), C stays within
+   0.41 % and Q within 1.3 % of today's. The row is met at every code of
+   the three corners. The ladder's G_A moves by up to 0.035 dB, S11 by
+   0.041 dB and the phase of S21 by up to 0.83 degrees (slow_cold), which
+   would move the calibration. The value also needs the operating-point
+   capacitances, which no element in the cell can read. It is not
+   adopted. Sized from the operating point's intrinsic capacitances
+   alone, it met the row by the same margin but moved G_A by up to
+   0.11 dB.
 
 .. list-table:: ``ladder_noise_error_db``, ``ladder_noise`` bench and its scratch copies at commit 3df7b4f
    :header-rows: 1
@@ -1043,21 +1051,27 @@ Channel element in series with the gate
      - 0.146 dB, code 40
      - 0.134 dB, code 36
    * - noise scaled by C_xg/C_gx
-     - 0.056 dB, code 32, high
-     - 0.046 dB, code 36, high
-     - 0.064 dB, code 28, high
-   * - element in series with the gate
      - 0.007 dB, code 24
      - 0.005 dB, code 24
      - 0.009 dB, code 20
+   * - element in series with the gate
+     - 0.007 dB, code 20
+     - 0.005 dB, code 28
+     - 0.009 dB, code 20
+   * - noise scaled, overlap left out
+     - 0.056 dB, code 32
+     - 0.046 dB, code 36
+     - 0.064 dB, code 28
 
-The first row was run by the committed bench through ``signoff sim``
-(26 to 28 s user a corner). The scratch copy with no added lines gives
-the same 0.13627 dB at tt. Its runs took 13 to 14 s user for the noise
-alone and 41 to 44 s with the S-parameters and the per-code ``alter``
-lines. Neither the ``varactor`` nor the ``ladder`` bench was run for the
-two changes, as neither was committed. The cell keeps the 4kTG element,
-and the row stays missed at 0.136, 0.146 and 0.134 dB.
+With either change the figure reads high by at most 0.009 dB at the
+middle codes and low by at most 0.004 dB at codes 52 to 63. The first row
+was run by the committed bench through ``signoff sim`` (26 to 28 s user a
+corner). The scratch runs took
+13 to 17 s user for the scaled noise, which reuses the bench's
+S-parameters, and 41 to 56 s for the series element, which reruns them.
+Neither the ``varactor`` nor the ``ladder`` bench was run for the two
+changes, as neither was committed. The cell keeps the 4kTG element, and
+the row stays missed at 0.136, 0.146 and 0.134 dB.
 
 Fixed body network of the card
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -459,10 +459,20 @@ yet, and their rows come with them.
        6, the noise figure moves from 11.27 to 11.39 dB with the channel's
        noise restored.
      - the noise figure reads optimistic
-     - Planned: the element makes the thermal noise 4kTG of its
-       conductance, and a row holds the ladder's own noise figure.
-     - A ladder-noise row at every corner, which comes with the part of
-       the rework on the noise figure and the loops, not built yet.
+     - The element makes the thermal noise 4kTG of its conductance at the
+       circuit's temperature. A 1 kohm resistor shorted by a 0 V source
+       gives the noise current, and a noiseless source injects it into the
+       return scaled by the square root of G times 1 kohm, so C, Q and the
+       S-parameters stay as they were (design notes, "Noise of the channel
+       element").
+     - The ``ladder_noise`` row (one input ladder on the phase DAC, 17
+       codes): 0.136, 0.146 and 0.134 dB at tt, slow_cold and fast_hot
+       (commit 3df7b4f) against 0.771, 0.818 and 0.738 dB with the
+       noiseless element. It misses its 0.1 dB by up to 0.046 dB, because
+       the kit card's charge model is not reciprocal at V_DS = 0, and
+       stands in ``signoff/pending`` after three recorded attempts. The
+       noise bench at commit d073300 read nf_db 0.07 to 0.08 dB higher
+       than with the noiseless element.
    * - J5
      - The window reference, broken at the top driver's gate by voltage and
        current injection with both ladders on vtune and the well bias, has
@@ -595,11 +605,12 @@ unless a row says otherwise.
        noiseless terminations reads 3.36, 3.99 and 4.46 dB at -40, 27 and
        85 C.
      - blocks a planned row
-     - Planned: the ladder-noise row compares the figure with
+     - The ladder-noise row compares the figure with
        1 + (1/G_A - 1) T / 290 K at the corner's temperature. The noiseless
-       element still fails that row by up to about 0.8 dB.
-     - The ladder-noise row at every corner, which comes with the part of
-       the rework on the noise figure and the loops, not built yet.
+       element fails it by up to 0.818 dB.
+     - ``tests/noise.test`` holds the pad's 3.364, 3.989 and 4.466 dB at
+       -40, 27 and 85 C, and the ``ladder_noise`` row runs at every corner
+       (J4).
    * - K5
      - 20 kohm into 157 pF is 3.1 us, not the 3.1 ms first written in J3.
        With the phase DAC's filter resistor the path is 9.4 us, and with

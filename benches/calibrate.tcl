@@ -97,3 +97,8 @@ spicerun::figure replay_s21_min_db [measure::lowest $replay_s21]
 spicerun::figure replay_s21_spread_db [measure::highest $replay_spreads]
 spicerun::figure replay_phase_change_deg [measure::highest $replay_changes]
 spicerun::figure replay_relative_phase_change_deg [measure::highest $relative_changes]
+
+# operating points of every sweep above, trim included
+set operating [spicerun::operating_points]
+spicerun::figure operating_points [dict get $operating points]
+spicerun::figure gmin_stepped [dict get $operating gmin_stepped]

@@ -2,6 +2,7 @@ package provide spicerun 1.0
 
 namespace eval spicerun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable ledger {}
 }
 
 # signoff's settings for one corner
@@ -194,6 +195,7 @@ proc spicerun::sp_sweep {name points frequencies} {
 # the circuit and its code pins in place of the corner's, and a temperature.
 # A fixture in place of the whole circuit's keeps its code sources and ports.
 proc spicerun::sp_sweeps {jobs} {
+    variable ledger
     set decks {}
     foreach job $jobs {
         lassign $job name points frequencies conditions lines
@@ -233,11 +235,49 @@ proc spicerun::sp_sweeps {jobs} {
     }
     run_decks $decks
     set results {}
-    foreach job $jobs {
+    foreach job $jobs deck $decks {
         lassign $job name points frequencies
         lappend results [Sweep_result $name $points $frequencies]
+        lappend ledger [file rootname $deck].log [llength $points]
     }
     return $results
+}
+
+# Operating points of one ngspice log that fell back to gmin stepping. Each
+# starts with one dynamic (or spice3) gmin stepping, and the true gmin and
+# source stepping that may follow belong to the same point. The notes come
+# unbuffered on stderr, so one can land inside a line of the buffered
+# stdout, and the count is not anchored to line starts.
+proc spicerun::gmin_stepped {log} {
+    if {[catch {open $log} in]} {
+        error "spicerun: cannot read the log $log: $in"
+    }
+    set text [read $in]
+    close $in
+    if {![regexp {Circuit: } $text]} {
+        error "spicerun: $log is not an ngspice log"
+    }
+    return [regexp -all {Starting (dynamic|spice3) gmin stepping} $text]
+}
+
+# every operating point of the sweeps run so far, one for each point, and
+# those of them that needed gmin stepping
+proc spicerun::operating_points {} {
+    variable ledger
+    if {![llength $ledger]} {
+        error "spicerun: no sweep has run"
+    }
+    set points 0
+    set stepped 0
+    foreach {log count} $ledger {
+        set found [gmin_stepped $log]
+        if {$found > $count} {
+            error "spicerun: [file tail $log] holds $found gmin steppings for $count operating points"
+        }
+        incr points $count
+        incr stepped $found
+    }
+    return [dict create points $points gmin_stepped $stepped]
 }
 
 proc spicerun::Sweep_result {name points frequencies} {

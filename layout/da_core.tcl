@@ -438,25 +438,28 @@ rect mcon [expr {$array_x - 0.8}] [expr {$upper + 0.64}] [expr {$right + 0.8}] [
 # code buffers: two inverters a bit, left of the buses. Each output joins the
 # track of its own code line in one row, and each input comes down on met3
 # to a pin on the bottom edge.
-set buffer_n [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 botc 0 viagb 100]
-set buffer_p [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 topc 0 viagt 100]
+set buffer_n [device sky130_fd_pr__nfet_01v8 w 1 l 0.18 nf 1 botc 0 viagb 100]
+set buffer_p [device sky130_fd_pr__pfet_01v8 w 2 l 0.18 nf 1 topc 0 viagt 100]
 
 cellname create dac_buffer
 load dac_buffer
+# The 0.18 um gate puts the drain strips 0.35 um from the device centre, so
+# the output column stands 0.495 um out to keep the 0.14 um met1 spacing
+# along the strip below and above its joins.
 foreach {name x} {1 0 2 2.3} {
     place $buffer_n xn$name $x 0
     place $buffer_p xp$name $x 3.4
     rect m1 [expr {$x - 0.145}] 0.505 [expr {$x + 0.145}] 2.375
-    rect m1 [expr {$x + 0.48}] -0.4 [expr {$x + 0.78}] 2.9
-    rect m1 [expr {$x + 0.105}] -0.4 [expr {$x + 0.78}] 0.1
-    rect m1 [expr {$x + 0.105}] 2.8 [expr {$x + 0.78}] 3.5
-    rect m1 [expr {$x - 0.335}] -1.1 [expr {$x - 0.105}] -0.5
-    rect m1 [expr {$x - 0.335}] 4.3 [expr {$x - 0.105}] 5.0
+    rect m1 [expr {$x + 0.495}] -0.4 [expr {$x + 0.795}] 2.9
+    rect m1 [expr {$x + 0.12}] -0.4 [expr {$x + 0.795}] 0.1
+    rect m1 [expr {$x + 0.12}] 2.8 [expr {$x + 0.795}] 3.5
+    rect m1 [expr {$x - 0.35}] -1.1 [expr {$x - 0.12}] -0.5
+    rect m1 [expr {$x - 0.35}] 4.3 [expr {$x - 0.12}] 5.0
 }
-rect m1 0.48 1.55 2.445 1.85
-rect m1 -0.765 -1.245 3.065 -1.015
-rect m1 -0.765 4.94 3.065 5.17
-rect nwell -1.055 1.48 3.355 5.32
+rect m1 0.495 1.55 2.445 1.85
+rect m1 -0.78 -1.245 3.095 -1.015
+rect m1 -0.78 4.94 3.095 5.17
+rect nwell -1.07 1.48 3.385 5.32
 load da_core
 
 # buffer k sits one row and one track above buffer k - 1, so that both its
@@ -467,8 +470,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
     place dac_buffer xbuf$bit $buffer_x $y
     foreach {track x} [list b$bit [expr {$buffer_x + 2.3}] b${bit}_n $buffer_x] {
         set ty [track_y $bit $track]
-        rect via1 [expr {$x + 0.5}] [expr {$ty - 0.13}] [expr {$x + 0.76}] [expr {$ty + 0.13}]
-        rect m2 [expr {$x + 0.44}] [expr {$ty - 0.13}] [bus_x $track] [expr {$ty + 0.13}]
+        rect via1 [expr {$x + 0.515}] [expr {$ty - 0.13}] [expr {$x + 0.775}] [expr {$ty + 0.13}]
+        rect m2 [expr {$x + 0.455}] [expr {$ty - 0.13}] [bus_x $track] [expr {$ty + 0.13}]
     }
 
     set gx [expr {290 + 0.8 * $bit}]

@@ -791,6 +791,265 @@ Trim target below 0 dB at fast_hot
    spread at fast_hot, or a bias whose current at fast_hot rises further
    against tt, would bring it back to 0 dB.
 
+Code buffers
+~~~~~~~~~~~~
+
+Each code bit of the bias DAC passes two inverters (``bias_dac_buffer``)
+whose four devices are 0.18 um long, like the phase DAC's bit buffers. The
+longer gate moves each drain strip of the kit's generated device 15 nm
+outward, which left 0.13 um of met1 between the strip and the inverter's
+output column and gave the 20 spacing errors of the first attempt. The
+column now stands 0.495 um from the device centre, the strap links and the
+rails follow it, and the via of each output moves with it. DRC in the
+kit's KLayout deck and in Magic's full rules and LVS pass (``signoff run
+signoff/da_core.toml``, commit 79a3474). The bit-3 fault patch was
+regenerated for the two lines that the buffer's comment adds above its
+hunk. Planted in a copy of 79a3474, it leaves LVS clean and gives a
+nominal DNL of 4.73 LSB at tt (``dnl``), so ``bias_dac_dnl_corners``
+still catches it.
+
+``calibrate`` prints how many operating points its sweeps ran
+(``operating_points``, one for each point of every deck, trim included)
+and how many of them fell back to gmin stepping (``gmin_stepped``). The
+count is read from each deck's ngspice log, in which such a point starts
+with the note "Starting dynamic gmin stepping" (or "Starting spice3 gmin
+stepping" when gminsteps is set). A true gmin or source stepping that
+follows a failed dynamic stepping belongs to the same point. The notes come
+on the unbuffered stderr and can land inside a line of the buffered stdout,
+so the count is not anchored to line starts. A log that is missing or has
+no ngspice title line, or more stepped points than its deck ran, fails the
+bench.
+
+.. list-table:: ``calibrate`` on the extracted core, ``/usr/bin/time -v signoff sim signoff/phase_shifter.toml calibrate --corner CORNER``
+   :header-rows: 1
+
+   * - corner
+     - buffers, commit
+     - points in gmin stepping
+     - user CPU
+     - wall time
+   * - tt
+     - 0.15 um, 951a441
+     - 0 of 288
+     - 4 min 23 s
+     - 1 min 54 s
+   * - tt
+     - 0.18 um, 79a3474
+     - 0 of 288
+     - 4 min 29 s
+     - 1 min 57 s
+   * - fast_hot
+     - 0.15 um, 951a441
+     - 151 of 224
+     - 24 min 14 s
+     - 15 min 49 s
+   * - fast_hot
+     - 0.18 um, 79a3474
+     - 145 of 224
+     - 22 min 55 s
+     - 14 min 23 s
+
+The machine ran other simulations at the same time (load average 4 to 8),
+so these user times read higher than an idle machine's. The run of 951a441
+at fast_hot predates the count, which was taken from its logs by the same
+procedure, and its tt run used the counting code of commit 47f5963. At
+fast_hot the stepped points are all 32 of the amplifier sweep, all 64
+calibrated points and 55 (49 after the change) of the 64 points replayed
+at 1.71 V. The ladder sweeps converge directly. The longer gate thus does
+not remove the fallback from the extracted core, and ``calibrate`` at
+fast_hot still takes about five times its CPU time at tt.
+
+Fallback of the extracted bias reference (open)
+   A one-off deck of ``da_amplifier`` alone at fast_hot (the trim's
+   amplifier deck with an operating point at each of the 32 gain codes,
+   itl1 = 200) located the cause.
+
+   .. list-table:: Gain codes in gmin stepping, ``da_amplifier`` alone at fast_hot, commit 79a3474
+      :header-rows: 1
+
+      * - core
+        - points in gmin stepping
+      * - extracted
+        - 32 of 32
+      * - schematic, buffers of 0.18 um
+        - 0 of 32
+      * - schematic, buffers of 0.15 um
+        - 0 of 32
+      * - extracted, reference node x held by a source
+        - 0 of 32
+      * - extracted, vbias held by a source
+        - 32 of 32
+      * - extracted, xnref, xnloop, xpdiode, xpcopy and xnmirror each one four-finger instance as in the schematic
+        - 0 of 32
+      * - the same with any one of the five back in its four extracted fingers
+        - 0 of 32
+      * - extracted, the schematic's reference resistor in place of the extracted one
+        - 32 of 32
+      * - extracted, nodeset of 0.68 V on x
+        - 0 of 32
+
+   Direct Newton iteration fails on the self-biased reference from its
+   zero start when all five of its transistors are separate fingers, as the
+   extraction gives them, and the code buffers play no part in the present
+   design. The solution that gmin stepping reaches is the schematic's to
+   within 5 mV (vbias 0.782 against 0.786 V and x 0.677 V in both, at gain
+   code 0). The extracted deck took 40 s for the 32 points and the
+   schematic one 3 s. A nodeset on x must sit in the level above, where the
+   node is ``xda.xdac.x`` in the schematic and ``xda.xdac_x`` in the
+   extraction. ngspice ignores a nodeset on a missing node with a warning,
+   and 0.68 V on both names removed the fallback of the amplifier alone at
+   fast_hot and its one stepped code at slow_cold (1.71 V), and left tt at
+   none. It is not yet in ``da_amplifier``. On the schematic core (a scratch
+   configuration without the core's layout key, 0.18 um buffers) the whole
+   circuit still steps at 53 of the 64 points replayed at 1.71 V at
+   fast_hot and at no other point (``calibrate``, 7 min 13 s of CPU). That
+   cause lies outside the amplifier, which converges alone at 1.71 V, and
+   was not traced. The note that tied the fallback at fast_hot to these
+   buffers ("Operating point at fast_hot" under "Ladders and phase DAC")
+   was taken on the amplifier before its resizing.
+
+Noise figure
+~~~~~~~~~~~~
+
+The stretch row takes the worst noise figure of ``noise`` over phase codes
+0, 32 and 63 at gain codes 0 and 31. The worst pair is gain code 0 at
+phase code 32 at every corner, 16.7 dB at tt, 13.3 dB at slow_cold and
+19.8 dB at fast_hot on the extracted core (``noise``, commit 79a3474). The
+budget below comes from the bench's own deck at that pair, with ngspice's
+contribution of each device (``noise`` with one point per summary, the
+noise1 plot printed in full) grouped by block.
+
+.. list-table:: Share of the output noise at phase code 32 and gain code 0, extracted core, commit 79a3474
+   :header-rows: 1
+
+   * - source
+     - tt
+     - slow_cold
+     - fast_hot
+   * - the three stage transistors
+     - 61.1 %
+     - 61.0 %
+     - 60.2 %
+   * - drain-line terminations
+     - 15.2 %
+     - 13.3 %
+     - 16.7 %
+   * - gate-line terminations
+     - 14.5 %
+     - 16.7 %
+     - 12.8 %
+   * - line inductors and gate resistance of ``da_amplifier``
+     - 2.8 %
+     - 3.1 %
+     - 2.7 %
+   * - output ladder
+     - 4.7 %
+     - 2.9 %
+     - 6.6 %
+   * - input ladder
+     - 1.7 %
+     - 3.0 %
+     - 1.0 %
+   * - S21 of the whole circuit at that pair
+     - -7.4 dB
+     - -2.8 dB
+     - -11.2 dB
+
+The amplifier's own devices make 92 to 94 % of the noise, and the bias DAC
+and the phase DAC less than 0.1 %. The input ladder adds little noise of
+its own, but its loss divides the signal ahead of the amplifier, and at
+gain code 0 the stages give too little gain for the first one to set the
+figure. At fast_hot, where each stage loses more than it gains, the last
+stage carries 27.8 % of the noise against 13.2 % for the first.
+
+Three changes were tried in scratch copies of commit 79a3474 with the core
+simulated as its schematic (a scratch configuration without the core's
+layout key), against the same copy unchanged. Figures without a bench
+named come from a scratch deck that takes the S-parameters of the whole
+circuit at 2.40, 2.45 and 2.50 GHz at the noise bench's six code pairs.
+
+.. list-table:: Noise figure of the attempts, ``noise``, schematic core
+   :header-rows: 1
+
+   * - change
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none
+     - 16.62 dB
+     - 13.15 dB
+     - 19.85 dB
+   * - 1, base segment of 28 units, xrref 102.4 um
+     - 15.87 dB
+     - 12.55 dB
+     - 18.93 dB
+   * - 2, one strip a gate-line termination (about 200 ohm)
+     - 12.75 dB
+     - 10.13 dB
+     - 15.12 dB
+   * - 3, input ladder of 6 cells, output ladder of 18
+     - 15.30 dB
+     - 11.74 dB
+     - 18.60 dB
+
+Attempt 1, more stage current at gain code 0
+   Six more base units put the DAC current at code 0 at 47 % of that at
+   code 31 (42 % before), and xrref was lengthened from 92 to 102.4 um to
+   hold the current at code 31. A stage then draws 1.99, 2.03 and 2.00 mA
+   at code 0 at tt, slow_cold and fast_hot against 1.79, 1.81 and 1.79 mA,
+   and 3.99, 3.97 and 4.11 mA at code 31 against 4.06, 4.00 and 4.19 mA
+   (``dnl``). The whole circuit takes 22.40 mW at code 31 at tt against
+   22.77 mW (``power``, row at most 24 mW). S21 at gain code 0 rises by
+   1.5 dB (-3.19 against -4.69 dB at phase code 0, tt), so at slow_cold
+   gain code 0 lies further above the least ladder loss and the trim
+   target is clamped to 2.10 dB against 0.55 dB, with a gain overlap of
+   4.35 against 5.97 dB and the same 217.5 deg range (``calibrate`` at
+   slow_cold). The calibrated points at slow_cold then carry 1.6 dB more
+   output, and ``tran`` at slow_cold gives a compression of 0.523 dB
+   against the project's 0.5 dB, where the unchanged copy gives 0.496 dB.
+   Not adopted, because it breaks ``tran_compression``.
+
+Attempt 2, gate-line terminations of about 200 ohm
+   With one 5.73 um strip in place of two, each gate line ends in about
+   200 ohm. The termination's noise current into the line halves, and the
+   line, no longer matched at its far end, returns part of the gate wave,
+   so each stage's gate swings more and the whole circuit gains 6.7 to
+   7.5 dB at the six code pairs (S21 at phase code 0 and gain code 0 is
+   2.77 against -4.69 dB at tt). Most of the improvement comes from that gain,
+   which lowers the share of every stage's own noise. Gain code 0 now lies
+   above every phase code's loss, so at slow_cold the trim target is
+   clamped to 7.64 dB, the calibrated S21 is at least 7.40 dB, the worst
+   return loss of the calibrated points is -9.96 dB against the -9 dB row
+   (-14.0 dB before) and the range is 214.6 against 217.5 deg
+   (``calibrate`` at slow_cold). S11 over the band reaches -10.4, -10.1
+   and -11.0 dB at tt, slow_cold and fast_hot against -14.4, -14.0 and
+   -13.4 dB. The least mu is unchanged at 1.0008, 1.0007 and 1.0009
+   (``stability``), and the supply current is unchanged because the
+   terminations carry no DC current. A calibrated level 7 dB higher
+   compresses far beyond 0.5 dB at -20 dBm, so ``tran`` was not run. Not
+   adopted. Bringing gain code 0 back under the target would take a
+   smaller stage or less current, which gives back part of the gain, and
+   was not tried.
+
+Attempt 3, input ladder shorter than the output ladder (scratch only)
+   The input ladder kept two cells of each of its three sections (6 cells)
+   and the output ladder took six (18 cells), so both ladders together
+   keep their 24 banks on vtune and the phase range. The input loss ahead
+   of the amplifier falls, and the figure improves by 1.2 to 1.4 dB. The
+   range at gain code 31 is 207.6 deg at tt against 205.8 deg, and
+   188.1 deg at fast_hot against 187.6 deg. S11 over the band is
+   -15.2, -14.8 and -15.6 dB at tt, slow_cold and fast_hot against -14.4,
+   -14.0 and -13.4 dB, and S22 -14.3, -13.3 and -13.7 dB against -13.2,
+   -14.1 and -12.4 dB. The least mu is 1.0011 at every corner
+   (``stability``). ``calibrate`` and ``grid`` were not run, because their
+   cascade takes one ladder subcircuit for both sides. This changes the
+   architecture (two ladder subcircuits, their layout, and the cascade of
+   both benches), so it is kept out of the design until a design review.
+
+No attempt is adopted, and the core, its layout and the rows stand as
+before. The figures above do not include the noise of the varactors'
+channel-loss element, which is still a noiseless behavioural source.
+
 
 Ladders and phase DAC
 ---------------------

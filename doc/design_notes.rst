@@ -899,14 +899,19 @@ Fallback of the extracted bias reference (open)
    extraction. ngspice ignores a nodeset on a missing node with a warning,
    and 0.68 V on both names removed the fallback of the amplifier alone at
    fast_hot and its one stepped code at slow_cold (1.71 V), and left tt at
-   none. It is not yet in ``da_amplifier``. On the schematic core (a scratch
+   none. With that nodeset in ``da_amplifier`` of a scratch copy of
+   79a3474, ``calibrate`` at fast_hot on the extracted core stepped at 56
+   of its 224 points, all in the replay at 1.71 V, in 11 min 15 s of user
+   CPU against 22 min 55 s, and gave the same figures. The nodeset is not
+   yet in ``da_amplifier``. On the schematic core (a scratch
    configuration without the core's layout key, 0.18 um buffers) the whole
    circuit still steps at 53 of the 64 points replayed at 1.71 V at
    fast_hot and at no other point (``calibrate``, 7 min 13 s of CPU). That
-   cause lies outside the amplifier, which converges alone at 1.71 V, and
-   was not traced. The note that tied the fallback at fast_hot to these
-   buffers ("Operating point at fast_hot" under "Ladders and phase DAC")
-   was taken on the amplifier before its resizing.
+   cause lies outside the amplifier, which converges alone at 1.71 V in
+   both views (the extracted one with the nodeset), and was not traced.
+   The note that tied the fallback at fast_hot to these buffers
+   ("Operating point at fast_hot" under "Ladders and phase DAC") was taken
+   on the amplifier before its resizing.
 
 Noise figure
 ~~~~~~~~~~~~

@@ -6,9 +6,9 @@ xon out on_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.
 xoff dump off_n x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_unit
 
-* code buffer, two inverters. An on nfet of 0.15 um, in the kit's shortest
-* length bin, sends the operating point into gmin stepping at fast_hot, so
-* the buffer uses 0.18 um like the phase DAC's.
+* code buffer, two inverters. A lone on nfet of 0.15 um, in the kit's
+* shortest length bin, needs gmin stepping at fast_cold, so the buffer uses
+* 0.18 um like the phase DAC's.
 .subckt bias_dac_buffer g b_n b vdd vss
 xn1 b_n g vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 b_n g vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

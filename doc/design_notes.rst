@@ -857,7 +857,10 @@ fast_hot the stepped points are all 32 of the amplifier sweep, all 64
 calibrated points and 55 (49 after the change) of the 64 points replayed
 at 1.71 V. The ladder sweeps converge directly. The longer gate thus does
 not remove the fallback from the extracted core, and ``calibrate`` at
-fast_hot still takes about five times its CPU time at tt.
+fast_hot still takes about five times its CPU time at tt. The buffers keep
+0.18 um all the same, because a lone on nfet of 0.15 um needs gmin stepping
+at fast_cold ("Code buffers without Newton convergence at fast_cold" under
+"Ladders and phase DAC").
 
 Fallback of the extracted bias reference (open)
    A one-off deck of ``da_amplifier`` alone at fast_hot (the trim's

@@ -911,7 +911,10 @@ Fallback of the extracted bias reference (open)
    circuit still steps at 53 of the 64 points replayed at 1.71 V at
    fast_hot and at no other point (``calibrate``, 7 min 13 s of CPU). That
    cause lies outside the amplifier, which converges alone at 1.71 V in
-   both views (the extracted one with the nodeset), and was not traced.
+   both views (the extracted one with the nodeset). The trim's ladder deck
+   (the phase DAC with both ladders) at fast_hot and 1.71 V steps at 25 of
+   phase codes 0 to 31, so it lies in the phase DAC or the ladders, and it
+   was not traced further.
    The note that tied the fallback at fast_hot to these buffers
    ("Operating point at fast_hot" under "Ladders and phase DAC") was taken
    on the amplifier before its resizing.

@@ -1015,7 +1015,7 @@ Attempt 1, more stage current at gain code 0
    gain code 0 lies further above the least ladder loss and the trim
    target is clamped to 2.10 dB against 0.55 dB, with a gain overlap of
    4.35 against 5.97 dB and the same 217.5 deg range (``calibrate`` at
-   slow_cold). The calibrated points at slow_cold then carry 1.6 dB more
+   slow_cold). The calibrated points at slow_cold then carry 1.5 dB more
    output, and ``tran`` at slow_cold gives a compression of 0.523 dB
    against the project's 0.5 dB, where the unchanged copy gives 0.496 dB.
    Not adopted, because it breaks ``tran_compression``.
@@ -1026,19 +1026,19 @@ Attempt 2, gate-line terminations of about 200 ohm
    line, no longer matched at its far end, returns part of the gate wave,
    so each stage's gate swings more and the whole circuit gains 6.7 to
    7.5 dB at the six code pairs (S21 at phase code 0 and gain code 0 is
-   2.77 against -4.69 dB at tt). Most of the improvement comes from that gain,
-   which lowers the share of every stage's own noise. Gain code 0 now lies
-   above every phase code's loss, so at slow_cold the trim target is
+   2.77 against -4.69 dB at tt). Most of the improvement comes from that
+   gain, which lowers the share of every stage's own noise. Gain code 0 now
+   lies above every phase code's loss, so at slow_cold the trim target is
    clamped to 7.64 dB, the calibrated S21 is at least 7.40 dB, the worst
-   return loss of the calibrated points is -9.96 dB against the -9 dB row
-   (-14.0 dB before) and the range is 214.6 against 217.5 deg
-   (``calibrate`` at slow_cold). S11 over the band reaches -10.4, -10.1
+   return loss of the calibrated points is -9.96 dB against the -9 dB of
+   the return-loss rows (-14.0 dB before) and the range is 214.6 against
+   217.5 deg (``calibrate`` at slow_cold). S11 over the band reaches -10.4, -10.1
    and -11.0 dB at tt, slow_cold and fast_hot against -14.4, -14.0 and
    -13.4 dB. The least mu is unchanged at 1.0008, 1.0007 and 1.0009
    (``stability``), and the supply current is unchanged because the
-   terminations carry no DC current. A calibrated level 7 dB higher
-   compresses far beyond 0.5 dB at -20 dBm, so ``tran`` was not run. Not
-   adopted. Bringing gain code 0 back under the target would take a
+   terminations carry no DC current. The calibrated output at slow_cold
+   rises by 7.1 dB, where a rise of 1.5 dB already took the compression
+   past 0.5 dB in attempt 1, so ``tran`` was not run. Not adopted. Bringing gain code 0 back under the target would take a
    smaller stage or less current, which gives back part of the gain, and
    was not tried.
 

@@ -6,6 +6,12 @@
 * up to 2.0 and 1.3 nH, which also tunes out part of the 12 ohm reactance of
 * the coupling caps and gave the best S22 of the da bench at tt (-22.2 dB
 * against -19.6 dB at 1.1 nH).
+* Start the bias reference near its level. From the default guess, Newton
+* iteration fails on the extraction's finger-split reference devices at
+* fast_hot and every operating point fell back to gmin stepping. The first
+* name is the schematic's node, the second the extraction's, and ngspice
+* warns of whichever one the netlist lacks.
+.nodeset v(xda.xdac.x)=0.68 v(xda.xdac_x)=0.68
 xda ain aout gc0 gc1 gc2 gc3 gc4
 + s1gi s1g s1gt s1dt s1d s1do
 + s2gi s2g s2gt s2dt s2d s2do

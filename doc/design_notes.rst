@@ -905,8 +905,10 @@ Fallback of the extracted bias reference (open)
    none. With that nodeset in ``da_amplifier`` of a scratch copy of
    79a3474, ``calibrate`` at fast_hot on the extracted core stepped at 56
    of its 224 points, all in the replay at 1.71 V, in 11 min 15 s of user
-   CPU against 22 min 55 s, and gave the same figures. The nodeset is not
-   yet in ``da_amplifier``. On the schematic core (a scratch
+   CPU against 22 min 55 s, and gave the same figures. The nodeset is now
+   in ``da_amplifier``, and ``calibrate`` at fast_hot on the commit that
+   added it stepped at 53 of its 224 points, all in the replay at 1.71 V,
+   in 10 min 45 s of user CPU with the same figures. On the schematic core (a scratch
    configuration without the core's layout key, 0.18 um buffers) the whole
    circuit still steps at 53 of the 64 points replayed at 1.71 V at
    fast_hot and at no other point (``calibrate``, 7 min 13 s of CPU). That
@@ -2476,13 +2478,10 @@ Operating point at fast_hot
    (``tests/run_decks.test``). ``calibrate`` at fast_hot then runs to its
    end.
 
-   The amplifier's part was traced to the 0.15 um code buffers of the bias
-   DAC, the same cause as in the phase DAC's bit buffers. At 0.18 um the
-   amplifier alone converges directly at every gain code at fast_hot
-   (``grid`` at fast_hot on the schematic, no gmin stepping in any of its
-   sweeps). The drawn buffers keep 0.15 um for now, because their metal
-   left no room for the longer gate (20 met1 spacing errors in KLayout's
-   deck), so this is open and costs CPU time at fast_hot only.
+   The amplifier's part was first put down to the 0.15 um code buffers of
+   the bias DAC. On the resized amplifier the cause is the extracted bias
+   reference, and the buffers are now 0.18 um anyway (section "Code
+   buffers" under "Amplifier and bias DAC").
 
 Other benches
    .. list-table:: Final netlist

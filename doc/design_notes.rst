@@ -395,6 +395,50 @@ Start-up
      - 10.7 us
      - 10.7 us
 
+Loop gain of the reference and the output mirror
+   ``loop_bias_reference`` and ``loop_bias_mirror`` break the two loops of
+   the bias DAC with the probe of ``loop_window`` (voltage and current
+   injection at one device terminal, Middlebrook's combination). Magic's
+   extraction of the drawn core writes each finger as a numbered device, so
+   no device of the simulated core can be named, and both benches break the
+   schematic ``cells/bias_dac.spice``, read with ``cells/da_core.spice``
+   around it into a copy in the run folder. The core sits between its
+   terminated ports with the line inductors and gate-poly elements of the
+   level above, as in ``bias_startup``. The cases are gain codes 0 and 31
+   at 1.71 V, 1.89 V and the corner's supply, each at the corner's
+   temperature, -40 and 85 C.
+
+   The reference loop is broken at the gate of xnloop. Every loop of the
+   reference passes there: the negative one through xnref and the positive
+   one through xrref, xnloop and the pfet mirror. Broken at the gate of
+   xnref or of xpcopy, the probe leaves one of the two closed and reads a
+   loop gain of 180 degrees at DC (one-off runs at tt, commit 9f45dcf). The
+   output mirror's loop (xrep, xpcascode, xnload) is broken at the gate of
+   xrep.
+
+   .. list-table:: Least phase margin over the cases, commit 9f45dcf
+      :header-rows: 1
+
+      * - loop
+        - tt
+        - slow_cold
+        - fast_hot
+      * - output mirror, ``loop_bias_mirror``
+        - 103.8 deg at 396 MHz
+        - 99.4 deg at 870 MHz
+        - 104.6 deg at 382 MHz
+      * - V_GS/R reference, ``loop_bias_reference``
+        - 66.9 deg at 25.2 MHz
+        - 67.7 deg at 24.2 MHz
+        - 66.6 deg at 30.5 MHz
+
+   Both hold the rows ``bias_mirror_loop_margin`` and
+   ``bias_reference_loop_margin`` (60 degrees or more). The design review's
+   finding J5 gives 99 degrees or more for the reference, where it does not
+   say at which terminal the loop was broken. At tt the margin runs from
+   66.9 degrees at 85 C and 1.89 V to 78.3 degrees at -40 C and 1.71 V,
+   and the gain code moves it by under 0.2 degrees.
+
 Linearity of the calibrated points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2081,6 +2125,215 @@ Other benches
    ``window_startup`` at tt (``--at temp=-40`` and ``temp=85``) settles in
    8.73 and 8.39 us, with a span of 0.816 and 1.062 V and vwell 0.136 and
    0.179 V above the top.
+
+Window reference loop
+~~~~~~~~~~~~~~~~~~~~~
+
+The window reference is a loop. The top driver xsource feeds lift and the
+string, the centre tap and rx set the two replica currents, their mirrors
+and the fold meet at drive, and drive is the driver's gate. The loop
+capacitor xloop on drive, now with xzero in series, sets the dominant pole.
+At code 0 the switch tree puts vtune, and with it both ladders' decaps, on
+the string's bottom, which a current sink holds, so the string's level
+moves with the charge on those decaps and the loop has a second slow pole
+there. Before the change below, code 0 was the worst case. The large
+replica's mirror and xsink close a local loop through the string's level
+that does not pass the driver's gate, so the measurement below takes it
+closed.
+
+``loop_window`` breaks the loop at the gate of xsource in a copy of the
+netlist that signoff hands to the bench, so the probed circuit cannot drift
+from the simulated one. It inserts a voltage source in series with the gate
+and a current source into drive (``loopgain::break_at``), runs one AC sweep
+with each (1 kHz to 10 GHz, 20 points a decade), and combines the two
+return ratios by Middlebrook's formula, T = (Tv Ti - 1)/(Tv + Ti + 2)
+(``loopgain::from_probe``). Nothing but the gate of xsource loads the probe
+on the load side, so the formula has no reverse path to miss. Both ladders
+sit on vtune and vwell with their ports terminated. The cases are phase
+codes 0, 32 and 63 at the corner's supply and code 0 at 1.71 and 1.89 V,
+each at the corner's temperature, -40 and 85 C, and the bench prints the
+least margin with its unity-gain frequency and gain margin (row
+``window_loop_margin``, 60 degrees or more).
+
+.. list-table:: Least phase margin, ``loop_window``
+   :header-rows: 1
+
+   * - corner
+     - before (phase DAC of commit 951a441)
+     - after (commit 9f45dcf)
+     - after, code 0 alone
+   * - tt
+     - 67.6 deg at 4.32 MHz (code 0, -40 C, 1.89 V)
+     - 85.1 deg at 1.71 MHz (code 32, 85 C)
+     - 95.6 deg at 5.59 MHz (-40 C, 1.89 V)
+   * - slow_cold
+     - 69.6 deg at 3.49 MHz (code 0, -40 C, 1.89 V)
+     - 86.7 deg (code 32, 85 C)
+     - 98.6 deg
+   * - fast_hot
+     - 66.4 deg at 5.40 MHz (code 0, -40 C)
+     - 82.1 deg (code 32, 85 C)
+     - 93.1 deg
+
+The gain margin after the change is 12.1 dB or more at every case at tt.
+The design review's finding J5 gives 48 degrees at 8.2 MHz at tt for the
+design of commit a1be357, whose well path had 20 kohm in place of 2 kohm.
+The same bench on that design gives 43.6 degrees at 7.99 MHz at tt, 27 C,
+code 0 (41.5 degrees at -40 C), and 77 to 86 degrees at codes 32 and 63. The 2 kohm well path of
+commit 96aa6af loads lift with the wells' decaps through a lower
+resistance, which halves the unity-gain frequency and had already raised
+the margin to the 66 to 70 degrees above.
+
+Zero in the loop capacitor
+   A res_high_po of 0.35 by 6 um (xzero) now sits in series with the 3.6 pF
+   MIM. Its zero lies near the unity-gain frequency at code 0 and lifts the
+   margin there by about 28 degrees at tt, and code 32 becomes the worst
+   case. A larger loop capacitor was not taken because it slows the loop's
+   recovery from a downward vtune step (7.2 pF left the wells 25 mV low at
+   the end of the dwell, against 22 mV, in the note on that step under
+   "Whole-circuit benches"). The resistance was chosen from a sweep of its
+   length at tt, each a full ``loop_window`` run in a scratch copy of the
+   generator:
+
+   .. list-table:: Length of xzero, ``loop_window`` at tt
+      :header-rows: 1
+
+      * - length
+        - least margin
+        - unity-gain frequency
+        - gain margin
+      * - none
+        - 67.6 deg
+        - 4.32 MHz
+        - 12.8 dB
+      * - 4 um
+        - 80.9 deg
+        - 1.69 MHz
+        - 21.4 dB
+      * - 6 um (kept)
+        - 85.1 deg
+        - 1.71 MHz
+        - 18.8 dB
+      * - 8 um
+        - 89.2 deg
+        - 1.74 MHz
+        - 16.8 dB
+      * - 12 um
+        - 71.9 deg
+        - 12.5 MHz
+        - 7.1 dB
+      * - 24 um
+        - 18.8 deg
+        - 20.7 MHz
+        - 2.1 dB
+
+   Beyond about 8 um the gain above the zero flattens near 0 dB and the
+   crossing moves out past the mirror poles. A third less or more
+   resistance (4 and 8 um) keeps 80.9 and 89.2 degrees.
+
+Capacitor tolerance and mismatch
+   The MIM capacitance is taken as 20 % low at worst, more than three
+   sigma of the kit's mismatch parameter for the MIM (2.8 % a sigma) with
+   room for the cap corners. With xloop at 48 by 30 um (2.88 pF) the least
+   margin is 84.9 degrees at tt and 82.1 degrees at fast_hot (scratch copy
+   of commit 9f45dcf). Under the kit's mismatch, ten fixed-seed samples at
+   tt give 82.7 to 86.9 degrees (sigma 1.4 degrees), with code 0 at 94.4
+   degrees or more (``loop_window`` with a scratch samples row, the
+   netlist of commit 9f45dcf).
+
+Check against a transient
+   A one-off deck (``ring``) puts a 20 uA, 1 us current pulse into vtune at
+   code 0 with both ladders attached. On the design of commit a1be357 with
+   half the loop capacitor, where ``loop_window`` gives 16.6 degrees at tt
+   and 27 C with the unity-gain frequency near 13 MHz, the centre tap rings
+   at about 12.5 MHz for five cycles after each edge. With the full capacitor (43.6 degrees) it
+   overshoots once and rings for about one and a half cycles, and on commit
+   9f45dcf it overshoots once by 3 mV and decays without a ring.
+
+Limit cycle at half the capacitor
+   The comment in the generator recorded a limit cycle of about 100 mV
+   with half the loop capacitor, and the note "Limit cycle with the wider
+   mirrors" above gives the runs of that time. It was not reproduced on any
+   state of the circuit still in the history. Each of the following is a
+   short run of ``ring`` or ``window_startup`` in a scratch copy:
+
+   * today's circuit with 1.8 pF and no zero. ``loop_window`` gives 43.1
+     to 48.3 degrees at tt. The pulse into the unloaded vtune rings for a
+     few cycles and decays within 0.5 us at tt, slow_cold and fast_hot.
+     The kick node stays below 13 mV and drive moves by less than 50 mV,
+     so neither the start-up device nor slewing takes part.
+   * the same with the replicas' wells on vdd, as they were when the cycle
+     was recorded, which removes the second loop through the replicas' body
+     effect. ``window_startup`` settles in 9.7 us at tt.
+   * the design of commit a1be357 with 1.8 pF (10.4 to 17.0 degrees at tt
+     and fast_hot). The pulse with both ladders attached rings and decays
+     at tt, slow_cold and fast_hot, and ``window_startup`` settles in 8.5 us
+     at tt.
+   * today's circuit with 1.8 pF and the weak start-up release of before
+     (0.5 by 2 um). The release no longer overcomes the pull-up, the kick
+     device holds drive near 0.05 V and the loop stays saturated with the
+     centre tap 80 mV high at tt, as the note "Start-up release too weak at
+     slow_cold" describes. This is a stuck state and not a cycle.
+
+   The recorded cycle therefore belonged to an intermediate state that the
+   history does not hold, and no run here shows slewing, a second loop or
+   the kick device sustaining one. The comment now gives the margin instead.
+
+Downward vtune step
+   ``window_steps`` steps the phase code from 0 to 63 at 1 us and back to 0
+   at 13 us with both ladders attached, and prints the time after each step
+   until the bottom, centre and top taps and vwell stay within 5 mV of their
+   level 11.9 us after the step (row ``window_steps_settled``, at most the
+   5.4 us dwell of ``tran``). The taps settle within 5.31 us at every
+   corner, but vwell does not:
+
+   .. list-table:: Settling within 5 mV, ``window_steps`` at commit 9f45dcf
+      :header-rows: 1
+
+      * - corner
+        - taps, 0 to 63 and 63 to 0
+        - vwell, 0 to 63 and 63 to 0
+      * - tt
+        - 1.54, 4.16 us
+        - 4.76, 7.40 us
+      * - slow_cold
+        - 1.79, 4.97 us
+        - 5.57, 8.53 us
+      * - fast_hot
+        - 2.21, 5.31 us
+        - 4.33, 7.31 us
+
+   On the downward step the banks' charge lifts the string (the bottom tap
+   rises from 0.28 to 0.88 V at tt), the loop drives drive to 1.69 V and
+   cuts xsource for about a microsecond, and the top tap falls 0.34 V and
+   lift 0.42 V below their levels. vwell follows lift down by 0.28 V and
+   recovers through the well path with a time constant of about 1.6 us. The
+   phase DAC of commit 951a441 gives the same 7.39 us at tt, so the zero
+   neither causes nor cures this. The row is missed at every corner and
+   stays open until the well path or the drive's swing on a downward step
+   is changed. ``vtune_settle`` at slow_cold gives a ``well_shift_mv`` of
+   31.3 mV after the change against 31.9 mV before (phase DAC of commit
+   951a441), and a ``settle_us`` of 3.04 against 3.05 us.
+
+The window rows hold after the change with the figures of the table
+"Window and n-well bias" above, unchanged to the digits printed there
+(``window`` at tt, slow_cold and fast_hot, commit 9f45dcf), and
+``window_startup`` settles in 8.74 us at tt, 9.59 us at slow_cold and
+7.89 us at fast_hot, the worst of -40 and 85 C at each.
+
+.. list-table:: CPU time at tt, commit 9f45dcf
+   :header-rows: 1
+
+   * - bench
+     - user time
+   * - ``loop_window``
+     - 20.6 s
+   * - ``loop_bias_mirror``
+     - 9.7 s
+   * - ``loop_bias_reference``
+     - 9.5 s
+   * - ``window_steps``
+     - 26.9 s
 
 Stacked-gate varactor, replaced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

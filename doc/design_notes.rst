@@ -2309,7 +2309,11 @@ Downward vtune step
    lift 0.42 V below their levels. vwell follows lift down by 0.28 V and
    recovers through the well path with a time constant of about 1.6 us. The
    phase DAC of commit 951a441 gives the same 7.39 us at tt, so the zero
-   neither causes nor cures this. The row is missed at every corner and
+   neither causes nor cures this. A faster loop helps little. With 1.8 pF
+   and 8 um of xzero the wells settle in 6.97 us at tt but the margin falls
+   to 64.8 degrees, and 2.7 pF with 8 um gives 7.16 us and 83.3 degrees
+   (``window_steps`` and ``loop_window`` at tt, scratch copies of commit
+   9f45dcf). The row is missed at every corner and
    stays open until the well path or the drive's swing on a downward step
    is changed. ``vtune_settle`` at slow_cold gives a ``well_shift_mv`` of
    31.3 mV after the change against 31.9 mV before (phase DAC of commit

@@ -43,9 +43,8 @@ rhi2 hi2 0 100
 save v($probe.drive) v($probe.drive_probe) i(v.$probe.vprobe)
 "
 
-# Every code at the corner's supply and each temperature, and code 0, the
-# worst, at both ends of the supply range. Each case is a voltage run, then
-# a current run.
+# each code at the corner's supply, and code 0 at both ends of the supply
+# range, at each temperature; a voltage run, then a current run
 set cases {}
 foreach t $temperatures {
     foreach code $codes {

@@ -2242,20 +2242,24 @@ Capacitor tolerance and mismatch
    netlist of commit 9f45dcf).
 
 Check against a transient
-   A one-off deck (``ring``) puts a 20 uA, 1 us current pulse into vtune at
-   code 0 with both ladders attached. On the design of commit a1be357 with
-   half the loop capacitor, where ``loop_window`` gives 16.6 degrees at tt
-   and 27 C with the unity-gain frequency near 13 MHz, the centre tap rings
-   at about 12.5 MHz for five cycles after each edge. With the full capacitor (43.6 degrees) it
-   overshoots once and rings for about one and a half cycles, and on commit
-   9f45dcf it overshoots once by 3 mV and decays without a ring.
+   ``window_ring`` (run by hand, no row) puts a 20 uA, 1 us current pulse
+   into vtune at code 0 with both ladders attached and saves the centre
+   tap. On the design of commit a1be357 with half the loop capacitor,
+   where ``loop_window`` gives 16.6 degrees at tt and 27 C with the
+   unity-gain frequency near 13 MHz, the centre tap rings at 12.5 MHz after
+   the pulse's edge, with swings of 5.0, 2.8, 1.5 and 0.6 mV on successive
+   half cycles. With the full capacitor (43.6 degrees) it overshoots and
+   rings for about one and a half cycles. At commit 9f45dcf it rises by
+   3.2 mV and decays with no second extremum (``window_ring`` at tt on
+   each).
 
 Limit cycle at half the capacitor
    The comment in the generator recorded a limit cycle of about 100 mV
    with half the loop capacitor, and the note "Limit cycle with the wider
    mirrors" above gives the runs of that time. It was not reproduced on any
    state of the circuit still in the history. Each of the following is a
-   short run of ``ring`` or ``window_startup`` in a scratch copy:
+   short run of ``window_ring`` (or of a copy of it without the ladders)
+   or of ``window_startup`` in a scratch copy:
 
    * today's circuit with 1.8 pF and no zero. ``loop_window`` gives 43.1
      to 48.3 degrees at tt. The pulse into the unloaded vtune rings for a

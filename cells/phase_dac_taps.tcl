@@ -15,8 +15,8 @@ set span_units 124
 set lift_units 20
 set mirror_length 1
 set mirror_width 64
-set loop_cap_side {60 30}
-set loop_zero_length 6
+set loop_cap_side {75 30}
+set loop_zero_length 4
 
 set unit "sky130_fd_pr__res_high_po w=5.73 l=1.70"
 

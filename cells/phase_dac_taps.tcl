@@ -15,8 +15,8 @@ set span_units 124
 set lift_units 20
 set mirror_length 1
 set mirror_width 64
-set loop_cap_side {75 30}
-set loop_zero_length 4
+set loop_cap_side {60 30}
+set loop_zero_length 6
 
 set unit "sky130_fd_pr__res_high_po w=5.73 l=1.70"
 
@@ -100,14 +100,21 @@ xlarge_copy drive vss_large vss vss $nmirror
 xsink bottom vss_large vss vss sky130_fd_pr__nfet_01v8_lvt l=$mirror_length w=$sink_width nf=[expr {$sink_width/8}] [junctions $sink_width [expr {$sink_width/8}]]  \$ 8 times the replica current
 
 * top driver and loop capacitor
-* The resistor in series with the 3.6 pF loop capacitor puts a zero near the
+* The resistor in series with the loop capacitor puts a zero near the
 * unity-gain frequency at code 0, where both ladders' decaps hang on the
-* string's bottom. It lifts the least phase margin from 66 to 82 degrees.
-* With four times the resistance the gain flattens near 0 dB and crosses it
-* beyond the mirror poles, which left 19 degrees at tt.
+* string's bottom. Much more resistance flattens the gain near 0 dB above
+* the zero, and the crossing moves out past the mirror poles.
 xsource lift drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=80 nf=16 ad=11.6 as=13.05 pd=91.6 ps=103.05
 xzero drive zero vss sky130_fd_pr__res_high_po w=0.35 l=$loop_zero_length
-xloop zero vdd sky130_fd_pr__cap_mim_m3_1 w=[lindex $loop_cap_side 0] l=[lindex $loop_cap_side 1]"
+xloop zero vdd sky130_fd_pr__cap_mim_m3_1 w=[lindex $loop_cap_side 0] l=[lindex $loop_cap_side 1]
+
+* drive clamp
+* On a downward vtune step the banks' charge lifts the string, the loop
+* drives the top driver's gate to the rail, and the string and the wells
+* sag while the loop capacitor slews back. xclamp conducts once drive rises
+* far above fold, so the gate returns from a lower level. It is off at the
+* operating point.
+xclamp vss fold drive drive sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 puts $out "
 * n-well bias

@@ -2132,14 +2132,13 @@ Window reference loop
 The window reference is a loop. The top driver xsource feeds lift and the
 string, the centre tap and rx set the two replica currents, their mirrors
 and the fold meet at drive, and drive is the driver's gate. The loop
-capacitor xloop on drive, now with xzero in series, sets the dominant pole.
-At code 0 the switch tree puts vtune, and with it both ladders' decaps, on
-the string's bottom, which a current sink holds, so the string's level
-moves with the charge on those decaps and the loop has a second slow pole
-there. Before the change below, code 0 was the worst case. The large
-replica's mirror and xsink close a local loop through the string's level
-that does not pass the driver's gate, so the measurement below takes it
-closed.
+capacitor xloop on drive, with xzero in series, sets the dominant pole. At
+code 0 the switch tree puts vtune, and with it both ladders' decaps, on the
+string's bottom, which a current sink holds, so the string's level moves
+with the charge on those decaps and the loop has a second slow pole there.
+Without xzero, code 0 is the worst case. The large replica's mirror and
+xsink close a local loop through the string's level that does not pass the
+driver's gate, so the measurement below takes it closed.
 
 ``loop_window`` breaks the loop at the gate of xsource in a copy of the
 netlist that signoff hands to the bench, so the probed circuit cannot drift
@@ -2147,55 +2146,52 @@ from the simulated one. It inserts a voltage source in series with the gate
 and a current source into drive (``loopgain::break_at``), runs one AC sweep
 with each (1 kHz to 10 GHz, 20 points a decade), and combines the two
 return ratios by Middlebrook's formula, T = (Tv Ti - 1)/(Tv + Ti + 2)
-(``loopgain::from_probe``). Nothing but the gate of xsource loads the probe
-on the load side, so the formula has no reverse path to miss. Both ladders
-sit on vtune and vwell with their ports terminated. The cases are phase
-codes 0, 32 and 63 at the corner's supply and code 0 at 1.71 and 1.89 V,
-each at the corner's temperature, -40 and 85 C, and the bench prints the
-least margin with its unity-gain frequency and gain margin (row
-``window_loop_margin``, 60 degrees or more).
+(``loopgain::from_probe``). Only the gate of xsource loads the load side of
+the probe, so no reverse path escapes the formula. Both ladders sit on
+vtune and vwell with their ports terminated. The cases are phase codes 0,
+32 and 63 at the corner's supply and code 0 at 1.71 and 1.89 V, each at the
+corner's temperature, -40 and 85 C. The bench prints the least margin with
+its unity-gain frequency and gain margin, and the least margin at each
+temperature and each code (row ``window_loop_margin``, 60 degrees or more).
 
 .. list-table:: Least phase margin, ``loop_window``
    :header-rows: 1
 
    * - corner
      - before (phase DAC of commit 951a441)
-     - after (commit 9f45dcf)
+     - after (commit f77c0bb)
      - after, code 0 alone
    * - tt
      - 67.6 deg at 4.32 MHz (code 0, -40 C, 1.89 V)
-     - 85.1 deg at 1.71 MHz (code 32, 85 C)
-     - 95.6 deg at 5.59 MHz (-40 C, 1.89 V)
+     - 84.9 deg at 1.70 MHz (code 32, 85 C)
+     - 95.2 deg at 5.54 MHz (-40 C, 1.89 V)
    * - slow_cold
      - 69.6 deg at 3.49 MHz (code 0, -40 C, 1.89 V)
-     - 86.7 deg (code 32, 85 C)
-     - 98.6 deg
+     - 86.5 deg at 1.31 MHz (code 32, 85 C)
+     - 98.2 deg
    * - fast_hot
      - 66.4 deg at 5.40 MHz (code 0, -40 C)
-     - 82.1 deg (code 32, 85 C)
-     - 93.1 deg
+     - 82.4 deg at 1.92 MHz (code 32, 85 C)
+     - 92.7 deg
 
-The gain margin after the change is 12.1 dB or more at every case at tt.
+After the change the gain margin is 11.9 dB or more in every case at tt.
 The design review's finding J5 gives 48 degrees at 8.2 MHz at tt for the
 design of commit a1be357, whose well path had 20 kohm in place of 2 kohm.
-The same bench on that design gives 43.6 degrees at 7.99 MHz at tt, 27 C,
-code 0 (41.5 degrees at -40 C), and 77 to 86 degrees at codes 32 and 63. The 2 kohm well path of
-commit 96aa6af loads lift with the wells' decaps through a lower
-resistance, which halves the unity-gain frequency and had already raised
-the margin to the 66 to 70 degrees above.
+The same bench on that design gives 43.6 degrees at 7.99 MHz at tt, 27 C
+and code 0 (41.5 degrees at -40 C), and 77 to 86 degrees at codes 32 and
+63. The 2 kohm well path of commit 96aa6af loads lift with the wells'
+decaps through a lower resistance, which halved the unity-gain frequency
+and had already raised the margin to the 66 to 70 degrees of the table.
 
 Zero in the loop capacitor
-   A res_high_po of 0.35 by 6 um (xzero) now sits in series with the 3.6 pF
+   A res_high_po of 0.35 by 6 um (xzero) sits in series with the 3.6 pF
    MIM. Its zero lies near the unity-gain frequency at code 0 and lifts the
    margin there by about 28 degrees at tt, and code 32 becomes the worst
-   case. A larger loop capacitor was not taken because it slows the loop's
-   recovery from a downward vtune step (7.2 pF left the wells 25 mV low at
-   the end of the dwell, against 22 mV, in the note on that step under
-   "Whole-circuit benches"). The resistance was chosen from a sweep of its
-   length at tt, each a full ``loop_window`` run in a scratch copy of the
-   generator:
+   case. The length was chosen from a sweep at tt, each point a full
+   ``loop_window`` run in a scratch copy of the generator of commit 9f45dcf,
+   which has no xclamp. xclamp moves these figures by under 0.4 degrees.
 
-   .. list-table:: Length of xzero, ``loop_window`` at tt
+   .. list-table:: Length of xzero, ``loop_window`` at tt, 3.6 pF
       :header-rows: 1
 
       * - length
@@ -2232,14 +2228,14 @@ Zero in the loop capacitor
    resistance (4 and 8 um) keeps 80.9 and 89.2 degrees.
 
 Capacitor tolerance and mismatch
-   The MIM capacitance is taken as 20 % low at worst, more than three
-   sigma of the kit's mismatch parameter for the MIM (2.8 % a sigma) with
-   room for the cap corners. With xloop at 48 by 30 um (2.88 pF) the least
-   margin is 84.9 degrees at tt and 82.1 degrees at fast_hot (scratch copy
-   of commit 9f45dcf). Under the kit's mismatch, ten fixed-seed samples at
-   tt give 82.7 to 86.9 degrees (sigma 1.4 degrees), with code 0 at 94.4
+   The MIM capacitance is taken as at most 20 % low, more than three sigma
+   of the kit's mismatch parameter for the MIM (2.8 % a sigma), with room
+   for the cap corners. With xloop at 48 by 30 um (2.88 pF) the least
+   margin is 84.7 degrees at tt and 82.4 degrees at fast_hot (scratch copy
+   of commit f77c0bb). Under the kit's mismatch, ten fixed-seed samples at
+   tt give 83.4 to 86.7 degrees (sigma 1.1 degrees), with code 0 at 94.0
    degrees or more (``loop_window`` with a scratch samples row, the
-   netlist of commit 9f45dcf).
+   netlist of commit f77c0bb).
 
 Check against a transient
    ``window_ring`` (run by hand, no row) puts a 20 uA, 1 us current pulse
@@ -2249,7 +2245,7 @@ Check against a transient
    unity-gain frequency near 13 MHz, the centre tap rings at 12.5 MHz after
    the pulse's edge, with swings of 5.0, 2.8, 1.5 and 0.6 mV on successive
    half cycles. With the full capacitor (43.6 degrees) it overshoots and
-   rings for about one and a half cycles. At commit 9f45dcf it rises by
+   rings for about one and a half cycles. At commit f77c0bb it rises by
    3.2 mV and decays with no second extremum (``window_ring`` at tt on
    each).
 
@@ -2261,7 +2257,7 @@ Limit cycle at half the capacitor
    short run of ``window_ring`` (or of a copy of it without the ladders)
    or of ``window_startup`` in a scratch copy:
 
-   * today's circuit with 1.8 pF and no zero. ``loop_window`` gives 43.1
+   * the circuit of commit 951a441 with 1.8 pF. ``loop_window`` gives 43.1
      to 48.3 degrees at tt. The pulse into the unloaded vtune rings for a
      few cycles and decays within 0.5 us at tt, slow_cold and fast_hot.
      The kick node stays below 13 mV and drive moves by less than 50 mV,
@@ -2273,75 +2269,167 @@ Limit cycle at half the capacitor
      and fast_hot). The pulse with both ladders attached rings and decays
      at tt, slow_cold and fast_hot, and ``window_startup`` settles in 8.5 us
      at tt.
-   * today's circuit with 1.8 pF and the weak start-up release of before
-     (0.5 by 2 um). The release no longer overcomes the pull-up, the kick
-     device holds drive near 0.05 V and the loop stays saturated with the
-     centre tap 80 mV high at tt, as the note "Start-up release too weak at
-     slow_cold" describes. This is a stuck state and not a cycle.
+   * the circuit of commit 951a441 with 1.8 pF and the weak start-up
+     release of before (0.5 by 2 um). The release no longer overcomes the
+     pull-up, the kick device holds drive near 0.05 V and the loop stays
+     saturated with the centre tap 80 mV high at tt, as the note "Start-up
+     release too weak at slow_cold" describes. This is a stuck state and
+     not a cycle.
 
    The recorded cycle therefore belonged to an intermediate state that the
    history does not hold, and no run here shows slewing, a second loop or
-   the kick device sustaining one. The comment now gives the margin instead.
+   the kick device sustaining one. The generator's comment now describes
+   the zero instead.
 
-Downward vtune step
+Downward vtune step and the drive clamp
+   On a step from 63 to 0 the banks' charge enters the string at the
+   bottom tap, which rises from 0.28 to 0.88 V at tt. The loop drives drive
+   to 1.69 V, which cuts xsource, and the loop capacitor then slews back
+   for about a microsecond while the sink drains the string. The top tap
+   falls 0.34 V and lift 0.42 V below their levels, vwell follows lift down
+   by 0.28 V and recovers through the well path with a time constant of
+   about 1.6 us (``window_steps`` at tt with the lift and drive nodes
+   saved, scratch copy of commit 9f45dcf).
+
+   xclamp, a low-threshold pfet of 4/1 um from drive to vss with its gate
+   on fold and its well on drive, conducts once drive rises far above
+   fold, so the gate returns from a lower level. It is off at the operating
+   point. It moves the window's top by 1.1 mV and vwell's change over the
+   supply range from 0.52 to 0.69 mV at fast_hot, and nothing at tt and
+   slow_cold (``window``, commit f77c0bb). A 2/0.5 um device helped more
+   but moved the top by 7 mV at fast_hot through its leakage.
+
    ``window_steps`` steps the phase code from 0 to 63 at 1 us and back to 0
    at 13 us with both ladders attached, and prints the time after each step
    until the bottom, centre and top taps and vwell stay within 5 mV of their
    level 11.9 us after the step (row ``window_steps_settled``, at most the
-   5.4 us dwell of ``tran``). The taps settle within 5.31 us at every
-   corner, but vwell does not:
+   5.4 us dwell of ``tran``). The taps settle within 4.93 us at every
+   corner, but vwell does not, so the row is missed at every corner and
+   stays open until the well path is resized with the loaded start-up.
 
-   .. list-table:: Settling within 5 mV, ``window_steps`` at commit 9f45dcf
+   .. list-table:: Settling within 5 mV, ``window_steps`` at commit f77c0bb
       :header-rows: 1
 
       * - corner
         - taps, 0 to 63 and 63 to 0
         - vwell, 0 to 63 and 63 to 0
+        - vwell 63 to 0 at commit 951a441
       * - tt
-        - 1.54, 4.16 us
-        - 4.76, 7.40 us
+        - 1.54, 3.80 us
+        - 4.74, 7.00 us
+        - 7.39 us
       * - slow_cold
-        - 1.79, 4.97 us
-        - 5.57, 8.53 us
+        - 1.79, 4.93 us
+        - 5.57, 8.49 us
+        - 8.53 us (commit 9f45dcf)
       * - fast_hot
-        - 2.21, 5.31 us
-        - 4.33, 7.31 us
+        - 2.21, 4.65 us
+        - 4.35, 6.67 us
+        - 7.31 us (commit 9f45dcf)
 
-   On the downward step the banks' charge lifts the string (the bottom tap
-   rises from 0.28 to 0.88 V at tt), the loop drives drive to 1.69 V and
-   cuts xsource for about a microsecond, and the top tap falls 0.34 V and
-   lift 0.42 V below their levels. vwell follows lift down by 0.28 V and
-   recovers through the well path with a time constant of about 1.6 us. The
-   phase DAC of commit 951a441 gives the same 7.39 us at tt, so the zero
-   neither causes nor cures this. A faster loop helps little. With 1.8 pF
-   and 8 um of xzero the wells settle in 6.97 us at tt but the margin falls
-   to 64.8 degrees, and 2.7 pF with 8 um gives 7.16 us and 83.3 degrees
-   (``window_steps`` and ``loop_window`` at tt, scratch copies of commit
-   9f45dcf). The row is missed at every corner and
-   stays open until the well path or the drive's swing on a downward step
-   is changed. ``vtune_settle`` at slow_cold gives a ``well_shift_mv`` of
-   31.3 mV after the change against 31.9 mV before (phase DAC of commit
-   951a441), and a ``settle_us`` of 3.04 against 3.05 us.
+   The loop changes were compared on the two figures that the open rows
+   ``tran_phase_tracking`` and ``tran_small_signal`` depend on: the phase
+   error of ``tran`` at slow_cold, set at code 32 after the step from 63,
+   and ``well_shift_mv`` of ``vtune_settle`` at slow_cold, the largest
+   offset of vwell one dwell after any of its steps. Each variant is a
+   scratch copy of the generator, and the last column is ``window_steps``
+   at tt.
 
-The window rows hold after the change with the figures of the table
-"Window and n-well bias" above, unchanged to the digits printed there
-(``window`` at tt, slow_cold and fast_hot, commit 9f45dcf), and
-``window_startup`` settles in 8.74 us at tt, 9.59 us at slow_cold and
-7.89 us at fast_hot, the worst of -40 and 85 C at each.
+   .. list-table:: Loop variants against the downward step, slow_cold
+      :header-rows: 1
 
-.. list-table:: CPU time at tt, commit 9f45dcf
+      * - loop capacitor, xzero, xclamp
+        - least margin at tt
+        - tran phase_error_deg
+        - well_shift_mv
+        - vwell settling, 63 to 0, tt
+      * - 3.6 pF, none, none (commit 951a441)
+        - 67.6 deg
+        - 3.123
+        - 31.9 mV
+        - 7.39 us
+      * - 3.6 pF, 6 um, none (commit 9f45dcf)
+        - 85.1 deg
+        - 3.138
+        - 31.3 mV
+        - 7.40 us
+      * - 3.6 pF, 4 um, none
+        - 80.9 deg
+        - 3.134
+        -
+        - 7.40 us
+      * - 4.5 pF, 4 um, none (commit f5c552d)
+        - 80.7 deg
+        - 3.120
+        - 33.5 mV
+        - 7.65 us
+      * - 4.5 pF, 4 um, 4/1 um
+        -
+        -
+        - 33.3 mV
+        -
+      * - 2.7 pF, 8 um, none
+        - 83.3 deg
+        - 3.165
+        -
+        - 7.16 us
+      * - 3.6 pF, 6 um, 2/0.5 um
+        - 85.4 deg
+        -
+        - 29.4 mV
+        - 6.92 us
+      * - 3.6 pF, 6 um, 4/2 um
+        - 84.6 deg
+        - 3.138
+        - 31.0 mV
+        - 7.09 us
+      * - 3.6 pF, 6 um, 4/1 um (commit f77c0bb)
+        - 84.9 deg
+        - 3.139
+        - 30.5 mV
+        - 7.00 us
+
+   The phase error moves by under 0.05 degrees over all of them. That is
+   about the 0.1 mV by which vtune at code 32 differs between the runs
+   (0.92498 to 0.92509 V) at about half a degree a mV, the size of the
+   bench's reltol of 1e-4 on a 0.93 V node, so none of them helps the row.
+   The larger loop capacitor, which gives the least phase error, leaves the
+   wells lower after the step from 63 to 0. The kept zero of 6 um gives the
+   most phase margin among the variants whose phase error stays within
+   0.016 degrees of the design before (3.139 against 3.123 degrees, and
+   0.1143 against 0.1137 dB for ``tran_small_signal``), and the clamp
+   lowers ``well_shift_mv`` from 31.9 to 30.5 mV and the wells' settling
+   at tt from 7.39 to 7.00 us (``tran`` at slow_cold, commit f77c0bb and
+   the phase DAC of commit 951a441).
+
+The window rows hold after the change (``window`` at tt, slow_cold and
+fast_hot, commit f77c0bb). At tt and slow_cold every figure equals the
+table "Window and n-well bias" above to the digits printed there, and at
+fast_hot the top is 1.067 V, vwell 1.232 V, the well margin 0.164 V, the
+headroom 0.658 V and the centre offset -28.8 mV. ``window_startup``
+settles in 8.74 us at tt, 9.59 us at slow_cold and 7.89 us at fast_hot,
+the worse of -40 and 85 C at each, and ``vtune_settle`` settles in
+2.23 us at tt and 3.02 us at slow_cold, against 2.37 and 3.05 us before
+(commit f77c0bb, and the table "Other benches" above).
+
+.. list-table:: CPU time at tt
    :header-rows: 1
 
    * - bench
      - user time
+     - commit
    * - ``loop_window``
-     - 20.6 s
+     - 17.3 s
+     - f77c0bb
    * - ``loop_bias_mirror``
      - 9.7 s
+     - 9f45dcf
    * - ``loop_bias_reference``
      - 9.5 s
+     - 9f45dcf
    * - ``window_steps``
-     - 26.9 s
+     - 23.6 s
+     - f77c0bb
 
 Stacked-gate varactor, replaced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2409,8 +2409,9 @@ fast_hot the top is 1.067 V, vwell 1.232 V, the well margin 0.164 V, the
 headroom 0.658 V and the centre offset -28.8 mV. ``window_startup``
 settles in 8.74 us at tt, 9.59 us at slow_cold and 7.89 us at fast_hot,
 the worse of -40 and 85 C at each, and ``vtune_settle`` settles in
-2.23 us at tt and 3.02 us at slow_cold, against 2.37 and 3.05 us before
-(commit f77c0bb, and the table "Other benches" above).
+2.23 us at tt and 3.02 us at slow_cold (commit f77c0bb), against 2.37 us
+at tt in the table "Other benches" above and 3.05 us at slow_cold on the
+phase DAC of commit 951a441.
 
 .. list-table:: CPU time at tt
    :header-rows: 1

@@ -437,7 +437,10 @@ Loop gain of the reference and the output mirror
    finding J5 gives 99 degrees or more for the reference, where it does not
    say at which terminal the loop was broken. At tt the margin runs from
    66.9 degrees at 85 C and 1.89 V to 78.3 degrees at -40 C and 1.71 V,
-   and the gain code moves it by under 0.2 degrees.
+   and the gain code moves it by under 0.2 degrees. Ten fixed-seed
+   mismatch samples at tt give 66.8 to 67.0 degrees for the reference and
+   102.3 to 104.7 degrees for the output mirror (each bench with a scratch
+   samples row, commit f77c0bb).
 
 Linearity of the calibrated points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -2341,9 +2341,12 @@ The n-wells of both ladders' varactor banks and of the window reference's
 replica fingers sit on vwell, an output of phase_dac. The reference's top
 driver xsource feeds the node lift, 20 string units (40 res_high_po of the
 string's own size) above the window's top tap. vwell is lift through a
-20 kohm res_high_po into a 5 pF MIM decap, and the replica wells take vwell.
-Each ladder takes vwell through its own 20 kohm res_high_po into a 157 pF
-MIM decap (bank_well, 280 by 280 um), which is the banks' RF ground. No DC current flows
+2 kohm res_high_po into a 5 pF MIM decap, and the replica wells take vwell.
+Each ladder takes vwell through its own 2 kohm res_high_po into a 157 pF
+MIM decap (bank_well, 280 by 280 um), which is the banks' RF ground. Both
+resistors were 20 kohm until the downward step of the ``tran`` bench
+showed the wells lagging ("Phase at the end of a dwell after a downward
+step"). No DC current flows
 into the wells apart from junction leakage, so vwell equals lift.
 
 The offset above the top is the string current times 20 units. It grows with

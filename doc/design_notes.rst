@@ -1960,6 +1960,10 @@ Limit cycle with the wider mirrors
    within 0.5 mV in 1.4 to 1.8 us at every corner and at both temperature
    ends, against up to 18 us for the 32 um mirrors with 1.8 pF (fast_hot
    at -40 C).
+   These runs were made on a state of the reference that is no longer in
+   the history. Neither the circuit of commit a1be357 nor today's, each
+   with 1.8 pF, holds a limit cycle; both ring and decay ("Window
+   reference loop").
 
 Tap rounding with whole units
    The C-V of the 0.15 um finger is wider than that of the 0.25 um one,

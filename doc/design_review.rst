@@ -484,11 +484,25 @@ yet, and their rows come with them.
        the V_GS/R reference (99 deg or more) are sound, but no bench shows
        any of the three loops.
      - thin margin, stability not shown
-     - Planned: more phase margin in the window loop, and loop-gain rows on
-       all three loops.
-     - Loop-gain rows at every corner and at -40 and 85 C, which come with
-       the part of the rework on the noise figure and the loops, not built
-       yet.
+     - The 2 kohm well path (J3) had already raised the window loop's
+       margin to 66 to 70 deg. A 6 um res_high_po in series with the
+       3.6 pF loop capacitor puts a zero near the crossing, and a
+       low-threshold pfet, off at the operating point, clamps the top
+       driver's gate on a downward step (design notes, "Window reference
+       loop"). The 100 mV limit cycle could not be reproduced on any state
+       of the reference still in the history. With half the capacitor the
+       circuit of a1be357 rings and decays.
+     - Loop-gain rows on all three loops, each bench breaking the loop in a
+       copy of the cell's netlist and taking the least margin over its
+       codes, supplies and the corner's temperature, -40 and 85 C. At
+       commit f77c0bb the window loop had 84.9, 86.5 and 82.4 deg at tt,
+       slow_cold and fast_hot, the output mirror 103.8, 99.4 and 104.6 deg
+       and the V_GS/R reference 66.9, 67.7 and 66.6 deg (broken at xnloop's
+       gate, the only point that opens all of its loops; the bias loops on
+       the schematic, because the extraction names no device). The
+       disturbance row ``window_steps_settled`` is missed, because the
+       n-well bias takes 6.7 to 8.5 us after the step from 63 to 0, and
+       stands in ``signoff/pending`` until the well path is sized (J3).
    * - J6
      - The RMS error of the calibrated phases against even steps is 3.27,
        2.07 and 5.00 deg at tt, slow_cold and fast_hot, against mean steps

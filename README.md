@@ -135,7 +135,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Benches
 
-Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run in the clean clone of 0993612 after its CI run, two benches at a time on this project's 8-core machine, while a second CI run and the linearity records also ran on it. A loaded machine reads somewhat higher user times than an idle one.
+Every figure of a bench is printed as `name = value` and judged by `signoff`. The CPU time is the user time of one `signoff sim ... --corner tt --samples 0` run in the clean clone of 0993612 after its CI run, two benches at a time on this project's 8-core machine, while a second CI run and the linearity records also ran on it. A bench whose row names a commit was timed the same way in a working copy of that commit, with two other such runs on the machine. A loaded machine reads somewhat higher user times than an idle one.
 
 | bench | form | what runs | CPU at tt |
 |---|---|---|---|
@@ -146,15 +146,19 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | bias_startup | deck | da_core alone, supply ramped from 0 V in 10 us, stage current and start-up time, at -40 and 85 C | 1 min 51 s for both temperatures |
 | power | deck | whole circuit at gain code 31, supply current averaged over a 20 ns transient | 2 min |
 | stability | deck and Tcl post | S-parameters from 10 MHz to 20 GHz at phase codes 0, 32, 63 and gain codes 0, 31, supply through a bond wire | 24 s |
-| noise | deck and Tcl post | .noise at 2.45 GHz at the same six code pairs | 19 s |
+| noise | Tcl command | its own trim of all 64 phase codes, then .noise at 2.45 GHz at phase codes 0, 32 and 63 at gain codes 0 and 31 and at the three codes' calibrated points | 1 min 0 s (commit 662e468) |
+| ladder_noise | Tcl command | one input ladder on the phase DAC, with the output ladder on vtune and the wells, at 17 phase codes: S-parameters with 50 and 100 ohm ports, and .noise between noiseless terminations | 27 s (commit 3889c82) |
 | varactor | deck | one varactor bank driven through the phase DAC: C and Q at 2.45 GHz at every code, Q against the channel estimate | 22 s |
 | varactor_branch | deck | the same bank with 1 uV between its drain and source at every code of the ideal window | 26 s |
 | window | deck | phase DAC alone: window levels, C-V midpoint of a ten-finger bank, n-well bias and its headroom, both at 1.71 and 1.89 V, supply current | 4 s |
 | window_startup | deck | phase DAC alone, supply ramped from 0 V in 10 us, window levels and n-well bias, at -40 and 85 C | 16 s for both temperatures |
+| loop_window | Tcl command | phase_dac with both ladders, loop broken at the top driver's gate in a copy of the cell's netlist, AC at codes 0, 32 and 63 and at code 0 at both supply ends, each at the corner's temperature, -40 and 85 C | 17 s (commit f77c0bb) |
+| loop_bias_mirror, loop_bias_reference | Tcl command | the bias DAC's schematic, broken at the gate of xrep or of xnloop, gain codes 0 and 31 at three supplies and three temperatures | 10 s each (commit f77c0bb) |
+| window_steps | Tcl command | phase_dac with both ladders, phase code 0 to 63 and back, settling of the three taps and the n-well bias | 24 s (commit f77c0bb) |
 | vtune_settle | deck | phase_dac driving both ladders, settling after the code steps 0 to 63, 63 to 0, 0 to 32, 32 to 63 and 63 to 32, the worse of the slowest upward and downward step, and the n-well bias one dwell after each step | 1 min 25 s |
 | cosim_check | deck | gain_lut alone in d_cosim: reset, three writes, phase steps, trim bypass and readback seen on kit inverters | 3 s |
 | model | Tcl command | varactor banks at 64 phase codes, the extracted core's 20-pin admittance (stage pins at 32 gain codes, the others at code 16) in three ngspice runs side by side, its own trim of codes 0, 32 and 63, then the model at the same points at 2.40, 2.45 and 2.50 GHz | 2 min 44 s (3 min 30 s of wall time) |
-| ladder, stage, da, varactor_lengths, compression | decks | block benches run by hand while designing, the record of the gate-length comparison, and the whole circuit at fixed codes at -40 and -20 dBm (12 ns at tmax 2 ps); no row uses them, so signoff does not run them | 15 s, 10 s, 22 s and 13 s (before the amplifier was resized), 8 to 16 min a point |
+| ladder, stage, da, varactor_lengths, compression, window_ring | decks | block benches run by hand while designing, the record of the gate-length comparison, the whole circuit at fixed codes at -40 and -20 dBm (12 ns at tmax 2 ps), and a current pulse into the window loop; no row uses them, so signoff does not run them | 15 s, 10 s, 22 s and 13 s (before the amplifier was resized), 8 to 16 min a point |
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 

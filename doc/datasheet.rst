@@ -128,7 +128,7 @@ Electrical characteristics
 
 The figures come from the sign-off run in CI (``signoff run
 signoff/phase_shifter.toml`` in ``.ci/run`` on a clean clone of commit
-41b557c), at three corners. The model, logic and flow figures below come
+41feaa1), at three corners. The model, logic and flow figures below come
 from the same run. tt is the typical process at 1.80 V and 27 C. slow_cold is the
 slow process with high resistance and capacitance at 1.71 V and -40 C.
 fast_hot is the fast process with low resistance and capacitance at
@@ -153,7 +153,7 @@ temperature.
      - at least 90 deg (stretch 180)
      - 203.1 deg
      - 214.0 deg
-     - 185.1 deg
+     - 185.2 deg
      - calibrate, extracted core
    * - lowest calibrated S21
      - at least -2 dB
@@ -195,7 +195,7 @@ temperature.
      -
      - 3.20 deg
      - 2.09 deg
-     - 4.96 deg
+     - 4.92 deg
      - calibrate, extracted core
    * - lowest S21, the table replayed at the other supply ends
      - at least -2 dB
@@ -236,20 +236,20 @@ temperature.
    * - grid's cascade against the whole circuit, S21 phase
      - at most 0.05 deg
      - 0.0004 deg
-     - 0.0025 deg
+     - 0.0006 deg
      - 0.0003 deg
      - grid, extracted core
    * - grid's cascade against the whole circuit, S11 and S22
      - at most 0.01 dB
      - 0.0001 dB
-     - 0.0004 dB
+     - 0.0005 dB
      - 0.0001 dB
      - grid, extracted core
    * - phase span, one transient with the table in the loop
      - at least 90 deg
      - 204.0 deg
      - 215.0 deg
-     - 186.1 deg
+     - 186.2 deg
      - tran, extracted core
    * - output spread over codes 0, 32, 63 in that transient
      - at most 1.0 dB
@@ -265,26 +265,26 @@ temperature.
      - tran, extracted core
    * - -40 dBm burst against AC S21, five calibrated points
      - within 0.1 dB
-     - 0.049 dB
+     - 0.054 dB
      - 0.114 dB (pending)
-     - 0.025 dB
+     - 0.024 dB
      - tran, extracted core
    * - compression, -20 dBm against -40 dBm burst, five calibrated points
      - at most 0.5 dB
      - 0.33 dB
      - 0.48 dB
-     - 0.26 dB
+     - 0.27 dB
      - tran, extracted core
    * - output spread at -20 dBm over the five points
      - at most 1.0 dB
-     - 0.17 dB
+     - 0.18 dB
      - 0.39 dB
      - 0.27 dB
      - tran, extracted core
    * - phase at the end of each dwell against AC, five points
      - within 2 deg
-     - 1.34 deg
-     - 3.12 deg (pending)
+     - 1.45 deg
+     - 3.14 deg (pending)
      - 0.93 deg
      - tran, extracted core
    * - bias DAC DNL, nominal
@@ -325,21 +325,63 @@ temperature.
      - stability, extracted core
    * - noise figure at 2.45 GHz (estimate from .noise, source at 290 K)
      - stretch, at most 8 dB
-     - 16.7 dB
+     - 16.8 dB
      - 13.3 dB
-     - 19.8 dB
+     - 19.9 dB
      - noise, extracted core
+   * - noise figure at the calibrated points of phase codes 0, 32 and 63 (estimate)
+     -
+     - 13.5 dB
+     - 12.2 dB
+     - 14.7 dB
+     - noise, extracted core
+   * - one input ladder's noise figure against 1 + (1/G_A - 1) T / 290 K, 17 codes
+     - within 0.1 dB
+     - 0.136 dB (pending)
+     - 0.146 dB (pending)
+     - 0.134 dB (pending)
+     - ladder_noise, schematic
+   * - window reference loop phase margin, codes 0, 32, 63, supply ends, -40 and 85 C
+     - at least 60 deg
+     - 84.9 deg
+     - 86.5 deg
+     - 82.4 deg
+     - loop_window, schematic
+   * - bias DAC output mirror loop phase margin, same conditions
+     - at least 60 deg
+     - 103.8 deg
+     - 99.3 deg
+     - 104.6 deg
+     - loop_bias_mirror, schematic
+   * - V_GS/R reference loop phase margin, same conditions
+     - at least 60 deg
+     - 66.9 deg
+     - 67.7 deg
+     - 66.6 deg
+     - loop_bias_reference, schematic
+   * - window taps and n-well bias within 5 mV after codes 0 to 63 and back
+     - at most the 5.4 us dwell
+     - 7.00 us (pending)
+     - 8.49 us (pending)
+     - 6.67 us (pending)
+     - window_steps, schematic
+   * - calibrate's operating points that fell back to gmin stepping
+     -
+     - 0 of 288
+     - 1 of 224
+     - 45 of 224
+     - calibrate, extracted core
    * - vtune settling within 10 mV, worst step
      - at most the 5.4 us dwell
-     - 2.37 us
-     - 3.05 us
-     - 2.31 us
+     - 2.23 us
+     - 3.02 us
+     - 1.97 us
      - vtune_settle, schematic
    * - window centre less the varactor's C-V midpoint
      - within 50 mV
      - -27.0 mV
      - -13.9 mV
-     - -29.1 mV
+     - -28.8 mV
      - window, schematic
    * - vdd less the n-well bias
      - at least 0.2 V
@@ -357,19 +399,19 @@ temperature.
      - at most 10 mV
      - 0.62 mV
      - 0.74 mV
-     - 0.52 mV
+     - 0.69 mV
      - window, schematic
    * - window span after a 10 us supply ramp, -40 and 85 C
      - at least 0.6 V
-     - 0.816, 1.062 V
+     - 0.816, 1.063 V
      - 0.826, 1.089 V
-     - 0.801, 0.972 V
+     - 0.801, 0.973 V
      - window_startup, schematic
    * - window start-up time, -40 and 85 C
      - at most 15 us
-     - 8.95, 8.64 us
-     - 9.81, 9.66 us
-     - 7.89, 6.79 us
+     - 8.74, 8.41 us
+     - 9.59, 9.41 us
+     - 7.89, 6.81 us
      - window_startup, schematic
    * - varactor capacitance monotonic in code
      - 1
@@ -380,8 +422,8 @@ temperature.
    * - bank capacitance change with 1 uV on a diffusion
      - at most 0.1 fF
      - 0.007 fF
-     - 0.009 fF
-     - 0.007 fF
+     - 0.012 fF
+     - 0.005 fF
      - varactor_branch, schematic
    * - gain codes on the analog pins, gain_lut in d_cosim
      - 0 errors
@@ -421,9 +463,9 @@ temperature.
      - model, model
    * - bias DAC DNL, worst of 30 fixed-seed mismatch samples
      - at most 0.5 LSB
-     - 0.192 LSB
-     - 0.221 LSB
-     - 0.171 LSB
+     - 0.107 LSB
+     - 0.122 LSB
+     - 0.097 LSB
      - dnl, extracted core (slow_cold and fast_hot in
        ``signoff/da_core.toml``)
    * - calibration target
@@ -522,14 +564,18 @@ Noise
 
 The noise figure at 2.45 GHz is an estimate from ngspice's .noise with the
 source at 290 K, at phase codes 0, 32 and 63 and gain codes 0 and 31. Its
-worst is 16.7 dB at tt, 13.3 dB at slow_cold and 19.8 dB at fast_hot
+worst is 16.8 dB at tt, 13.3 dB at slow_cold and 19.9 dB at fast_hot
 (noise, extracted core), each at gain code 0. The input ladder's loss of up
 to about 3.7 dB comes ahead of the amplifier, so the noise figure is the
 ladder's loss plus the amplifier's own noise figure at that gain code. The
 stages resized for linearity at -20 dBm have less gain at gain code 0 than
 before (14.1, 11.7 and 14.7 dB with the earlier stages), and the design
-notes record that trade. The channel-loss element of the varactors is
-noiseless, so these figures read somewhat low.
+notes record that trade. At the three codes' own calibrated points the
+worst is 13.5, 12.2 and 14.7 dB. The channel-loss element of the varactors
+makes the thermal noise of its conductance, which added 0.07 to 0.08 dB to
+these figures. The kit card's non-reciprocal charge still leaves one input
+ladder's own noise figure up to 0.15 dB under that of a passive network with
+its available gain (pending list).
 
 Linearity
 ---------
@@ -635,8 +681,17 @@ the n-well bias settle within 5 mV in 6.8 to 9.8 us with a span of 0.80 to
 That bench loads the n-well bias with the phase DAC's own 5 pF, not with
 both ladders' 314 pF of well decaps behind 2 kohm, so the wells' own
 start-up is not shown yet (pending list).
-The window reference's loop has a 3.6 pF MIM capacitor as its dominant pole;
-with half of it the loop held a limit cycle (design notes).
+Each loop has a loop-gain bench that breaks it in a copy of its cell's
+netlist and reports the least phase margin over its codes, both supply
+ends and the corner's temperature, -40 and 85 C. The window reference's
+loop, with both ladders attached, has a 3.6 pF MIM capacitor with 6 um of
+res_high_po in series, whose zero lies near the crossing, and keeps 84.9,
+86.5 and 82.4 deg at tt, slow_cold and fast_hot. The bias DAC's output
+mirror keeps 103.8, 99.3 and 104.6 deg and the V_GS/R reference 66.9, 67.7
+and 66.6 deg (loop_window, loop_bias_mirror and loop_bias_reference,
+schematic). After phase code steps from 0 to 63 and back, the window's
+taps settle within 5 mV in at most 4.93 us, but the n-well bias takes 7.00,
+8.49 and 6.67 us after the step to code 0 (window_steps, pending list).
 
 Varactors
 ---------
@@ -779,7 +834,7 @@ Typical curves
 The curves are generated by ``make plots RUN=<run folder>``
 (``plots/datasheet.tcl`` and ``plots/datasheet.gp``) from the run folders
 of a sign-off run, and each names its source in its footer. Those in this
-manual were drawn from the CI sign-off run of commit 41b557c, extracted
+manual were drawn from the CI sign-off run of commit 41feaa1, extracted
 core.
 
 .. image:: phase_vs_code.png
@@ -940,10 +995,12 @@ Unmet rows
 ----------
 
 Every binding row of the specification is met at tt, slow_cold and
-fast_hot. Two project rows of the transient bench are missed at slow_cold
-after three recorded attempts (design notes, "Phase at the end of a dwell
-after a downward step") and stand in the pending list, and one stretch row
-is missed and gates nothing.
+fast_hot. Four project rows are missed after three recorded attempts each
+and stand in the pending list: two rows of the transient bench at
+slow_cold (design notes, "Phase at the end of a dwell after a downward
+step"), the ladder-noise row ("Noise of the channel element") and the
+window step row ("Window reference loop"). One stretch row is missed and
+gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -956,21 +1013,36 @@ is missed and gates nothing.
    * - phase at the end of each dwell against AC, five points
      - within 2 deg
      - 0.93 deg (fast_hot)
-     - 3.12 deg (slow_cold)
+     - 3.14 deg (slow_cold)
      - tran, extracted core
    * - -40 dBm burst against AC S21, five points
      - within 0.1 dB
-     - 0.025 dB (fast_hot)
+     - 0.024 dB (fast_hot)
      - 0.114 dB (slow_cold)
      - tran, extracted core
+   * - one input ladder's noise figure against 1 + (1/G_A - 1) T / 290 K
+     - within 0.1 dB
+     - 0.134 dB (fast_hot)
+     - 0.146 dB (slow_cold)
+     - ladder_noise, schematic
+   * - window taps and n-well bias within 5 mV after codes 0 to 63 and back
+     - at most 5.4 us
+     - 6.67 us (fast_hot)
+     - 8.49 us (slow_cold)
+     - window_steps, schematic
    * - noise figure at 2.45 GHz
      - at most 8 dB
      - 13.3 dB (slow_cold)
-     - 19.8 dB (fast_hot)
+     - 19.9 dB (fast_hot)
      - noise, extracted core
 
 Both transient rows are missed at code 32, which the bench reaches by a
 downward step from 63. The wells are still recovering from that step at the
-end of the dwell. The noise figure follows the input ladder's loss of up
-to about 3.7 dB ahead of the amplifier, and its worst case is at gain
-code 0, where the resized stages have the least gain.
+end of the dwell. The ladder's noise figure reads low because the kit
+card's charge model is not reciprocal at V_DS = 0, so the channel element's
+thermal noise reaches the line through the smaller transcapacitance. The
+window's taps settle within 4.93 us after each step, and the n-well bias
+recovers from the step to code 0 through the 2 kohm well path. The noise
+figure follows the input ladder's loss of up to about 3.7 dB ahead of the
+amplifier, and its worst case is at gain code 0, where the resized stages
+have the least gain.

@@ -571,7 +571,9 @@ unless a row says otherwise.
        rework brings the CI time table up to date before it lands.
      - The CI run of 41b557c: 152.6 CPU-min for the whole ``.ci/run``, the
        main command included, and the README's bench table with each
-       bench's CPU time at tt.
+       bench's CPU time at tt. The CI run of 41feaa1, with the ladder-noise,
+       loop-gain and window step benches added: 114.5 CPU-min, less than
+       before because most of the gmin stepping at fast_hot is gone.
    * - K2
      - An extraction writes one device a finger, so the 24 bank instances
        of the netlist, each a ten-finger row with m, would become 5,040

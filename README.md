@@ -14,63 +14,70 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 41b557c, at the corner named. A first CI run of 0993612, which differs from it only in the bias DAC fault's patch, gave the same figures and ended on SIGNOFF FAIL because that patch no longer applied to the resized layout. The commits after 41b557c change documents, the datasheet's curves drawn from that run's data with their plot script (which now reads the transient's five dwells) and its tests, a shared table procedure of the record reports, and the pending list. A third CI run on a clean clone of 4f9c68d, which holds all of these but this sentence, gave the same figures, ended on the same verdicts with exit 0, and took 28 min 56 s of wall time and 139.4 CPU-min (134.7 user, 4.7 system) on the otherwise idle machine. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and two project rows of the transient at slow_cold stand in `signoff/pending` (below).
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 41feaa1, at the corner named. It passed with exit 0 in 23 min 33 s of wall time and 114.5 CPU-min (109.5 user, 5.1 system) on the otherwise idle machine. The commits after 41feaa1 change only documents. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and four project rows stand in `signoff/pending` (below), each after three recorded attempts: two rows of the transient at slow_cold, the ladder-noise row and the window step row.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
-| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 203.1 deg | 214.0 deg | 185.1 deg | calibrate, extracted core |
+| calibrated phase range at 2.45 GHz | at least 90 deg (stretch 180) | 203.1 deg | 214.0 deg | 185.2 deg | calibrate, extracted core |
 | lowest calibrated S21 | at least -2 dB | -0.15 dB | -0.13 dB | -1.09 dB | calibrate, extracted core |
 | calibrated S21 spread | at most 1.0 dB | 0.31 dB | 0.52 dB | 0.22 dB | calibrate, extracted core |
 | gain overlap (lowest S21 at gain code 31 less highest at code 0) | at least 0 dB | 6.87 dB | 5.70 dB | 8.08 dB | calibrate, extracted core |
 | phase monotonic in code | 1 | 1 | 1 | 1 | calibrate, extracted core |
 | largest calibrated phase step over the mean step | at most 2 | 1.30 | 1.31 | 1.51 | calibrate, extracted core |
 | mean calibrated phase step |  | 3.22 deg | 3.40 deg | 2.94 deg | calibrate, extracted core |
-| RMS error of the calibrated phases against even steps |  | 3.20 deg | 2.09 deg | 4.96 deg | calibrate, extracted core |
+| RMS error of the calibrated phases against even steps |  | 3.20 deg | 2.09 deg | 4.92 deg | calibrate, extracted core |
 | lowest S21, the table replayed at the other supply ends | at least -2 dB | -0.36 dB | 0.36 dB | -1.45 dB | calibrate, extracted core |
 | S21 spread in that replay | at most 1.0 dB | 0.31 dB | 0.52 dB | 0.21 dB | calibrate, extracted core |
 | largest phase change at any code in that replay | at most 3 deg | 0.13 deg | 0.31 deg | 0.20 deg | calibrate, extracted core |
 | phase change across gain codes | at most 6 deg | 0.74 deg | 0.61 deg | 1.07 deg | grid, extracted core |
 | worst S11, 2.40 to 2.50 GHz | at most -9 dB | -14.3 dB | -13.4 dB | -14.4 dB | grid, extracted core |
 | worst S22, 2.40 to 2.50 GHz | at most -9 dB | -14.3 dB | -13.9 dB | -13.3 dB | grid, extracted core |
-| grid's cascade against the whole circuit, S21 phase | at most 0.05 deg | 0.0004 deg | 0.0025 deg | 0.0003 deg | grid, extracted core |
-| grid's cascade against the whole circuit, S11 and S22 | at most 0.01 dB | 0.0001 dB | 0.0004 dB | 0.0001 dB | grid, extracted core |
-| phase span, one transient with the table in the loop | at least 90 deg | 204.0 deg | 215.0 deg | 186.1 deg | tran, extracted core |
+| grid's cascade against the whole circuit, S21 phase | at most 0.05 deg | 0.0004 deg | 0.0006 deg | 0.0003 deg | grid, extracted core |
+| grid's cascade against the whole circuit, S11 and S22 | at most 0.01 dB | 0.0001 dB | 0.0005 dB | 0.0001 dB | grid, extracted core |
+| phase span, one transient with the table in the loop | at least 90 deg | 204.0 deg | 215.0 deg | 186.2 deg | tran, extracted core |
 | output spread over codes 0, 32, 63 in that transient | at most 1.0 dB | 0.04 dB | 0.17 dB | 0.13 dB | tran, extracted core |
 | gain codes read back on the pins equal the trim | 1 | 1 | 1 | 1 | tran, extracted core |
-| -40 dBm burst against AC S21, five calibrated points | within 0.1 dB | 0.049 dB | 0.114 dB (pending) | 0.025 dB | tran, extracted core |
-| compression, -20 dBm against -40 dBm burst, five calibrated points | at most 0.5 dB | 0.33 dB | 0.48 dB | 0.26 dB | tran, extracted core |
-| output spread at -20 dBm over the five points | at most 1.0 dB | 0.17 dB | 0.39 dB | 0.27 dB | tran, extracted core |
-| phase at the end of each dwell against AC, five points | within 2 deg | 1.34 deg | 3.12 deg (pending) | 0.93 deg | tran, extracted core |
+| -40 dBm burst against AC S21, five calibrated points | within 0.1 dB | 0.054 dB | 0.114 dB (pending) | 0.024 dB | tran, extracted core |
+| compression, -20 dBm against -40 dBm burst, five calibrated points | at most 0.5 dB | 0.33 dB | 0.48 dB | 0.27 dB | tran, extracted core |
+| output spread at -20 dBm over the five points | at most 1.0 dB | 0.18 dB | 0.39 dB | 0.27 dB | tran, extracted core |
+| phase at the end of each dwell against AC, five points | within 2 deg | 1.45 deg | 3.14 deg (pending) | 0.93 deg | tran, extracted core |
 | bias DAC DNL, nominal | at most 0.5 LSB | 0.040 LSB | 0.052 LSB | 0.025 LSB | dnl, extracted core |
 | drain termination current density at gain code 31 | at most 100 uA/um | 78.7 uA/um | 77.5 uA/um | 81.4 uA/um | dnl, extracted core |
 | bias reference started after a 10 us supply ramp, -40 and 85 C | 1 | 1, 1 | 1, 1 | 1, 1 | bias_startup, extracted core |
 | bias start-up time, -40 and 85 C | at most 15 us | 10.5, 10.7 us | 11.7, 10.8 us | 10.5, 10.5 us | bias_startup, extracted core |
 | supply power at gain code 31 | at most 24 mW | 22.8 mW |  |  | power, extracted core |
 | least mu and mu', 10 MHz to 20 GHz, supply through a 1 nH bond wire | at least 1 | 1.0009 | 1.0007 | 1.0010 | stability, extracted core |
-| noise figure at 2.45 GHz (estimate from .noise, source at 290 K) | stretch, at most 8 dB | 16.7 dB | 13.3 dB | 19.8 dB | noise, extracted core |
-| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 2.37 us | 3.05 us | 2.31 us | vtune_settle, schematic |
-| window centre less the varactor's C-V midpoint | within 50 mV | -27.0 mV | -13.9 mV | -29.1 mV | window, schematic |
+| noise figure at 2.45 GHz (estimate from .noise, source at 290 K) | stretch, at most 8 dB | 16.8 dB | 13.3 dB | 19.9 dB | noise, extracted core |
+| noise figure at the calibrated points of phase codes 0, 32 and 63 (estimate) |  | 13.5 dB | 12.2 dB | 14.7 dB | noise, extracted core |
+| one input ladder's noise figure against 1 + (1/G_A - 1) T / 290 K, 17 codes | within 0.1 dB | 0.136 dB (pending) | 0.146 dB (pending) | 0.134 dB (pending) | ladder_noise, schematic |
+| window reference loop phase margin, codes 0, 32, 63, supply ends, -40 and 85 C | at least 60 deg | 84.9 deg | 86.5 deg | 82.4 deg | loop_window, schematic |
+| bias DAC output mirror loop phase margin, same conditions | at least 60 deg | 103.8 deg | 99.3 deg | 104.6 deg | loop_bias_mirror, schematic |
+| V_GS/R reference loop phase margin, same conditions | at least 60 deg | 66.9 deg | 67.7 deg | 66.6 deg | loop_bias_reference, schematic |
+| window taps and n-well bias within 5 mV after codes 0 to 63 and back | at most the 5.4 us dwell | 7.00 us (pending) | 8.49 us (pending) | 6.67 us (pending) | window_steps, schematic |
+| calibrate's operating points that fell back to gmin stepping |  | 0 of 288 | 1 of 224 | 45 of 224 | calibrate, extracted core |
+| vtune settling within 10 mV, worst step | at most the 5.4 us dwell | 2.23 us | 3.02 us | 1.97 us | vtune_settle, schematic |
+| window centre less the varactor's C-V midpoint | within 50 mV | -27.0 mV | -13.9 mV | -28.8 mV | window, schematic |
 | vdd less the n-well bias | at least 0.2 V | 0.387 V | 0.219 V | 0.660 V | window, schematic |
 | n-well bias less the top of the window | at least 0.1 V | 0.163 V | 0.137 V | 0.164 V | window, schematic |
-| change of the n-well bias from 1.71 to 1.89 V | at most 10 mV | 0.62 mV | 0.74 mV | 0.52 mV | window, schematic |
-| window span after a 10 us supply ramp, -40 and 85 C | at least 0.6 V | 0.816, 1.062 V | 0.826, 1.089 V | 0.801, 0.972 V | window_startup, schematic |
-| window start-up time, -40 and 85 C | at most 15 us | 8.95, 8.64 us | 9.81, 9.66 us | 7.89, 6.79 us | window_startup, schematic |
+| change of the n-well bias from 1.71 to 1.89 V | at most 10 mV | 0.62 mV | 0.74 mV | 0.69 mV | window, schematic |
+| window span after a 10 us supply ramp, -40 and 85 C | at least 0.6 V | 0.816, 1.063 V | 0.826, 1.089 V | 0.801, 0.973 V | window_startup, schematic |
+| window start-up time, -40 and 85 C | at most 15 us | 8.74, 8.41 us | 9.59, 9.41 us | 7.89, 6.81 us | window_startup, schematic |
 | varactor capacitance monotonic in code | 1 | 1 | 1 | 1 | varactor, schematic |
-| bank capacitance change with 1 uV on a diffusion | at most 0.1 fF | 0.007 fF | 0.009 fF | 0.007 fF | varactor_branch, schematic |
+| bank capacitance change with 1 uV on a diffusion | at most 0.1 fF | 0.007 fF | 0.012 fF | 0.005 fF | varactor_branch, schematic |
 | gain codes on the analog pins, gain_lut in d_cosim | 0 errors | 0 | 0 | 0 | cosim_check |
 | largest phase difference, model against transistors, codes 0, 32, 63 at 2.45 GHz | at most 8 deg | 0.245 deg | 0.224 deg | 0.291 deg | model, extracted core and model |
 | largest S21 difference, same codes at 2.45 GHz | at most 0.5 dB | 0.024 dB | 0.024 dB | 0.024 dB | model, extracted core and model |
 | largest phase difference at 2.40 and 2.50 GHz | at most 8 deg | 0.473 deg | 0.431 deg | 0.554 deg | model, extracted core and model |
 | largest S21 difference at 2.40 and 2.50 GHz | at most 0.5 dB | 0.078 dB | 0.082 dB | 0.073 dB | model, extracted core and model |
 | phase range of the model alone | at least 90 deg | 202.9 deg | 213.8 deg | 184.9 deg | model, model |
-| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.192 LSB | 0.221 LSB | 0.171 LSB | dnl, extracted core (slow_cold and fast_hot in da_core.toml) |
+| bias DAC DNL, worst of 30 fixed-seed mismatch samples | at most 0.5 LSB | 0.107 LSB | 0.122 LSB | 0.097 LSB | dnl, extracted core (slow_cold and fast_hot in da_core.toml) |
 | gain_lut mismatches against the testbench's reference table, seeds 1 and 2 | 0 | 0 | | | logic, RTL in Icarus |
 | gain_lut output bits unknown after reset, over 64 codes and addresses | 0 | 0 of 640 | | | logic, RTL in Icarus |
 | routing DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.650 ns (slow) | | | flow, sky130hd |
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.311 ns (fast) | | | flow, sky130hd |
 
-The supply replay is made by the calibrate bench on its own table: it replays the table trimmed at the corner at 1.71 and 1.89 V, leaving out the corner's own supply, at the corner's process and temperature. The cascade rows check that the grid and the trim, which cascade the ladders' two-ports at every phase code with the amplifier's at every gain code, agree with whole-circuit simulations (design notes, "Whole-circuit operating points too slow for CI"). The transient carries the linearity rows: at the end of each 5.4 us dwell a -40 dBm burst is followed by a -20 dBm burst at five calibrated points (phase codes 0, 63 and 32, then the codes with the lowest and highest calibrated gain code). Each point's compression at -20 dBm is at most 0.33 dB at tt, 0.48 dB at slow_cold and 0.26 dB at fast_hot against the project's 0.5 dB, because the amplifier's stages were resized so that the calibrated points draw more current (design notes, "Linearity of the calibrated points"). At slow_cold the phase at code 32, reached by the downward step from 63, is 3.1 deg from AC at the end of its dwell and the -40 dBm burst there 0.11 dB off, because the wells are still recovering from that step (design notes, "Phase at the end of a dwell after a downward step"). The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. The lowest calibrated S21 sits near 0 dB at tt and slow_cold because the trim target is 0 dB wherever the gain range reaches it. At fast_hot gain code 31 no longer reaches 0 dB at the phase code of largest loss, so the target there is -0.97 dB. At fast_hot the stages draw 4.20 mA at gain code 31 against 4.06 mA at tt, and the core takes 24.4 mW at 1.89 V (dnl bench). The power row holds at tt only, as the specification states. The stretch noise figure is worse than before the resizing (16.7 against 14.1 dB at tt), at gain code 0, where the resized stages have the least gain.
+The supply replay is made by the calibrate bench on its own table: it replays the table trimmed at the corner at 1.71 and 1.89 V, leaving out the corner's own supply, at the corner's process and temperature. The cascade rows check that the grid and the trim, which cascade the ladders' two-ports at every phase code with the amplifier's at every gain code, agree with whole-circuit simulations (design notes, "Whole-circuit operating points too slow for CI"). The transient carries the linearity rows: at the end of each 5.4 us dwell a -40 dBm burst is followed by a -20 dBm burst at five calibrated points (phase codes 0, 63 and 32, then the codes with the lowest and highest calibrated gain code). Each point's compression at -20 dBm is at most 0.33 dB at tt, 0.48 dB at slow_cold and 0.27 dB at fast_hot against the project's 0.5 dB, because the amplifier's stages were resized so that the calibrated points draw more current (design notes, "Linearity of the calibrated points"). At slow_cold the phase at code 32, reached by the downward step from 63, is 3.1 deg from AC at the end of its dwell and the -40 dBm burst there 0.11 dB off, because the wells are still recovering from that step (design notes, "Phase at the end of a dwell after a downward step"). The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. The lowest calibrated S21 sits near 0 dB at tt and slow_cold because the trim target is 0 dB wherever the gain range reaches it. At fast_hot gain code 31 no longer reaches 0 dB at the phase code of largest loss, so the target there is -0.97 dB. At fast_hot the stages draw 4.20 mA at gain code 31 against 4.06 mA at tt, and the core takes 24.4 mW at 1.89 V (dnl bench). The power row holds at tt only, as the specification states. The stretch noise figure is worse than before the resizing (16.8 against 14.1 dB at tt), at gain code 0, where the resized stages have the least gain, and it now includes the thermal noise of the varactors' channel-loss element, which added 0.07 to 0.08 dB. The ladder-noise row holds one input ladder's noise figure to that of a passive network with its available gain at the corner's temperature. It reads 0.13 to 0.15 dB low, because the kit card's charge model is not reciprocal at V_DS = 0 and the element's noise reaches the line through the smaller of the two transcapacitances (design notes, "Noise of the channel element"). Each of the three loops is broken in a copy of its cell's netlist by its loop-gain bench, the window reference with both ladders attached. The bias loops are broken in the bias DAC's schematic, because the extraction names no device. The window step row is missed because the n-well bias recovers from the step from 63 to 0 through the 2 kohm well path, whose sizing with the wells' start-up is not built yet. calibrate counts the operating points that fell back to gmin stepping. At fast_hot these are all in the replay at 1.71 V, where the phase DAC with the ladders does not converge by Newton iteration from its nodesets (design notes, "Code buffers").
 
 The tt table replayed at -40 and 85 C (`make replay-temperature`, one run outside CI on the design before the amplifier was resized, not made again) keeps its spread within 0.77 dB and its phase within 3.7 deg, but its level follows the amplifier's gain, 3.7 dB higher at -40 C and 2.5 dB lower at 85 C. That is recorded as open in the design notes.
 
@@ -93,7 +100,7 @@ All four planted faults are caught in the same run:
 | `tests/faults/varactor_vdd.patch` | feeds every varactor bank's source and drain from the bank's well pin in place of vtune | row `model_phase_range`, 0.14 to 0.16 deg |
 | `tests/faults/lut_address.patch` | stores each write of gain_lut one address too high | row `logic_bench`, 2,500 mismatches |
 
-The datasheet, `doc/datasheet.rst`, is the reference manual for integration, with the main curves drawn from this run's data by `make plots`. `signoff/pending` lists the two transient rows missed at slow_cold, `tran_phase_tracking` and `tran_small_signal`, each after three recorded attempts and with its best figure, and the stretch noise figure. Every binding row of the specification and every other project row is met, and the calibrated range meets the 180 deg stretch row at every corner. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI on the design before the rework of the varactor, the phase DAC and the bias reference; they have not been run on this design, and their figures in `doc/crossings.rst` and `doc/design_notes.rst` belong to the earlier design.
+The datasheet, `doc/datasheet.rst`, is the reference manual for integration, with the main curves drawn from this run's data by `make plots`. `signoff/pending` lists the four project rows missed after three recorded attempts, each with its best figure: the two transient rows at slow_cold (`tran_phase_tracking` and `tran_small_signal`), `ladder_noise` and `window_steps_settled`, and the stretch noise figure with its three attempts. Every binding row of the specification and every other project row is met, and the calibrated range meets the 180 deg stretch row at every corner. The crossings of the supply, temperature and process ranges (`make crossings`) and a five-sample mismatch run of the whole circuit (`make mismatch`) were run once outside CI on the design before the rework of the varactor, the phase DAC and the bias reference; they have not been run on this design, and their figures in `doc/crossings.rst` and `doc/design_notes.rst` belong to the earlier design.
 
 ## Getting started
 
@@ -162,6 +169,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-The whole CI run (`bash .ci/run` in a clean clone of 41b557c with an empty HOME, `CI=true`) took 37 min 34 s of wall time and 152.6 min of CPU (147.7 min user and 4.9 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 80 minutes. The linearity records and the bench timings above ran on the same machine at the same time, so its wall time is longer than on an idle machine. The main command, `make table`, takes about 5 CPU-min of it. signoff/da_core.toml took about 4.5 min. In signoff/phase_shifter.toml the rows took 20 min 52 s and the three planted faults 9 min 27 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench, which now trims all 64 codes and runs five dwells with two bursts each, is the largest single bench. At fast_hot most whole-circuit operating points still fall back to gmin stepping because of the bias DAC's 0.15 um code buffers, which makes calibrate there about four times as long as at tt (design notes).
+The whole CI run (`bash .ci/run` in a clean clone of 41feaa1 with an empty HOME, `CI=true`) took 23 min 33 s of wall time and 114.5 min of CPU (109.5 min user and 5.1 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 60 minutes. signoff/da_core.toml took about 4.5 min of wall time. In signoff/phase_shifter.toml the rows took 13 min 15 s and the three planted faults 5 min 3 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench is the largest single bench. The run is shorter than the 139.4 CPU-min of the CI run of 4f9c68d, although it adds the ladder-noise, loop-gain and window step benches and a noise bench with its own trim, because a nodeset on the bias reference ended most of the gmin stepping at fast_hot: calibrate stepped at 0 of 288 operating points at tt, 1 of 224 at slow_cold and 45 of 224 at fast_hot, against 145 of 224 at fast_hot before, and a calibrate run at fast_hot took 10 min 45 s of user CPU against 22 min 55 s (design notes, "Code buffers").
 
-The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.37 us at tt, 3.05 us at slow_cold and 2.31 us at fast_hot in the CI run of 41b557c, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.
+The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.23 us at tt, 3.02 us at slow_cold and 1.97 us at fast_hot in the CI run of 41feaa1, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.

@@ -953,9 +953,11 @@ Fallback of the extracted bias reference (open)
    79a3474, ``calibrate`` at fast_hot on the extracted core stepped at 56
    of its 224 points, all in the replay at 1.71 V, in 11 min 15 s of user
    CPU against 22 min 55 s, and gave the same figures. The nodeset is now
-   in ``da_amplifier``, and ``calibrate`` at fast_hot on the commit that
-   added it stepped at 53 of its 224 points, all in the replay at 1.71 V,
-   in 10 min 45 s of user CPU with the same figures. On the schematic core (a scratch
+   in ``da_amplifier``. ``calibrate`` at fast_hot on the extracted core
+   stepped at 53 of its 224 points at commit 6145bad, in 10 min 45 s of
+   user CPU with the same figures, and at 45 in the CI run of 41feaa1,
+   which adds the window loop's zero and clamp. Every stepped point lies in
+   the replay at 1.71 V. On the schematic core (a scratch
    configuration without the core's layout key, 0.18 um buffers) the whole
    circuit still steps at 53 of the 64 points replayed at 1.71 V at
    fast_hot and at no other point (``calibrate``, 7 min 13 s of CPU). That

@@ -201,11 +201,12 @@ had a bench was met on the schematic. Its findings are below.
      - The noise figure was taken against a source at the corner
        temperature, not at 290 K.
      - costs accuracy
-     - The deck's source resistor is noiseless, and the post-script takes
-       F = 1 + the circuit's input-referred noise over that of 50 ohm at
-       290 K.
-     - ``noise`` at every corner (stretch row ``noise_figure``); its test
-       holds the result at a cold corner equal to that at 27 C.
+     - The bench's source resistor is noiseless, and ``noise::figure_db``
+       takes F = 1 + the circuit's input-referred noise over that of 50 ohm
+       at 290 K.
+     - ``noise`` at every corner (stretch row ``noise_figure``);
+       ``tests/noise.test`` holds the source's reference at 290 K at a
+       cold corner.
    * - F6
      - Every bench held vdd ideal, so no loop through the stages' shared
        supply was tested.

@@ -169,6 +169,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-The whole CI run (`bash .ci/run` in a clean clone of 41feaa1 with an empty HOME, `CI=true`) took 23 min 33 s of wall time and 114.5 min of CPU (109.5 min user and 5.1 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 60 minutes. signoff/da_core.toml took about 4.5 min of wall time. In signoff/phase_shifter.toml the rows took 13 min 15 s and the three planted faults 5 min 3 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench is the largest single bench. The run is shorter than the 139.4 CPU-min of the CI run of 4f9c68d, although it adds the ladder-noise, loop-gain and window step benches and a noise bench with its own trim, because a nodeset on the bias reference ended most of the gmin stepping at fast_hot: calibrate stepped at 0 of 288 operating points at tt, 1 of 224 at slow_cold and 45 of 224 at fast_hot, against 145 of 224 at fast_hot before, and a calibrate run at fast_hot took 10 min 45 s of user CPU against 22 min 55 s (design notes, "Code buffers").
+The whole CI run (`bash .ci/run` in a clean clone of 41feaa1 with an empty HOME, `CI=true`) took 23 min 33 s of wall time and 114.5 min of CPU (109.5 min user and 5.1 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 60 minutes. signoff/da_core.toml took about 4.5 min of wall time. In signoff/phase_shifter.toml the rows took 13 min 15 s and the three planted faults 5 min 3 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench is the largest single bench. The run is shorter than the 139.4 CPU-min of the CI run of 4f9c68d, although it adds the ladder-noise, loop-gain and window step benches and a noise bench with its own trim, because a nodeset on the bias reference ended most of the gmin stepping at fast_hot: calibrate stepped at 0 of 288 operating points at tt, 1 of 224 at slow_cold and 45 of 224 at fast_hot, against 145 of 224 at fast_hot before, and a calibrate run at fast_hot on commit 6145bad took 10 min 45 s of user CPU against 22 min 55 s on 79a3474 (design notes, "Code buffers").
 
 The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.23 us at tt, 3.02 us at slow_cold and 1.97 us at fast_hot in the CI run of 41feaa1, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.

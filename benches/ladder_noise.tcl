@@ -23,7 +23,7 @@ set blocks [lindex [spicerun::sp_sweeps [list [list ladder_sp $points {2.45e9} {
 # .noise between a noiseless 50 ohm source and a noiseless 100 ohm load
 set data [file join $folder ladder_noise.data]
 file delete $data
-set body "$ladders\n[noise::drivers]"
+set body "$ladders\nvdd vdd 0 \{vdd\}\n[spicerun::code_pins]"
 append body "vsrc src 0 dc 0 ac 1\n"
 append body "rsrc src rfin 50 noisy=0\n"
 append body "rload rfout 0 100 noisy=0\n"

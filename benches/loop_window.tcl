@@ -68,20 +68,8 @@ foreach case $cases {
     for {set bit 0} {$bit < 6} {incr bit} {
         append body "alter vp$bit dc = [expr {(($code >> $bit) & 1) * $supply}]\n"
     }
-    append body "alter @v.$probe.vprobe\[acmag\] = 1
-alter @i.$probe.iprobe\[acmag\] = 0
-ac dec 20 [lindex $frequencies 0] [lindex $frequencies 1]
-let sent = v($probe.drive_probe)
-let returned = v($probe.drive)
-wrdata $voltage_data sent returned
-destroy all
-alter @v.$probe.vprobe\[acmag\] = 0
-alter @i.$probe.iprobe\[acmag\] = 1
-ac dec 20 [lindex $frequencies 0] [lindex $frequencies 1]
-let current = -i(v.$probe.vprobe)
-wrdata $current_data current
-destroy all
-"
+    append body [loopgain::injections $probe $probe.drive_probe $probe.drive \
+        $voltage_data $current_data {*}$frequencies]
 }
 append body ".endc\n.end\n"
 set deck [file join $folder loop_window.sp]
@@ -92,31 +80,12 @@ spicerun::run $deck
 
 # margins a case, the worst printed
 set results [loopgain::probe_results $folder $names]
-set worst [loopgain::worst $results]
-puts "worst case: $worst"
-set margins [dict get $results $worst]
-spicerun::figure phase_margin_deg [dict get $margins phase_margin]
-spicerun::figure unity_mhz [expr {1e-6 * [dict get $margins unity_hz]}]
-if {[dict get $margins gain_margin_db] ne ""} {
-    spicerun::figure gain_margin_db [dict get $margins gain_margin_db]
-}
+loopgain::print_worst $results
 
 # least margin at each temperature and at each code
-foreach t $temperatures {
-    set least {}
-    foreach case $cases name $names {
-        if {[lindex $case 0] == $t} {
-            lappend least [dict get $results $name phase_margin]
-        }
-    }
-    spicerun::figure phase_margin_[string map {- m} $t]c_deg [measure::lowest $least]
+dict for {t margin} [loopgain::least_by $results $cases $names 0] {
+    spicerun::figure phase_margin_[string map {- m} $t]c_deg $margin
 }
-foreach code $codes {
-    set least {}
-    foreach case $cases name $names {
-        if {[lindex $case 1] == $code} {
-            lappend least [dict get $results $name phase_margin]
-        }
-    }
-    spicerun::figure phase_margin_code${code}_deg [measure::lowest $least]
+dict for {code margin} [loopgain::least_by $results $cases $names 1] {
+    spicerun::figure phase_margin_code${code}_deg $margin
 }

@@ -18,7 +18,7 @@ set points [concat $fixed $calibrated]
 set data [file join $folder noise.data]
 file delete $data
 set body "xdut rfin rfout p0 p1 p2 p3 p4 p5 gc0 gc1 gc2 gc3 gc4 vdd 0 phase_shifter\n"
-append body [noise::drivers]
+append body "vdd vdd 0 \{vdd\}\n" [spicerun::code_pins]
 append body "vsrc src 0 dc 0 ac 1\n"
 append body "rsrc src rfin 50 noisy=0\n"
 append body "rload rfout 0 50 noisy=0\n"

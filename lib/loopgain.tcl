@@ -1,5 +1,6 @@
 package provide loopgain 1.0
 package require measure
+package require spicerun
 
 namespace eval loopgain {}
 
@@ -252,6 +253,62 @@ proc loopgain::probe_results {folder names} {
             [expr {[dict get $margins gain_margin_db] eq "" ? "none" : [format %.2f [dict get $margins gain_margin_db]]}]]
     }
     return $results
+}
+
+# Control lines of the two injections at one probe inserted by break_at:
+# a voltage run that writes the sent and returned voltages to voltage_data,
+# then a current run that writes the injected current to current_data
+proc loopgain::injections {probe sent returned voltage_data current_data low high} {
+    return "alter @v.$probe.vprobe\[acmag\] = 1
+alter @i.$probe.iprobe\[acmag\] = 0
+ac dec 20 $low $high
+let sent = v($sent)
+let returned = v($returned)
+wrdata $voltage_data sent returned
+destroy all
+alter @v.$probe.vprobe\[acmag\] = 0
+alter @i.$probe.iprobe\[acmag\] = 1
+ac dec 20 $low $high
+let current = -i(v.$probe.vprobe)
+wrdata $current_data current
+destroy all
+"
+}
+
+# Least phase margin for each value of one field of the cases, as a dict
+# of value to margin; cases and names run in step, results from
+# probe_results
+proc loopgain::least_by {results cases names field} {
+    set caller loopgain::least_by
+    if {[llength $cases] != [llength $names] || ![llength $cases]} {
+        error "$caller: [llength $cases] cases and [llength $names] names"
+    }
+    set least [dict create]
+    foreach case $cases name $names {
+        if {$field >= [llength $case]} {
+            error "$caller: case {$case} has no field $field"
+        }
+        if {[catch {dict get $results $name phase_margin} margin]} {
+            error "$caller: no phase margin for $name"
+        }
+        set key [lindex $case $field]
+        if {![dict exists $least $key] || $margin < [dict get $least $key]} {
+            dict set least $key $margin
+        }
+    }
+    return $least
+}
+
+# The worst case's margins as the bench's figures
+proc loopgain::print_worst {results} {
+    set worst [worst $results]
+    puts "worst case: $worst"
+    set margins [dict get $results $worst]
+    spicerun::figure phase_margin_deg [dict get $margins phase_margin]
+    spicerun::figure unity_mhz [expr {1e-6 * [dict get $margins unity_hz]}]
+    if {[dict get $margins gain_margin_db] ne ""} {
+        spicerun::figure gain_margin_db [dict get $margins gain_margin_db]
+    }
 }
 
 # Time from a step at t_step to the last sample before t_end that lies more

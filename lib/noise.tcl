@@ -94,19 +94,8 @@ proc noise::read_points {file order} {
     return $values
 }
 
-# Code pins of the phase shifter driven through 100 ohm, and control lines
-# that run .noise at 2.45 GHz at each {phase gain} point, in run order
-proc noise::drivers {} {
-    set lines "vdd vdd 0 \{vdd\}\n"
-    foreach {prefix count} {p 6 gc 5} {
-        for {set bit 0} {$bit < $count} {incr bit} {
-            append lines "v$prefix$bit d$prefix$bit 0 dc 0\n"
-            append lines "r$prefix$bit d$prefix$bit $prefix$bit 100\n"
-        }
-    }
-    return $lines
-}
-
+# control lines that run .noise at 2.45 GHz at each {phase gain} point, in
+# run order
 proc noise::control {points output source data} {
     set lines ".control\nset appendwrite\n"
     foreach index [spicerun::run_order $points] {

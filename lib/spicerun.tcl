@@ -123,6 +123,14 @@ proc spicerun::fixture {{instance {}} {z1 50} {z2 50}} {
     append lines "vdd vdd 0 \{vdd\}\n"
     append lines "vrf1 rfin 0 dc 0 ac 1 portnum 1 z0 $z1\n"
     append lines "vrf2 rfout 0 dc 0 ac 0 portnum 2 z0 $z2\n"
+    append lines [code_pins]
+    return $lines
+}
+
+# phase and gain code pins, each driven through 100 ohm from a source that
+# set_codes alters
+proc spicerun::code_pins {} {
+    set lines ""
     foreach {prefix count} {p 6 gc 5} {
         for {set bit 0} {$bit < $count} {incr bit} {
             append lines "v$prefix$bit d$prefix$bit 0 dc 0\n"

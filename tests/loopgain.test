@@ -325,4 +325,43 @@ test settle-8 "no band" -body {
     loopgain::settle_time {0 1 2 3} {1 1 1 1} 0.5 3 0
 } -returnCodes error -match glob -result "*band must be positive*"
 
+# injections and the least margin by field
+test injections-1 "voltage run then current run at the named probe" -body {
+    set text [loopgain::injections x.y x.y.drive_probe x.y.drive v.data i.data 1e3 1e9]
+    list [regexp {vprobe\[acmag\] = 1\nalter @i\.x\.y\.iprobe\[acmag\] = 0\nac dec 20 1e3 1e9} $text] \
+        [regexp {let sent = v\(x\.y\.drive_probe\)\nlet returned = v\(x\.y\.drive\)\nwrdata v\.data} $text] \
+        [regexp {vprobe\[acmag\] = 0\nalter @i\.x\.y\.iprobe\[acmag\] = 1} $text] \
+        [regexp {let current = -i\(v\.x\.y\.vprobe\)\nwrdata i\.data current} $text]
+} -result {1 1 1 1}
+
+set least_results {a {phase_margin 70} b {phase_margin 55} c {phase_margin 80} d {phase_margin 62}}
+set least_cases {{-40 0} {-40 32} {85 0} {85 32}}
+
+test least-1 "least margin of each temperature and of each code" -body {
+    list [loopgain::least_by $least_results $least_cases {a b c d} 0] \
+        [loopgain::least_by $least_results $least_cases {a b c d} 1]
+} -result {{-40 55 85 62} {0 70 32 55}}
+
+test least-2 "the same with the cases in the other order" -body {
+    list [loopgain::least_by $least_results [lreverse $least_cases] {d c b a} 0] \
+        [loopgain::least_by $least_results [lreverse $least_cases] {d c b a} 1]
+} -result {{85 62 -40 55} {32 55 0 70}}
+
+test least-3 "a name without a margin" -body {
+    loopgain::least_by $least_results $least_cases {a b c e} 0
+} -returnCodes error -match glob -result "*no phase margin for e*"
+
+test least-4 "cases and names out of step" -body {
+    loopgain::least_by $least_results $least_cases {a b c} 0
+} -returnCodes error -match glob -result "*4 cases and 3 names*"
+
+test least-5 "a field the cases lack" -body {
+    loopgain::least_by $least_results $least_cases {a b c d} 2
+} -returnCodes error -match glob -result "*has no field 2*"
+
+test print-1 "the worst case's figures" -body {
+    loopgain::print_worst {a {phase_margin 70 unity_hz 2e6 gain_margin_db 12} b {phase_margin 55 unity_hz 3e6 gain_margin_db {}}}
+} -output "worst case: b\nphase_margin_deg = 55\nunity_mhz = 3\n"
+
+
 cleanupTests

@@ -129,4 +129,9 @@ test setting-1 "no run folder outside signoff" -body {
 } -returnCodes error -match glob -result "*SIGNOFF_DIR is not set*"
 
 removeDirectory spicerun_run
+test code-pins-1 "six phase and five gain pins, each through 100 ohm" -body {
+    set lines [split [string trim [spicerun::code_pins]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end]
+} -result {22 {vp0 dp0 0 dc 0} {rp0 dp0 p0 100} {rgc4 dgc4 gc4 100}}
+
 cleanupTests

@@ -1237,6 +1237,12 @@ to 67.131. The ``ladder`` bench's figures agree to their printed digits
 S21, 7e-4 dB in S11 and 0.01 degrees. That is the tolerance of the DC
 solution with three more elements a bank.
 
+Both behavioural sources write out G in full. A shared node that held G as
+a voltage for the two of them failed at once: Newton iteration drove it
+negative on the way to the operating point, and the square root in
+``bthermal`` stopped the ``varactor`` bench at tt (a working copy of
+commit 1eee50a, not committed).
+
 The ``ladder_noise`` bench checks the element. One input ladder sits on
 the phase DAC, with the output ladder on the same vtune and well bias as
 in the phase shifter, between a noiseless 50 ohm source and a noiseless

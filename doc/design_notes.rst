@@ -1241,7 +1241,7 @@ Both behavioural sources write out G in full. A shared node that held G as
 a voltage for the two of them failed at once: Newton iteration drove it
 negative on the way to the operating point, and the square root in
 ``bthermal`` stopped the ``varactor`` bench at tt (a working copy of
-commit 1eee50a, not committed).
+commit 755f90e, not committed).
 
 The ``ladder_noise`` bench checks the element. One input ladder sits on
 the phase DAC, with the output ladder on the same vtune and well bias as

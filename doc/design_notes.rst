@@ -964,8 +964,18 @@ Fallback of the extracted bias reference (open)
    cause lies outside the amplifier, which converges alone at 1.71 V in
    both views (the extracted one with the nodeset). The trim's ladder deck
    (the phase DAC with both ladders) at fast_hot and 1.71 V steps at 25 of
-   phase codes 0 to 31, so it lies in the phase DAC or the ladders, and it
-   was not traced further.
+   phase codes 0 to 31, so it lies in the phase DAC or the ladders. A
+   scratch deck of the phase DAC with both ladders, operating points at
+   codes 0, 21, 32, 42 and 63 (cells of commit 6145bad), shows that it
+   follows the reference's nodesets, which lie above every corner's levels
+   (top 1.47 V, lift 1.6 V against 1.06 and 1.23 V at fast_hot). With
+   them 3 of the 5 points stepped at fast_hot and 1.71 V, 4 at tt and
+   1.71 V, and none at 1.89 V. Without them none stepped at 1.71 V, but 4
+   did at tt and 1.89 V. Nodesets a fixed drop below vdd cleared both
+   supplies at tt and fast_hot at 1.71 V but stepped 4 points at fast_hot
+   and 1.89 V. No set converged directly at every case, so the nodesets are
+   unchanged. slow_cold was not run in that deck, because its plain ngspice
+   run stopped on the kit card's parameter check of the l = 20 um pull-up.
    The note that tied the fallback at fast_hot to these buffers
    ("Operating point at fast_hot" under "Ladders and phase DAC") was taken
    on the amplifier before its resizing.

@@ -22,5 +22,9 @@ module da_stage(g, d, vss);
         // drain side, with the transconductance delayed by tau to first order
         I(d, vss) <+ gm * (V(g, vss) - tau * ddt(V(g, vss)));
         I(d, vss) <+ g_out * V(d, vss) + ddt(c_out * V(d, vss));
+
+        // thermal noise of the input and output conductances
+        I(g, vss) <+ white_noise(4 * `P_K * $temperature * max(g_in, 0), "input");
+        I(d, vss) <+ white_noise(4 * `P_K * $temperature * max(g_out, 0), "output");
     end
 endmodule

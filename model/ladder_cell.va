@@ -21,5 +21,9 @@ module ladder_cell(in, out, vss);
 
         V(series) <+ r * I(series) + ddt(l * I(series));
         I(out, vss) <+ g * V(out, vss) + ddt(c * V(out, vss));
+
+        // thermal noise of both losses
+        V(series) <+ white_noise(4 * `P_K * $temperature * r, "series");
+        I(out, vss) <+ white_noise(4 * `P_K * $temperature * max(g, 0), "shunt");
     end
 endmodule

@@ -3161,6 +3161,15 @@ where tau is the first-order delay of g_m. Both modules are linear and
 continuous-time, and ``make model`` compiles them with OpenVAF into
 ``build/model``.
 
+Each loss makes its thermal noise: white_noise of 4kTR on the inductor's R,
+and of 4kTG on the shunt G, g_in and g_out wherever they are positive, at
+the circuit's temperature. g_m's channel noise is not modelled, so the
+model's .noise is a lower bound. Between noiseless 50 ohm terminations at
+1 kHz and 27 C, one ``ladder_cell`` with G = 10 mS reads the same output
+noise as a kit-free R and G network of the same values (2.6805e-10 V/rtHz
+in both, scratch deck on the model of commit a0359d2), where before it
+read none. No bench runs .noise on the model.
+
 The ``model`` bench fills them at the corner it runs, from its own
 simulations of the blocks on the same models and netlists as the
 transistor benches:

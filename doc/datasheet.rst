@@ -128,7 +128,8 @@ Electrical characteristics
 
 The figures come from the sign-off run in CI (``signoff run
 signoff/phase_shifter.toml`` in ``.ci/run`` on a clean clone of commit
-41feaa1), at three corners. The model, logic and flow figures below come
+07fd2a6, whose figures equal those of the run of 41feaa1), at three
+corners. The model, logic and flow figures below come
 from the same run. tt is the typical process at 1.80 V and 27 C. slow_cold is the
 slow process with high resistance and capacitance at 1.71 V and -40 C.
 fast_hot is the fast process with low resistance and capacitance at

@@ -14,7 +14,7 @@ Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receive
 
 ## Results
 
-The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 41feaa1, at the corner named. It passed with exit 0 in 23 min 33 s of wall time and 114.5 CPU-min (109.5 user, 5.1 system) on the otherwise idle machine. The commits after 41feaa1 change only documents. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and four project rows stand in `signoff/pending` (below), each after three recorded attempts: two rows of the transient at slow_cold, the ladder-noise row and the window step row.
+The figures below come from the CI run of a clean clone (`bash .ci/run`, which runs the main command `make table` and then `make test`) of commit 07fd2a6, at the corner named. It passed with exit 0 in 22 min 47 s of wall time and 114.9 CPU-min (109.6 user, 5.3 system) on the otherwise idle machine, and gave every row's figure at every corner exactly as the CI run of 41feaa1 before it, which differs from it in the loop-gain and noise benches' shared library code and in the behavioural model's noise. The commits after 07fd2a6 change only documents. tt is 1.80 V and 27 C, slow_cold is ss with high R and C at 1.71 V and -40 C, fast_hot is ff with low R and C at 1.89 V and 85 C. In `signoff run signoff/phase_shifter.toml` the amplifier core da_core, with its bias DAC and reference, is simulated from its C-only Magic extraction ("extracted core" below), while the ladders, phase_dac, the supply decoupling and the line inductors stay schematics with estimated wire loads. signoff's row lines say "on the schematic" for this mixed netlist. `signoff run signoff/da_core.toml` judges the drawn core alone and ends on SIGNOFF PASS. `signoff/phase_shifter.toml` ends on SIGNOFF OPEN: every binding row is met, and four project rows stand in `signoff/pending` (below), each after three recorded attempts: two rows of the transient at slow_cold, the ladder-noise row and the window step row.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, view |
 |---|---|---|---|---|---|
@@ -169,6 +169,6 @@ Every figure of a bench is printed as `name = value` and judged by `signoff`. Th
 | logic | Tcl command, no corners | Icarus testbench of gain_lut against a reference table at seeds 1 and 2, with a clear in mid-run and a reload, then the reset test | 1 s |
 | flow | Tcl command, no corners | stock OpenROAD flow of gain_lut on sky130hd, 20 ns clock, slow and fast corners with a 5 % derate, on two threads | about 9 min (CI run of 3620618) |
 
-The whole CI run (`bash .ci/run` in a clean clone of 41feaa1 with an empty HOME, `CI=true`) took 23 min 33 s of wall time and 114.5 min of CPU (109.5 min user and 5.1 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 60 minutes. signoff/da_core.toml took about 4.5 min of wall time. In signoff/phase_shifter.toml the rows took 13 min 15 s and the three planted faults 5 min 3 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench is the largest single bench. The run is shorter than the 139.4 CPU-min of the CI run of 4f9c68d, although it adds the ladder-noise, loop-gain and window step benches and a noise bench with its own trim, because a nodeset on the bias reference ended most of the gmin stepping at fast_hot: calibrate stepped at 0 of 288 operating points at tt, 1 of 224 at slow_cold and 45 of 224 at fast_hot, against 145 of 224 at fast_hot before, and a calibrate run at fast_hot on commit 6145bad took 10 min 45 s of user CPU against 22 min 55 s on 79a3474 (design notes, "Code buffers").
+The whole CI run (`bash .ci/run` in a clean clone of 07fd2a6 with an empty HOME, `CI=true`) took 22 min 47 s of wall time and 114.9 min of CPU (109.6 min user and 5.3 min system) on 8 cores, within the 200 CPU-min budget; at that CPU time a 2-core machine needs about 60 minutes. signoff/da_core.toml took about 4.5 min of wall time. In signoff/phase_shifter.toml the rows took 13 min 39 s and the three planted faults 4 min 12 s, most of it the model bench rerun at three corners under the varactor fault. The tran bench is the largest single bench. The run is shorter than the 139.4 CPU-min of the CI run of 4f9c68d, although it adds the ladder-noise, loop-gain and window step benches and a noise bench with its own trim, because a nodeset on the bias reference ended most of the gmin stepping at fast_hot: calibrate stepped at 0 of 288 operating points at tt, 1 of 224 at slow_cold and 45 of 224 at fast_hot, against 145 of 224 at fast_hot before, and a calibrate run at fast_hot on commit 6145bad took 10 min 45 s of user CPU against 22 min 55 s on 79a3474 (design notes, "Code buffers").
 
-The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.23 us at tt, 3.02 us at slow_cold and 1.97 us at fast_hot in the CI run of 41feaa1, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.
+The dwell of the transient is 5.4 us, six times the slow_cold time constant of vtune as first planned (0.9 us), and the project row `vtune_settled` holds the worst 10 mV settling time within it at every corner: 2.23 us at tt, 3.02 us at slow_cold and 1.97 us at fast_hot in the CI runs of 41feaa1 and 07fd2a6, each after the downward step from 63 to 0, where the time constant measured at slow_cold is 0.77 us.

@@ -110,6 +110,10 @@ Operating conditions
      - 2.40 GHz
      - 2.45 GHz
      - 2.50 GHz
+   * - process
+     -
+     - tt, ss and ff, each with its resistor and capacitor corner
+     -
    * - source and load impedance
      -
      - 50 ohm
@@ -480,9 +484,12 @@ Calibration
 -----------
 
 The gain of the ladders falls with their phase, so every phase code needs
-its own gain code. Calibration is made once a part, at production trim, and
-its table is stored in the chip's non-volatile memory. The procedure
-measures S21 at 2.45 GHz at every phase code and each gain code it needs:
+its own gain code. Calibration is made at production trim, and its tables
+are stored in the chip's non-volatile memory. The figures in this manual
+hold with the table trimmed at the part's own temperature. A table trimmed
+at 27 C and held at 85 C falls below the -2 dB S21 row, so the trim loader
+must load a table for the temperature. The procedure measures S21 at
+2.45 GHz at every phase code and each gain code it needs:
 
 1. With trim_en high, measure S21 at gain codes 0 and 31 at each of the 64
    phase codes.
@@ -759,17 +766,20 @@ Phase control
 
 The phase DAC's string does not run from vss to vdd. Its ends and centre
 follow a replica of a varactor finger, with the banks' gate, source and
-well bias, so vtune follows the varactor's threshold over process and
-temperature and not the supply. A self-biased loop holds equal currents in
-a 32-finger and a 256-finger replica. The centre tap sits at the small
-replica's source, within 30 mV of the bank's C-V midpoint, and the two ends
-are set by copies of the loop current through counts of the same resistor
-units, so both offsets grow with temperature as the C-V transition widens.
-The string's 63 steps are counts of half units spaced by the varactor's
-C-V, dense where it crosses threshold, so that every code moves the phase
-by about the same amount. The top driver also feeds the n-well bias of the
-banks and replicas, 20 units above the top tap, so that the depletion
-capacitance no longer follows vdd either.
+well bias, so vtune follows the varactor's threshold over the tt, ss and ff
+corners and temperature and not the supply. At the skewed fs corner (fast
+nfet, slow pfet) near 85 C the large replica leaves saturation, the window
+collapses and the calibrated phase range falls below 90 deg. A self-biased
+loop holds equal currents in a 32-finger (small) and a 256-finger (large)
+replica. The centre tap sits at the small replica's source, within 30 mV of
+the bank's C-V midpoint, and the two ends are set by copies of the loop
+current through counts of the same resistor units, so both offsets grow
+with temperature as the C-V transition widens. The string's 63 steps are
+counts of half units spaced by the varactor's C-V, dense where it crosses
+threshold, so that every code moves the phase by about the same amount. The
+top driver also feeds the n-well bias of the banks and replicas, 20 units
+above the top tap, so that the depletion capacitance no longer follows vdd
+either.
 
 .. list-table::
    :header-rows: 1

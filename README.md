@@ -1,6 +1,6 @@
 # scout-beam phase shifter
 
-Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receiver in SKY130. It uses the loss-compensated varactor-ladder technique of C. Lu, A.-V. H. Pham and D. Livezey, "Development of Multiband Phase Shifters in 180-nm RF CMOS Technology With Active Loss Compensation" (IEEE Transactions on Microwave Theory and Techniques, January 2006, Sections II and III). A varactor-tuned input ladder transforms the 50 ohm port to the 100 ohm lines of a three-stage cascaded single-stage distributed amplifier, and a matching output ladder transforms back to 50 ohm. The ladders set the phase, the amplifier restores their loss, and a lookup table of gain codes, loaded at production trim, keeps the gain flat over the phase codes. The varactors are contacted 0.15 um pfet_01v8 fingers in inversion mode. The phase DAC's window follows a replica of a varactor finger, so that vtune tracks the varactor's threshold over process and temperature and not the supply, its taps are spaced for even phase steps, and it also sets the banks' n-well bias. The amplifier's bias comes from a self-biased V_GS/R reference that does not follow the supply.
+Analog IP for the phase shifter of one element of a 2.4 GHz phased-array receiver in SKY130. It uses the loss-compensated varactor-ladder technique of C. Lu, A.-V. H. Pham and D. Livezey, "Development of Multiband Phase Shifters in 180-nm RF CMOS Technology With Active Loss Compensation" (IEEE Transactions on Microwave Theory and Techniques, January 2006, Sections II and III). A varactor-tuned input ladder transforms the 50 ohm port to the 100 ohm lines of a three-stage cascaded single-stage distributed amplifier, and a matching output ladder transforms back to 50 ohm. The ladders set the phase, the amplifier restores their loss, and a lookup table of gain codes, loaded at production trim, keeps the gain flat over the phase codes. The varactors are contacted 0.15 um pfet_01v8 fingers in inversion mode. The phase DAC's window sets the banks' n-well bias, its taps are spaced for even phase steps, and it follows a replica of a varactor finger, so that vtune tracks the varactor's threshold over the tt, ss and ff corners and temperature and not the supply. At the skewed fs corner (fast nfet, slow pfet) near 85 C the window reference's large replica leaves saturation, the window collapses and the calibrated phase range falls below 90 deg. The amplifier's bias comes from a self-biased V_GS/R reference that does not follow the supply.
 
 ```
  phase_code[5:0] --> phase_dac --> vtune, n-well bias --> varactor banks of both ladders
@@ -79,7 +79,7 @@ The figures below come from the CI run of a clean clone (`bash .ci/run`, which r
 
 The supply replay is made by the calibrate bench on its own table: it replays the table trimmed at the corner at 1.71 and 1.89 V, leaving out the corner's own supply, at the corner's process and temperature. The cascade rows check that the grid and the trim, which cascade the ladders' two-ports at every phase code with the amplifier's at every gain code, agree with whole-circuit simulations (design notes, "Whole-circuit operating points too slow for CI"). The transient carries the linearity rows: at the end of each 5.4 us dwell a -40 dBm burst is followed by a -20 dBm burst at five calibrated points (phase codes 0, 63 and 32, then the codes with the lowest and highest calibrated gain code). Each point's compression at -20 dBm is at most 0.33 dB at tt, 0.48 dB at slow_cold and 0.27 dB at fast_hot against the project's 0.5 dB, because the amplifier's stages were resized so that the calibrated points draw more current (design notes, "Linearity of the calibrated points"). At slow_cold the phase at code 32, reached by the downward step from 63, is 3.1 deg from AC at the end of its dwell and the -40 dBm burst there 0.11 dB off, because the wells are still recovering from that step (design notes, "Phase at the end of a dwell after a downward step"). The logic and flow rows hold at tt alone because neither bench depends on a corner, and the flow times the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners itself. The least mu lies at 10 MHz, where the DC blocks reflect almost all of the signal and a passive two-port approaches mu = 1 from above. The lowest calibrated S21 sits near 0 dB at tt and slow_cold because the trim target is 0 dB wherever the gain range reaches it. At fast_hot gain code 31 no longer reaches 0 dB at the phase code of largest loss, so the target there is -0.97 dB. At fast_hot the stages draw 4.20 mA at gain code 31 against 4.06 mA at tt, and the core takes 24.4 mW at 1.89 V (dnl bench). The power row holds at tt only, as the specification states. The stretch noise figure is worse than before the resizing (16.8 against 14.1 dB at tt), at gain code 0, where the resized stages have the least gain, and it now includes the thermal noise of the varactors' channel-loss element, which added 0.07 to 0.08 dB. The ladder-noise row holds one input ladder's noise figure to that of a passive network with its available gain at the corner's temperature. It reads 0.13 to 0.15 dB low, because the kit card's charge model is not reciprocal at V_DS = 0 and the element's noise reaches the line through the smaller of the two transcapacitances (design notes, "Noise of the channel element"). Each of the three loops is broken in a copy of its cell's netlist by its loop-gain bench, the window reference with both ladders attached. The bias loops are broken in the bias DAC's schematic, because the extraction names no device. The window step row is missed because the n-well bias recovers from the step from 63 to 0 through the 2 kohm well path, whose sizing with the wells' start-up is not built yet. calibrate counts the operating points that fell back to gmin stepping. At fast_hot these are all in the replay at 1.71 V, where the phase DAC with the ladders does not converge by Newton iteration from its nodesets (design notes, "Code buffers").
 
-The tt table replayed at -40 and 85 C (`make replay-temperature`, one run outside CI on the design before the amplifier was resized, not made again) keeps its spread within 0.77 dB and its phase within 3.7 deg, but its level follows the amplifier's gain, 3.7 dB higher at -40 C and 2.5 dB lower at 85 C. That is recorded as open in the design notes.
+The tt table replayed at -40 and 85 C (`make replay-temperature`, one run outside CI on the design before the amplifier was resized, not made again) keeps its spread within 0.77 dB and its phase within 3.7 deg, but its level follows the amplifier's gain, 3.7 dB higher at -40 C and 2.5 dB lower at 85 C. That is recorded as open in the design notes. The figures hold with the table trimmed at the part's own temperature: a table trimmed at 27 C and held at 85 C falls below the -2 dB S21 row, so the trim loader must load a table for the temperature.
 
 The drawn core (`signoff run signoff/da_core.toml`, same CI run) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and meets the DNL row over 30 fixed-seed samples at each corner. It measures 489.9 x 172.5 um (84,510 um2), and its extraction carries 8,479 fF of wiring capacitance.
 

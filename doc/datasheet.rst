@@ -487,9 +487,10 @@ The gain of the ladders falls with their phase, so every phase code needs
 its own gain code. Calibration is made at production trim, and its tables
 are stored in the chip's non-volatile memory. The figures in this manual
 hold with the table trimmed at the part's own temperature. A table trimmed
-at 27 C and held at 85 C falls below the -2 dB S21 row, so the trim loader
-must load a table for the temperature. The procedure measures S21 at
-2.45 GHz at every phase code and each gain code it needs:
+at 27 C and held at 85 C falls below the -2 dB S21 row (the tt table's
+replay at 85 C, under Phase control), so the trim loader must load a table
+for the temperature. The procedure measures S21 at 2.45 GHz at every phase
+code and each gain code it needs:
 
 1. With trim_en high, measure S21 at gain codes 0 and 31 at each of the 64
    phase codes.
@@ -837,7 +838,8 @@ The phase code's supply replay is made by the calibrate bench with its own
 table, at the corner's process and temperature. The tt table replayed at
 -40 and 85 C holds its spread within 0.77 dB and its phase within 3.74 deg,
 but its level follows the amplifier's gain, 3.7 dB higher at -40 C and
-2.5 dB lower at 85 C (records, one run outside CI, design notes).
+2.5 dB lower at 85 C (records, one run outside CI on the amplifier before
+its resizing, design notes).
 
 Typical curves
 --------------
